@@ -1,0 +1,38 @@
+PYTHON ?= python3
+VENV := .venv
+BIN := $(CURDIR)/$(VENV)/bin
+export PATH := $(BIN):$(PATH)
+
+BENCHES := op sp stages noise startup detector iip3
+
+.PHONY: all typical test venv curve signoff clean
+
+all: typical
+
+venv: $(VENV)/.done
+
+$(VENV)/.done: requirements.txt
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --upgrade pip
+	$(BIN)/pip install --quiet -r requirements.txt
+	touch $@
+
+# every bench once at tt, then the table and the Touchstone file
+typical: venv
+	@mkdir -p build; for bench in $(BENCHES); do \
+		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > build/$$bench.tt.txt 2>&1 || true; \
+	done
+	$(BIN)/python scripts/typical.py $(BENCHES)
+
+test: venv
+	$(BIN)/python -m pytest -q tests
+
+# conversion curve of the detector, committed with its generator
+curve: venv
+	$(BIN)/python scripts/detector_curve.py
+
+signoff: venv
+	signoff run signoff/lna.toml
+
+clean:
+	rm -rf build

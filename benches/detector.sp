@@ -1,0 +1,41 @@
+lna detector read of the gain, 4 GHz
+.include circuits/lna.spice
+
+* 20 mV from 50 ohm is -30 dBm available
+.param tone_amp=0.02 ton=150n
+.param tehold=0
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xdut vdd vss rfin rfout te pd detp detn lna
+
+* tone from a 50 ohm port, off until ton
+vp1 rfin 0 dc 0 ac 1 sin(0 {tone_amp} 4g {ton}) portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+vte tedrv 0 {tehold*vdd}
+rte tedrv te 1k
+vpd pddrv 0 0
+rpd pddrv pd 1k
+rmeter detp detn 10meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+
+* normal-mode s21 at the tone
+sp lin 1 4g 4g
+wrdata det_s21.dat s_2_1
+
+* test mode, tone off then on
+alterparam tehold=1
+reset
+save v(detp) v(detn) v(rfout)
+tran 10p 350n 0 10p
+let vdet = v(detp) - v(detn)
+linearize vdet v(rfout)
+wrdata det_tran.dat vdet
+wrdata det_out.dat v(rfout)
+.endc
+.end

@@ -1,0 +1,27 @@
+lna noise figure, 3.1 to 5 GHz
+.include circuits/lna.spice
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+xdut vdd vss rfin rfout te pd detp detn lna
+
+* 50 ohm source; the load is noiseless so only the amplifier is counted
+vin src 0 dc 0 ac 1
+rsrc src rfin 50
+rload rfout 0 50 noisy=0
+
+vte tedrv 0 0
+rte tedrv te 1k
+vpd pddrv 0 0
+rpd pddrv pd 1k
+rmeter detp detn 10meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+noise v(rfout) vin lin 39 3.1g 5g
+setplot noise1
+wrdata noise.dat inoise_spectrum onoise_spectrum
+.endc
+.end

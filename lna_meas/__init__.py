@@ -1,0 +1,2 @@
+class MeasurementError(Exception):
+    """An input file or argument can't give a trustworthy figure."""

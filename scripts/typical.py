@@ -1,0 +1,39 @@
+#!/usr/bin/env python3
+"""Table of the typical-corner figures left by `signoff sim`, and the Touchstone file."""
+import csv
+import os
+import shutil
+import sys
+
+RUNS = "build/signoff/lna.sim.{bench}/spec"
+
+
+def main(benches):
+    rows = []
+    missing = []
+    for bench in benches:
+        path = os.path.join(RUNS.format(bench=bench), "values.csv")
+        if not os.path.exists(path):
+            missing.append(f"{bench}: no {path}, see build/{bench}.tt.txt")
+            continue
+        with open(path, newline="") as stream:
+            rows += [row for row in csv.DictReader(stream) if row["where"].startswith("tt")]
+
+    print(f"{'row':24} {'value':>12}  {'unit':4}  netlist")
+    for row in rows:
+        print(f"{row['row']:24} {float(row['value']):12.4g}  {row['unit']:4}  {row['netlist']}")
+
+    touchstone = os.path.join(RUNS.format(bench="sp"), "sp", "tt", "lna.s2p")
+    if os.path.exists(touchstone):
+        shutil.copy(touchstone, "build/lna_tt.s2p")
+        print("S-parameters at tt: build/lna_tt.s2p")
+    else:
+        missing.append(f"sp: no {touchstone}")
+
+    for line in missing:
+        print(f"typical: {line}", file=sys.stderr)
+    return 1 if missing else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))

@@ -1,0 +1,96 @@
+# LNA for the 3.1 to 5 GHz UWB receive path
+
+A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
+on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
+-40 to 105 C. One resistive-feedback current-reuse inverter gives the gain and
+the broadband 50 ohm input match, with the gate inductor Lg in series with the
+NMOS gate alone, so the two input capacitances are split and the band extends
+to 5 GHz. A common-drain buffer drives the 50 ohm output. A constant-gm bias
+with start-up feeds every branch. In test mode a squaring detector with a
+replica turns the output amplitude into a differential DC voltage, so wafer
+sort can read the gain without a network analyser.
+
+```
+            Cin                  Rf (rppd)
+ RFIN ──┤├──●────────────────/\/\/\──────────────┐
+ (pad)      │ PMOS gate (self-biased through Rf) │
+            │                                    │   Cb          buffer gate      Co
+            └── Lg (Q = 10) ──┤├── NMOS gate     ●───┤├───●──── SF (NMOS) ──●──┤├──●── RFOUT (pad, 50 ohm)
+                              Cc      │       inverter    rhigh to VDD        │        │
+                                    rhigh     output                        sink   Cd1, Cd2
+                                      │                                        │        │
+                                 bias mirror ◄──────── constant-gm bias ───────┘     squarer ─► DETP
+                                                       with start-up ───────────────► replica ─► DETN
+                 TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off)
+```
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V |
+| VSS | ground | substrate and ground |
+| RFIN | RF input | 50 ohm, DC-blocked on chip |
+| RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
+| TE | digital input | high selects test mode and turns the detector on |
+| PD | digital input | high powers the whole IP down, bias and start-up included |
+| DETP, DETN | analog outputs | detector voltage and its replica, for a high-impedance DC meter |
+
+## Results
+
+Worst case over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
+(1.08 V, -40 C) and ff_cold (1.32 V, -40 C), from the run
+`signoff run signoff/lna.toml` of this revision. Every figure comes from the
+schematic with estimated wire loads and pad capacitance; no block is drawn yet.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.83 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 8.99 dB | ss_cold | missed, pending |
+| Noise figure, referred to 290 K | at most 5.0 dB | 3.82 dB | ss_hot | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -8.69 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 5.38 | ff_cold | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | met |
+| Current error 1 us after a 10 us ramp | at most 5% | 0.0008% | ss_cold | met |
+| Supply power, normal mode | at most 17 mW | 11.18 mW | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.76 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.30 dB | tt | met |
+| Model S21 error at 4 GHz | at most 0.7 dB | | | not built, pending |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.49 dBm | tt | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.17 dB | ff_cold | missed |
+
+The project adds rows of its own in signoff/lna.toml: the inverter NMOS and
+buffer sink headroom (both missed at ss_hot and pending), the Lg resonance
+above 8 GHz, the release of the start-up circuit, the recovery after PD
+release, and the supply current with PD high. The open items, each with its
+best figure and reason, are listed in signoff/pending.
+
+## Use
+
+Two commands do all the set-up:
+
+| Command | What it does |
+|---|---|
+| `make` | runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
+| `make test` | builds the Python environment and runs the tests of the measurement code |
+
+Other targets: `make signoff` runs the whole sign-off, and `make curve`
+regenerates the detector's conversion curve (benches/detector_curve.csv) at tt.
+
+The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
+with numpy, scipy and scikit-rf (installed by `make` into .venv), and
+`signoff`, the project's sign-off command. The last line of
+`signoff run signoff/lna.toml` is the verdict, and only SIGNOFF PASS is signed
+off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
+
+## Contents
+
+| Path | Contents |
+|---|---|
+| circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
+| benches/ | ngspice testbenches and the post scripts that measure them |
+| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3 |
+| scripts/ | the detector conversion curve generator and the typical-corner table |
+| signoff/ | the sign-off configuration, the locked limits and the pending list |
+| tests/ | tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
+| doc/ | design review and design notes |
