@@ -31,6 +31,14 @@ wrdata det_s21.dat s_2_1
 * test mode, tone off then on
 alterparam tehold=1
 reset
+
+* squarer gate and its wire against the tap
+op
+let cgate = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgg] + @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgsol] + @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgdol] + @c.xdut.xdetector.xwtap.c1[capacitance]
+let ctap = @c.xdut.xdetector.xcd1.c1[capacitance] + @c.xdut.xdetector.xcd2.c1[capacitance]
+let tap_gate_pct = 100*cgate/(ctap + cgate)
+echo "tap_gate_pct = $&tap_gate_pct"
+
 save v(detp) v(detn) v(rfout)
 tran 10p 350n 0 10p
 let vdet = v(detp) - v(detn)

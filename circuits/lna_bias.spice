@@ -14,7 +14,7 @@ xrref nr vss vss rppd w=2u l=14.5u
 * 0.125 mA to the inverter mirror, 0.1 mA to the buffer sink mirror
 xmpi ninv pb vdd vdd sg13_lv_pmos w=25u l=1u ng=5
 xmps nsink pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-* about 2 uA for the detector; its value does not enter the read
+* about 2.7 uA for the detector; its value does not enter the read
 xmpd ndet pb vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
 
 * start-up

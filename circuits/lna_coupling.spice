@@ -10,7 +10,7 @@ xcc lgo ng cap_cmim w=36u l=36u
 * gate follows the mirror within 1 us of a pd release at ss_cold
 xrng nbias ng vss rhigh w=0.5u l=5u
 
-* buffer gate coupling and bias near vdd
+* buffer gate coupling, 3 pF, and bias at vdd
 xcb inv bg cap_cmim w=45u l=45u
 xrbg vdd bg vss rhigh w=0.5u l=18u
 

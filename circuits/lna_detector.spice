@@ -1,22 +1,23 @@
 * squaring detector with replica, capacitive tap on RFOUT
 .subckt lna_detector vdd vss rfout detb detp detn
 
-* tap divider, 150 fF over 150 fF
-* both mim, so the cap corner cancels in the ratio
-xcd1 rfout tap cap_cmim w=10u l=10u
-xcd2 tap vss cap_cmim w=10u l=10u
+* tap divider, 200 fF over 200 fF
+* both mim, so the cap corner cancels in the ratio; the squarer gate and its
+* wire stay below 8% of the tap
+xcd1 rfout tap cap_cmim w=11.5u l=11.5u
+xcd2 tap vss cap_cmim w=11.5u l=11.5u
 * gate bias at vdd, no dc current
 xrtap vdd tap vss rhigh w=0.5u l=36u
 xrrep vdd rep vss rhigh w=0.5u l=36u
 * replica gate carries the tap capacitance
-xcrep rep vss cap_cmim w=14u l=14u
+xcrep rep vss cap_cmim w=16.3u l=16.3u
 
-* squarer and replica, weak inversion at 1 uA
+* squarer and replica, weak inversion at about 1.3 uA
 * 1 um long to hold the slope factor over process
-xmsq vdd tap detp vss sg13_lv_nmos w=10u l=1u ng=2
-xmrp vdd rep detn vss sg13_lv_nmos w=10u l=1u ng=2
+xmsq vdd tap detp vss sg13_lv_nmos w=5u l=1u ng=1
+xmrp vdd rep detn vss sg13_lv_nmos w=5u l=1u ng=1
 
-* sinks, 1 uA each from the 2 uA input
+* sinks, half the bias input each
 xmsp detp detb vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmsn detn detb vss vss sg13_lv_nmos w=1u l=2u ng=1
 xmsd detb detb vss vss sg13_lv_nmos w=2u l=2u ng=1

@@ -147,6 +147,14 @@ Fix: 15 kohm, 0.9% at ss_cold.
 a reference branch at ff_cold. Fix: two 20 um pull-up devices in series,
 0.54% at ff_cold.
 
+**Detector gate too large against the tap.** The first squarer, 10 um by
+1 um, with 150 fF over 150 fF in the tap, put its gate and wire at 10% of
+the tap capacitance against 8%. Its gate-source capacitance is not
+bootstrapped at 4 GHz, because the hold capacitor holds the source. Fix: a
+5 um by 1 um squarer and replica and 200 fF over 200 fF, 5.8% at tt and 6.8%
+at ff_cold (own row detector_tap). The larger tap loads RFOUT and costs
+0.03 to 0.04 dB of S21 at the slow corners.
+
 **Stack current lowered from 7 mA to 3.9 mA.** With 7 mA the inverter NMOS
 left saturation at ss_hot, and widening either device to restore the margin
 brought the Miller term back onto the input. A search over the widths, Rf,
@@ -155,7 +163,7 @@ S11 and the Lg resonance as bounds, settled on 3.9 mA: S21 rose from 10.1 to
 10.8 dB at tt and from 7.8 to 9.0 dB at ss_hot, and the supply power fell to
 11.2 mW. The architecture's 7 mA line is superseded by this.
 
-**Still open.** S21 is 8.99 dB at ss_cold and 9.02 dB at ss_hot, against
+**Still open.** S21 is 8.95 dB at ss_cold and 8.98 dB at ss_hot, against
 9 dB. The inverter NMOS keeps 67 mV and the sink 9 mV above saturation at
 ss_hot, against 100 mV. A wider sink restores its margin but its drain
 capacitance costs 0.2 dB at ss_cold, and a reference of 0.13 um devices

@@ -57,9 +57,9 @@ whole ``signoff run signoff/lna.toml``.
      - A single tap capacitor into the MOS gate moves with the MIM and oxide
        corners in opposite directions.
      - serious
-     - Two-MIM divider (150 fF over 150 fF); the follower gate and its wire
-       are below 8% of the tap.
-     - detector_gain at tt, ss_hot and ff_cold
+     - Two-MIM divider (200 fF over 200 fF). The squarer gate and its wire
+       are measured against the tap and held below 8%.
+     - detector_gain at tt, ss_hot and ff_cold; own row detector_tap
    * - R6
      - The slope factor spreads at minimum length and moves the read.
      - serious

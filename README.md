@@ -45,23 +45,23 @@ schematic with estimated wire loads and pad capacitance; no block is drawn yet.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.83 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 8.99 dB | ss_cold | missed, pending |
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.80 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 8.95 dB | ss_cold | missed, pending |
 | Noise figure, referred to 290 K | at most 5.0 dB | 3.82 dB | ss_hot | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -8.69 dB | ss_hot | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -8.70 dB | ss_hot | met |
 | Rollett K, 10 MHz to 20 GHz | at least 1 | 5.38 | ff_cold | met |
 | \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | met |
-| Current error 1 us after a 10 us ramp | at most 5% | 0.0008% | ss_cold | met |
+| Current error 1 us after a 10 us ramp | at most 5% | 0.0009% | ss_cold | met |
 | Supply power, normal mode | at most 17 mW | 11.18 mW | tt | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.76 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.30 dB | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.73 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.33 dB | tt | met |
 | Model S21 error at 4 GHz | at most 0.7 dB | | | not built, pending |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.49 dBm | tt | met |
-| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.17 dB | ff_cold | missed |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.50 dBm | tt | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.11 dB | ff_cold | missed |
 
 The project adds rows of its own in signoff/lna.toml: the inverter NMOS and
-buffer sink headroom (both missed at ss_hot and pending), the Lg resonance
-above 8 GHz, the release of the start-up circuit, the recovery after PD
+buffer sink headroom (both missed at ss_hot and pending), the share of the
+squarer gate in the detector tap, the Lg resonance above 8 GHz, the release of the start-up circuit, the recovery after PD
 release, and the supply current with PD high. The open items, each with its
 best figure and reason, are listed in signoff/pending.
 
