@@ -43,21 +43,21 @@ Worst case over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
 `signoff run signoff/lna.toml` of this revision. Every figure comes from the
 schematic with estimated wire loads and pad capacitance; no block is drawn yet.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.80 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 8.95 dB | ss_cold | missed, pending |
-| Noise figure, referred to 290 K | at most 5.0 dB | 3.82 dB | ss_hot | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -8.70 dB | ss_hot | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 5.38 | ff_cold | met |
-| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | met |
-| Current error 1 us after a 10 us ramp | at most 5% | 0.0009% | ss_cold | met |
-| Supply power, normal mode | at most 17 mW | 11.18 mW | tt | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.73 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.33 dB | tt | met |
-| Model S21 error at 4 GHz | at most 0.7 dB | | | not built, pending |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.50 dBm | tt | met |
-| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.11 dB | ff_cold | missed |
+| Row | Limit | Worst | Where | From | Status |
+|---|---|---|---|---|---|
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.80 dB | tt | schematic | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 8.95 dB | ss_cold | schematic | missed, pending |
+| Noise figure, referred to 290 K | at most 5.0 dB | 3.82 dB | ss_hot | schematic | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -8.70 dB | ss_hot | schematic | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 5.38 | ff_cold | schematic | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | schematic | met |
+| Current error 1 us after a 10 us ramp | at most 5% | 0.0009% | ss_cold | schematic | met |
+| Supply power, normal mode | at most 17 mW | 11.18 mW | tt | schematic | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.73 dB | ff_cold | schematic | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.33 dB | tt | schematic | met |
+| Model S21 error at 4 GHz | at most 0.7 dB | | | model | not built, pending |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.50 dBm | tt | schematic | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.11 dB | ff_cold | schematic | missed |
 
 The project adds rows of its own in signoff/lna.toml: the inverter NMOS and
 buffer sink headroom (both missed at ss_hot and pending), the share of the
