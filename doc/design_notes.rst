@@ -86,7 +86,9 @@ follower's gate-source voltage leaves the sink 9 mV.
 Inverter output capacitance
 ---------------------------
 
-Run: ``signoff sim signoff/lna.toml op --corner tt`` (schematic). The
+Run: ``signoff sim signoff/lna.toml op --corner tt`` (schematic) for the
+device parts. The Rf body is estimated from the kit's area coefficient of
+rppd (90 aF/um2), and the wire is the cparasitic loads of the netlist. The
 follower's gate-source part is bootstrapped by the follower gain, 0.57
 into 50 ohm, so 45% of it is counted.
 
@@ -121,35 +123,39 @@ Cb and the follower gate lose 0.4 dB, and the follower loses 4.8 dB into
 Design failures
 ---------------
 
+Each figure below comes from the schematic, from the bench named in
+brackets at the corner given, on the revision of the circuit that the
+paragraph describes.
+
 **First sizing mismatched the input.** With the plan's 7 mA stack in wide
-devices (216 um PMOS, 158 um NMOS), S11 was -4.7 dB and S21 7.3 dB at tt.
+devices (216 um PMOS, 158 um NMOS), S11 was -4.7 dB and S21 7.3 dB at tt (sp).
 The gate-drain overlap of the sg13_lv devices is about 0.4 fF per um of
 width, and times (1 + A) it put over 1 pF on the input node. Fix: narrower
 devices at a higher current density, Rf chosen with them, and a lower stack
 current (below).
 
 **Lg resonance inside the band.** With 3.5 nH the series resonance of Lg with
-the NMOS gate fell at 5.6 GHz, because the gate's Miller term is several times
+the NMOS gate fell at 5.6 GHz (sp, tt), because the gate's Miller term is several times
 its gate-source capacitance. Fix: the resonance is measured in the sp bench
 as the peak of the NMOS gate boost and held by the own row lg_resonance
 (at least 8 GHz). Lg is 2.77 nH, with 8.4 GHz at ff_cold.
 
-**Bias 60% above target.** The first reference resistor gave 80 uA a branch.
+**Bias 60% above target.** The first reference resistor gave 80 uA a branch (sp operating point, tt).
 Fix: rppd 2 um by 14.5 um, 49 uA at tt.
 
 **Slow recovery from power-down at ss_cold.** One microsecond after PD
-release the supply current was 16% short of its live value. The NMOS gate is
+release the supply current was 16% short of its live value (startup, ss_cold). The NMOS gate is
 fed through rhigh and Cc, and 50 kohm (about 70 kohm at ss_cold) with 2 pF
 took 350 ns to settle, while the stack current depends steeply on that gate.
 Fix: 15 kohm, 0.9% at ss_cold.
 
 **Start-up pull-up too strong at ff_cold.** The start-up branch drew 1.09% of
-a reference branch at ff_cold. Fix: two 20 um pull-up devices in series,
+a reference branch at ff_cold (startup). Fix: two 20 um pull-up devices in series,
 0.54% at ff_cold.
 
 **Detector gate too large against the tap.** The first squarer, 10 um by
 1 um, with 150 fF over 150 fF in the tap, put its gate and wire at 10% of
-the tap capacitance against 8%. Its gate-source capacitance is not
+the tap capacitance against 8% (an operating point in test mode at tt). Its gate-source capacitance is not
 bootstrapped at 4 GHz, because the hold capacitor holds the source. Fix: a
 5 um by 1 um squarer and replica and 200 fF over 200 fF, 5.8% at tt and 6.8%
 at ff_cold (own row detector_tap). The larger tap loads RFOUT and costs
@@ -157,11 +163,13 @@ at ff_cold (own row detector_tap). The larger tap loads RFOUT and costs
 
 **Stack current lowered from 7 mA to 3.9 mA.** With 7 mA the inverter NMOS
 left saturation at ss_hot, and widening either device to restore the margin
-brought the Miller term back onto the input. A search over the widths, Rf,
+brought the Miller term back onto the input. Even at tt the NMOS kept only
+98 mV of the 100 mV margin (op), which 1.7 um fingers mended before the
+current was lowered. A search over the widths, Rf,
 Lg and the stack current, scored on the worst S21 over the four corners with
 S11 and the Lg resonance as bounds, settled on 3.9 mA: S21 rose from 10.1 to
 10.8 dB at tt and from 7.8 to 9.0 dB at ss_hot, and the supply power fell to
-11.2 mW. The architecture's 7 mA line is superseded by this.
+11.2 mW (sp at all four corners, startup at tt). The architecture's 7 mA line is superseded by this.
 
 **Still open.** S21 is 8.95 dB at ss_cold and 8.98 dB at ss_hot, against
 9 dB. The inverter NMOS keeps 67 mV and the sink 9 mV above saturation at
@@ -170,3 +178,30 @@ capacitance costs 0.2 dB at ss_cold, and a reference of 0.13 um devices
 raises the ss_cold current but not the ss_hot gm. These rows are pending and
 are to be closed with the corners. S22 (a stretch row) is -6.2 dB at ff_cold,
 because the 5 mA follower's output resistance is about 20 ohm.
+
+Testbench and fault failures
+----------------------------
+
+**Sweep short of 20 GHz.** A logarithmic sweep of 40 points a decade from
+10 MHz ends at 19.95 GHz, and the post script refused it. The sp bench
+sweeps 2000 linear points from 10 MHz to 20 GHz instead.
+
+**Eleven digits in the data files.** The sign-off start-up file sets numdgt
+to 10, which leaves wrdata eleven significant digits, short of the double
+precision that K at 10 MHz needs. Every bench sets numdgt to 16 before it
+writes.
+
+**Live operating point at 0 V.** A PWL supply has its t = 0 value at DC, so
+the first startup bench took its live reference with no supply. The supply
+now starts at full value for the operating point and is switched to the ramp
+by alterparam before the transient.
+
+**Device currents lost after reset.** A save list given before reset does
+not carry over, and the start-up branch currents read zero. The save list is
+given after each reset.
+
+**First planted fault not caught.** A mirror output typed ten times too
+wide in the bias block only raised the supply power to 15.5 mW at tt, because
+the PMOS mirror left saturation and the inverter PMOS limited the stack. The
+fault now planted is a buffer sink mirror input typed ten times too narrow,
+which raises the power to 26 mW.

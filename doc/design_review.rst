@@ -39,9 +39,9 @@ whole ``signoff run signoff/lna.toml``.
      - The Lg resonance with the NMOS gate placed near the band shorts the
        input through the inductor loss.
      - serious
-     - Lg is 2.7 nH, which with the NMOS gate and its Miller term resonates
-       at 8.2 GHz or above at every corner. The resonance is measured, not
-       assumed.
+     - Lg is 2.77 nH, which with the NMOS gate and its Miller term resonates
+       at 8.44 GHz at ff_cold and higher at the other corners (schematic,
+       whole sign-off run). The resonance is measured, not assumed.
      - own row lg_resonance (sp bench, peak of the NMOS gate boost, at
        least 8 GHz); s11; rollett_k around the resonance at ff_cold
    * - R4
@@ -87,7 +87,7 @@ whole ``signoff run signoff/lna.toml``.
    * - R10
      - A series resistance for Q = 10 at 4 GHz gives Q = 12.5 at 5 GHz.
      - minor
-     - The resistance gives Q = 10 at 5 GHz (8.48 ohm for 2.7 nH).
+     - The resistance gives Q = 10 at 5 GHz (8.70 ohm for 2.77 nH).
      - circuits/lna_ind.spice
    * - S1
      - The settle error compares the current 1 us after the ramp with the
@@ -111,7 +111,9 @@ whole ``signoff run signoff/lna.toml``.
      - serious
      - The startup bench measures the supply current with PD high, for TE
        low and high, at every corner and once with fast devices at 105 C.
-     - own rows pd_current and pd_current_fast_hot (at most 20 uA)
+     - own rows pd_current and pd_current_fast_hot (at most 20 uA); the
+       worst is 5.0 uA with fast devices at 105 C (schematic, whole
+       sign-off run)
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful

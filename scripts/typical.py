@@ -21,6 +21,9 @@ def main(benches):
 
     print(f"{'row':24} {'value':>12}  {'unit':4}  netlist")
     for row in rows:
+        if not row["value"]:
+            missing.append(f"{row['row']}: not measured, see build/signoff/lna.sim.*/spec")
+            continue
         print(f"{row['row']:24} {float(row['value']):12.4g}  {row['unit']:4}  {row['netlist']}")
 
     touchstone = os.path.join(RUNS.format(bench="sp"), "sp", "tt", "lna.s2p")
