@@ -5,7 +5,10 @@ lna detector read of the gain, 4 GHz
 .param tone_amp=0.02 ton=150n
 .param tehold=0
 
-vdd vdd 0 {vdd}
+* supply through a bond wire and its pad
+vdd sup 0 {vdd}
+lsup sup sup_r 1n
+rsup sup_r vdd 0.3
 vss vss 0 0
 xdut vdd vss rfin rfout te pd detp detn lna
 

@@ -1,7 +1,10 @@
 lna s-parameters, 10 MHz to 20 GHz
 .include circuits/lna.spice
 
-vdd vdd 0 {vdd}
+* supply through a bond wire and its pad
+vdd sup 0 {vdd}
+lsup sup sup_r 1n
+rsup sup_r vdd 0.3
 vss vss 0 0
 xdut vdd vss rfin rfout te pd detp detn lna
 

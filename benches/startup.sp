@@ -2,7 +2,10 @@ lna start-up, power-down and supply current
 .include circuits/lna.spice
 
 .param tramp=10u ramp=0
-vdd vdd 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+* supply through a bond wire and its pad
+vdd sup 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+lsup sup sup_r 1n
+rsup sup_r vdd 0.3
 vss vss 0 0
 xdut vdd vss rfin rfout te pd detp detn lna
 
@@ -23,7 +26,7 @@ set wr_singlescale
 * live operating point at full supply, as the sp bench has it
 op
 let idd_live = -i(vdd)
-let vsup = v(vdd)
+let vsup = v(sup)
 
 * 10 us ramp from 0 V, normal mode
 alterparam ramp=1
