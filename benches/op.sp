@@ -1,4 +1,9 @@
 lna operating point and headroom
+
+* probe sizes, copied from the core's xmn1 and xmsk
+.param inverter_w=66.5u inverter_l=0.13u inverter_ng=35
+.param sink_w=110u sink_l=0.5u sink_ng=22
+
 .include circuits/lna.spice
 
 * supply through a bond wire and its pad
@@ -16,31 +21,31 @@ vpd pddrv 0 0
 rpd pddrv pd 1k
 rmeter detp detn 10meg
 
+* headroom probes
+* each probe repeats one core device at the dut's node voltages. The e sources
+* only sense the dut, which keeps the probes off its nodes and free of the
+* device names that extraction renumbers.
+einverter_d inverter_d 0 xdut.inv 0 1
+einverter_g inverter_g 0 xdut.ng 0 1
+einverter_s inverter_s 0 vss 0 1
+xprobe_inverter inverter_d inverter_g inverter_s inverter_s sg13_lv_nmos w={inverter_w} l={inverter_l} ng={inverter_ng}
+esink_d sink_d 0 xdut.out 0 1
+esink_g sink_g 0 xdut.nsink 0 1
+esink_s sink_s 0 vss 0 1
+xprobe_sink sink_d sink_g sink_s sink_s sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
+
 .control
 op
 let idd_ma = -1000*i(vdd)
-let stack_ma = 1000*@n.xdut.xcore.xmn1.nsg13_lv_nmos[ids]
-let follower_ma = 1000*@n.xdut.xcore.xmsk.nsg13_lv_nmos[ids]
+let stack_ma = 1000*@n.xprobe_inverter.nsg13_lv_nmos[ids]
+let follower_ma = 1000*@n.xprobe_sink.nsg13_lv_nmos[ids]
 let iref_ua = 1e6*@n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
 let inv_v = v(xdut.inv)
 let out_v = v(xdut.out)
 let pmos_vsg = v(vdd) - v(xdut.in)
 let nmos_vgs = v(xdut.ng)
-let inverter_margin_v = v(xdut.inv) - @n.xdut.xcore.xmn1.nsg13_lv_nmos[vdss]
-let sink_margin_v = v(xdut.out) - @n.xdut.xcore.xmsk.nsg13_lv_nmos[vdss]
-let gm_total_ms = 1000*(@n.xdut.xcore.xmn1.nsg13_lv_nmos[gm] + @n.xdut.xcore.xmp1.nsg13_lv_pmos[gm])
-
-* inverter output node capacitance, by part
-let cn_ff = 1e15*(@n.xdut.xcore.xmn1.nsg13_lv_nmos[cdd] + @n.xdut.xcore.xmn1.nsg13_lv_nmos[cjd])
-let cp_ff = 1e15*(@n.xdut.xcore.xmp1.nsg13_lv_pmos[cdd] + @n.xdut.xcore.xmp1.nsg13_lv_pmos[cjd])
-let cmiller_ff = 1e15*(@n.xdut.xcore.xmn1.nsg13_lv_nmos[cgdol] + @n.xdut.xcore.xmp1.nsg13_lv_pmos[cgdol])
-let cfgd_ff = 1e15*(@n.xdut.xcore.xmsf.nsg13_lv_nmos[cgdol] + @n.xdut.xcore.xmsf.nsg13_lv_nmos[cgd] + @n.xdut.xcore.xmsf.nsg13_lv_nmos[cgb])
-let cfgs_ff = 1e15*(@n.xdut.xcore.xmsf.nsg13_lv_nmos[cgsol] + @n.xdut.xcore.xmsf.nsg13_lv_nmos[cgs])
-echo "inv_nmos_ff = $&cn_ff"
-echo "inv_pmos_ff = $&cp_ff"
-echo "inv_overlap_ff = $&cmiller_ff"
-echo "inv_follower_gd_ff = $&cfgd_ff"
-echo "inv_follower_gs_ff = $&cfgs_ff"
+let inverter_margin_v = v(xdut.inv) - @n.xprobe_inverter.nsg13_lv_nmos[vdss]
+let sink_margin_v = v(xdut.out) - @n.xprobe_sink.nsg13_lv_nmos[vdss]
 
 echo "idd_ma = $&idd_ma"
 echo "stack_ma = $&stack_ma"
@@ -50,7 +55,6 @@ echo "inv_v = $&inv_v"
 echo "out_v = $&out_v"
 echo "pmos_vsg = $&pmos_vsg"
 echo "nmos_vgs = $&nmos_vgs"
-echo "gm_total_ms = $&gm_total_ms"
 echo "inverter_margin_v = $&inverter_margin_v"
 echo "sink_margin_v = $&sink_margin_v"
 .endc
