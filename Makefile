@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve signoff clean
+.PHONY: all typical test venv curve budget signoff clean
 
 all: typical
 
@@ -30,6 +30,10 @@ test: venv
 # conversion curve of the detector, committed with its generator
 curve: venv
 	$(BIN)/python scripts/detector_curve.py
+
+# capacitance and gm budget of the core, from its named devices
+budget: venv
+	signoff sim signoff/lna.toml op_budget --corner tt --schematic
 
 signoff: venv
 	signoff run signoff/lna.toml
