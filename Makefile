@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget signoff clean
+.PHONY: all typical test venv curve budget crossings signoff clean
 
 all: typical
 
@@ -34,6 +34,10 @@ curve: venv
 # capacitance and gm budget of the core, from its named devices
 budget: venv
 	signoff sim signoff/lna.toml op_budget --corner tt --schematic
+
+# sp, noise and op where the specification's ranges cross outside the locked corners
+crossings: venv
+	$(BIN)/python scripts/crossings.py
 
 signoff: venv
 	signoff run signoff/lna.toml
