@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings signoff clean
+.PHONY: all typical test venv curve budget crossings rfmode signoff clean
 
 all: typical
 
@@ -38,6 +38,10 @@ budget: venv
 # sp, noise and op where the specification's ranges cross outside the locked corners
 crossings: venv
 	$(BIN)/python scripts/crossings.py
+
+# s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
+rfmode: venv
+	$(BIN)/python scripts/rfmode.py
 
 signoff: venv
 	signoff run signoff/lna.toml

@@ -95,10 +95,10 @@ def command_line(name, corner, overrides):
     return command
 
 
-def run_logs(name, bench):
-    folders = glob.glob(os.path.join(RUNS, name, "spec", bench, "*"))
+def read_run(out, bench, names):
+    folders = glob.glob(os.path.join(out, "spec", bench, "*"))
     if len(folders) != 1:
-        raise FigureError(f"{name}: {len(folders)} run folders of {bench}, 1 expected")
+        raise FigureError(f"{out}: {len(folders)} run folders of {bench}, 1 expected")
     folder = folders[0]
     with open(os.path.join(folder, "run.log"), errors="replace") as stream:
         text = stream.read()
@@ -110,23 +110,25 @@ def run_logs(name, bench):
     if os.path.exists(post):
         with open(post, errors="replace") as stream:
             text += "\n" + stream.read()
-    return folder, text
+    return read_figures(text, names, folder)
 
 
-def measure(name, corner, overrides):
-    command = command_line(name, corner, overrides)
-    print(" ".join(command), flush=True)
-    result = subprocess.run(command, capture_output=True, text=True)
+def simulate(command, root="."):
+    folder = os.path.relpath(root)
+    print(("" if folder == "." else f"cd {folder} && ") + " ".join(command), flush=True)
+    result = subprocess.run(command, cwd=root, capture_output=True, text=True)
 
     # signoff sim exits with 1 when a row misses, so only a higher code, or an
     # error in a run's log, marks a failed run
     if result.returncode not in (0, 1):
-        raise FigureError(f"{name}: signoff sim exited with {result.returncode}: {result.stderr.strip()}")
+        raise FigureError(f"{' '.join(command)}: exit code {result.returncode}: {result.stderr.strip()}")
 
+
+def measure(name, corner, overrides):
+    simulate(command_line(name, corner, overrides))
     figures = {}
     for bench, names in FIGURES.items():
-        folder, text = run_logs(name, bench)
-        figures.update(read_figures(text, names, folder))
+        figures.update(read_run(os.path.join(RUNS, name), bench, names))
     return figures
 
 
