@@ -76,6 +76,28 @@ Two commands do all the set-up:
 
 Other targets: `make signoff` runs the whole sign-off, and `make curve`
 regenerates the detector's conversion curve (benches/detector_curve.csv) at tt.
+The design targets below only run testbenches and tabulate their figures.
+
+| Target | Runs | Writes |
+|---|---|---|
+| `make crossings` | sp, noise and op at the crossings of the supply, temperature and process ranges that no locked corner holds, judged against the locked limits | build/crossings.txt |
+| `make rfmode` | sp and noise at tt on the schematic, as drawn and with rfmode=1 on xmp1, xmn1 and xmsf in a copy under build/rfmode | build/rfmode.txt |
+| `make budget` | benches/op_budget.sp at tt on the schematic: the inverter output capacitance by device and the inverter gm | build/signoff/lna.sim.op_budget |
+
+The crossings are ff_cold at 105 C and 1.08 V, ss_cold at 1.32 V, and tt at
+1.08 V and at 1.32 V. Slow devices at 105 C and 1.08 V with low resistors is
+the locked corner ss_hot_lowres. A missed figure is marked in the table and
+leaves the exit code at 0, while a failed run or an unreadable figure makes it
+non-zero.
+
+The headroom rows of benches/op.sp read no device inside the IP, because
+extraction renames them. A probe sg13_lv_nmos of the judged device's size is
+placed in the testbench, with its terminals held at the core's node voltages by
+voltage-controlled sources, and the margin is the drain voltage less the
+probe's vdss. The probe sizes at the top of the deck must follow the core's
+xmn1 and xmsk. op_budget reads the core's devices by name, so it is listed as
+a bench only because `signoff sim` runs listed benches alone. No row uses it,
+and it works on the schematic only.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy and scikit-rf (installed by `make` into .venv), and
@@ -90,7 +112,7 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 | circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
 | benches/ | ngspice testbenches and the post scripts that measure them |
 | lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3 |
-| scripts/ | the detector conversion curve generator and the typical-corner table |
+| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs and the rfmode comparison |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
 | doc/ | design review and design notes |
