@@ -19,9 +19,4 @@ xmsf vdd bg out vss sg13_lv_nmos w=164u l=0.13u ng=41
 * sink and its mirror input (1:50); 0.5 um halves the sink gds against the 50 ohm load
 xmsk out nsink vss vss sg13_lv_nmos w=110u l=0.5u ng=22
 xmsd nsink nsink vss vss sg13_lv_nmos w=2.2u l=0.5u ng=1
-
-* wire loads
-xwin in vss cparasitic c=15f
-xwinv inv vss cparasitic c=15f
-xwout out vss cparasitic c=15f
 .ends lna_core
