@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve signoff clean
+.PHONY: all typical test venv curve signoff layout layout-png clean
 
 all: typical
 
@@ -33,6 +33,15 @@ curve: venv
 
 signoff: venv
 	signoff run signoff/lna.toml
+
+# drawn core: build/lna_core.gds from the kit's PCells, and its picture
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+layout:
+	$(KLAYOUT) -r layout/lna_core.py
+
+layout-png: layout
+	$(KLAYOUT) -r layout/lna_core_png.py
 
 clean:
 	rm -rf build
