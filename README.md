@@ -76,6 +76,9 @@ Two commands do all the set-up:
 
 Other targets: `make signoff` runs the whole sign-off, and `make curve`
 regenerates the detector's conversion curve (benches/detector_curve.csv) at tt.
+`make layout` draws the core (build/lna_core.gds) with KLayout from
+layout/lna_core.py, and `make layout-png` redraws its picture,
+doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy and scikit-rf (installed by `make` into .venv), and
