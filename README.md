@@ -99,6 +99,10 @@ xmn1 and xmsk. op_budget reads the core's devices by name, so it is listed as
 a bench only because `signoff sim` runs listed benches alone. No row uses it,
 and it works on the schematic only.
 
+`make layout` draws the core (build/lna_core.gds) with KLayout from
+layout/lna_core.py, and `make layout-png` redraws its picture,
+doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
+
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy and scikit-rf (installed by `make` into .venv), and
 `signoff`, the project's sign-off command. The last line of
