@@ -14,8 +14,9 @@ xrf in inv vss rppd w=4u l=12.4u
 * inverter mirror input, one finger of xmn1 (1:35)
 xmn0 nbias nbias vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
-* source follower, 5 mA into 50 ohm
-xmsf vdd bg out vss sg13_lv_nmos w=164u l=0.13u ng=41
+* source follower, 5 mA into 50 ohm, bulk on its source in the isolbox's p-well
+* (26.11 x 7.65 um); Magic extracts no junction of that box
+xmsf vdd bg out out sg13_lv_nmos w=164u l=0.13u ng=41
 * sink and its mirror input (1:50); 0.5 um halves the sink gds against the 50 ohm load
 xmsk out nsink vss vss sg13_lv_nmos w=110u l=0.5u ng=22
 xmsd nsink nsink vss vss sg13_lv_nmos w=2.2u l=0.5u ng=1

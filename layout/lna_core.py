@@ -6,7 +6,7 @@
 #   inverter NMOS row (dummy, xmn1 half, xmn0, xmn1 half, dummy) | sink xmsk, mirror xmsd
 #   VSS rail on a ptap1 row
 #   VDD rail on an ntap1 row (in the PMOS well)
-#   inverter PMOS xmp1                                           | follower xmsf
+#   inverter PMOS xmp1                                           | follower xmsf, isolated
 # Rf stands upright left of the inverter. Sources and drains that go to a rail
 # run on Metal1; the RF drains (inv, out) are Metal2 plates over the devices;
 # gates are poly bars with one contact a finger under a Metal1 strap.
@@ -29,6 +29,8 @@ RAIL = 1.8       # VSS and VDD rail width
 TIE = 1.0        # ptap1 and ntap1 width
 SPACE = 0.6      # between ties, wells, devices and wide metal
 BAR = 1.0        # Metal2 bar of inv and out between the rails
+ISO_RING = 1.05  # NWell ring of the kit's isolbox
+ISO_GAP = 0.6    # ring to active inside, for nmosi.b (nBuLay 1.24 around it)
 
 OUT = 'build/lna_core.gds'
 
@@ -131,7 +133,7 @@ assert abs(MN0_W / MN0_NG - ws_n1) < 1e-6 and MN0_L == MN1_L, 'xmn0 must match t
 assert MSD_W / MSD_NG <= ws_sk, 'xmsd stands on the bottom line of xmsk'
 vss_y = (0.8, 0.8 + RAIL)          # leaves room for xmn0's gate contact above its drain
 vdd_y = (vss_y[1] + BAR, vss_y[1] + BAR + RAIL)
-yp = vdd_y[1] + 0.25               # PMOS and follower sources and drains start here
+yp = vdd_y[1] + 0.25               # PMOS sources and drains start here
 
 # x plan: Rf, tie, inverter column, tie, follower and sink column, tie
 p1 = MN1_L + 0.38
@@ -207,7 +209,8 @@ label(10, 'inv', mp1.strip(1), (bar_y[0] + bar_y[1]) / 2)
 # follower and sink column
 msk = Mos('nmos', MSK_W, MSK_L, MSK_NG, col_r, -ws_sk)
 msd = Mos('nmos', MSD_W, MSD_L, MSD_NG, col_r + (MSK_NG + GAP) * (MSK_L + 0.38), -ws_sk)
-msf = Mos('nmos', MSF_W, MSF_L, MSF_NG, col_r, yp)
+iso_y = vdd_y[1] + 0.3              # the ring's bottom contacts land on the VDD rail
+msf = Mos('nmos', MSF_W, MSF_L, MSF_NG, col_r, iso_y + ISO_GAP)
 right = max(msk.x2, msd.x2, msf.x2)
 for m in (msk, msd):
     m.extend(m.sources(), vss_y[0])
@@ -232,16 +235,20 @@ label(10, 'out', msf.strip(0), (bar_y[0] + bar_y[1]) / 2)
 tie_r = right + SPACE
 place('ptap1', {'w': um(tie_r - SPACE - tie_l), 'l': um(TIE)}, tie_l, vss_y[0] + 0.4)
 flanks = [(tie_l, ng_y[0], vss_y[0] - 0.4), (col_r - SPACE - TIE, nsink_y[0], vss_y[0] - 0.4),
-          (tie_r, nsink_y[0], bg_y[1])]
+          (tie_r, nsink_y[0], vss_y[0] - 0.4)]
 for fx, fy1, fy2 in flanks:
     place('ptap1', {'w': um(TIE), 'l': um(fy2 - fy1)}, fx, fy1)
     rect(M1, fx + 0.08, fy1 + 0.16, fx + TIE - 0.08, max(fy2 - 0.16, vss_y[0]))
-# beside the follower, tied down to the VSS rail on Metal2 across the VDD rail
+# follower in an isolated p-well: its tie on out, the ring and buried layer on vdd
 fx = col_r - SPACE - TIE
 place('ptap1', {'w': um(TIE), 'l': um(msf.ws)}, fx, msf.y)
 via(fx + TIE / 2, msf.y + msf.ws / 2, rows=int((msf.ws - 0.4) / 0.41))
-rect(M2, fx + 0.2, (vss_y[0] + vss_y[1]) / 2, fx + TIE - 0.2, msf.y + msf.ws / 2)
-via(fx + TIE / 2, (vss_y[0] + vss_y[1]) / 2, rows=2)
+rect(M2, fx + 0.2, msf.y + 0.1, msf.strip(0), msf.y2 - 0.1)
+iso_x = fx - ISO_GAP
+iso_l = s(msf.x2 + ISO_GAP - iso_x + 2 * ISO_RING)
+iso_w = s(bg_y[1] + 0.1 - iso_y + 2 * ISO_RING)
+place('isolbox', {'l': um(iso_l), 'w': um(iso_w), 'cont_ring': 'O'}, iso_x, iso_y)
+print('isolbox: l = %g um, w = %g um' % (iso_l, iso_w))
 
 # rails
 rect(M1, tie_l, vss_y[0], tie_r + TIE, vss_y[1])
