@@ -1,21 +1,23 @@
 * constant-gm reference with start-up and power-down, mirror outputs
 .subckt lna_bias vdd vss pdi pdb ninv nsink ndet
 
-* beta multiplier, 50 uA a branch
-* 1 um lengths for output resistance; 4:1 nmos ratio sets gm = 1/R
+* beta multiplier, 96 uA a branch at tt
+* 2 um nmos lengths hold the pair near strong inversion. The 1 um pair of the
+* first circuit sat in weak inversion, where the current follows T squared and
+* fell to 0.6 times at -40 C; this one is nearly flat from -40 to 105 C.
 xmpa na pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
 xmpb pb pb vdd vdd sg13_lv_pmos w=10u l=1u ng=2
-xmna na na vss vss sg13_lv_nmos w=10u l=1u ng=2
-xmnb pb na nr vss sg13_lv_nmos w=40u l=1u ng=8
+xmna na na vss vss sg13_lv_nmos w=4u l=2u ng=2
+xmnb pb na nr vss sg13_lv_nmos w=16u l=2u ng=8
 * rppd, so the current tracks the inverter gm and not the rhigh spread
 xrref nr vss vss rppd w=2u l=14.5u
 
 * mirror outputs
-* 0.125 mA to the inverter mirror, 0.1 mA to the buffer sink mirror
-xmpi ninv pb vdd vdd sg13_lv_pmos w=25u l=1u ng=5
-xmps nsink pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-* about 2.7 uA for the detector; its value does not enter the read
-xmpd ndet pb vdd vdd sg13_lv_pmos w=0.8u l=2u ng=1
+* 125 uA to the inverter mirror (4.4 mA stack), 190 uA to the sink mirror (7 mA)
+xmpi ninv pb vdd vdd sg13_lv_pmos w=13u l=1u ng=3
+xmps nsink pb vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
+* a few uA for the detector; its value does not enter the read
+xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1
 
 * start-up
 * the pull-up, two 20 um devices in series, runs at well under 1% of a

@@ -1,24 +1,47 @@
-* dc blocks, coupling capacitors, gate bias resistors, bias decoupling
+* dc blocks, coupling capacitors, gate bias resistors, bias and supply decoupling
 .subckt lna_coupling vdd vss rfin in lgo ng nbias inv bg out rfout
 
 * input dc block, 5 pF: 6 ohm at 5 GHz
-xcin rfin in cap_cmim w=57u l=57u
+* bottom plate on the pad side, where 50 ohm drives it
+xcin in rfin vss cap_rfcmim w=57u l=57u
 
 * nmos gate coupling, 2 pF, ten times the gate
 xcc lgo ng cap_cmim w=36u l=36u
+* cap_cmim has no bottom plate; 16 fF is the kit's cap_rfcmim figure for 36 um
+xwcc lgo vss cparasitic c=16f
 * gate bias from the mirror; 15 k sets a 50 ns time constant with cc, so the
 * gate follows the mirror within 1 us of a pd release at ss_cold
 xrng nbias ng vss rhigh w=0.5u l=5u
 
 * buffer gate coupling, 3 pF, and bias at vdd
-xcb inv bg cap_cmim w=45u l=45u
+xcb inv bg vss cap_rfcmim w=45u l=45u
 xrbg vdd bg vss rhigh w=0.5u l=18u
 
-* output dc block, 5 pF
-xco out rfout cap_cmim w=57u l=57u
+* output dc block, 5 pF, bottom plate on the pad side
+xco out rfout vss cap_rfcmim w=57u l=57u
+
+* junctions of the follower's isolated p-well (pwell to buried layer, buried
+* layer to substrate), the kit's model at the drawn box's outer size, because
+* the core's extraction leaves them out
+xiso out vdd vss isolbox l=29.17u w=7.65u
 
 * mirror node decoupling
 xcdn nbias vss cap_cmim w=30u l=30u
+
+* supply decoupling beside the inverter and follower
+* 20 pF undamped holds vdd at rf (2 ohm at 4 GHz). With the 1 nH bond wire it
+* would ring near 1.1 GHz, so 60 pF behind about 6 ohm in all damps that
+* resonance; the two sizes were chosen on s21 in band and k below it.
+xcloc1 vdd vss cap_cmim w=81.6u l=81.6u
+xcloc2 vdd vss cap_cmim w=81.6u l=81.6u
+xcdec1 vdd dec1 cap_cmim w=100u l=100u
+xrdec1 dec1 vss vss rppd w=10u l=0.92u
+xcdec2 vdd dec2 cap_cmim w=100u l=100u
+xrdec2 dec2 vss vss rppd w=10u l=0.92u
+xcdec3 vdd dec3 cap_cmim w=100u l=100u
+xrdec3 dec3 vss vss rppd w=10u l=0.92u
+xcdec4 vdd dec4 cap_cmim w=100u l=100u
+xrdec4 dec4 vss vss rppd w=10u l=0.92u
 
 * wire loads
 xwng ng vss cparasitic c=10f

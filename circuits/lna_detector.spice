@@ -26,6 +26,7 @@ xmsd detb detb vss vss sg13_lv_nmos w=2u l=2u ng=1
 xchp detp vss cap_cmim w=20u l=20u
 xchn detn vss cap_cmim w=20u l=20u
 
-* wire loads
+* wire loads, and cd1's bottom plate (the kit's cap_rfcmim figure for 11.5 um)
 xwtap tap vss cparasitic c=5f
+xwcd1 rfout vss cparasitic c=4f
 .ends lna_detector

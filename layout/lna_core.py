@@ -14,13 +14,13 @@ import os
 import pya
 
 # device sizes: total width and length in um, fingers
-MP1_W, MP1_L, MP1_NG = 120.0, 0.13, 24   # inverter PMOS
+MP1_W, MP1_L, MP1_NG = 105.0, 0.13, 21   # inverter PMOS
 MN1_W, MN1_L, MN1_NG = 66.5, 0.13, 35    # inverter NMOS
 MN0_W, MN0_L, MN0_NG = 1.9, 0.13, 1      # its mirror input, same finger as xmn1
-MSF_W, MSF_L, MSF_NG = 164.0, 0.13, 41   # source follower
-MSK_W, MSK_L, MSK_NG = 110.0, 0.5, 22    # sink
-MSD_W, MSD_L, MSD_NG = 2.2, 0.5, 1       # sink mirror input
-RF_W, RF_L = 4.0, 12.4                   # feedback rppd, straight
+MSF_W, MSF_L, MSF_NG = 188.0, 0.13, 47   # source follower
+MSK_W, MSK_L, MSK_NG = 185.0, 0.6, 37    # sink
+MSD_W, MSD_L, MSD_NG = 5.0, 0.6, 1       # sink mirror input
+RF_W, RF_L = 4.0, 12.2                   # feedback rppd, straight
 DUMMY_NG = 2                             # dummy fingers at each end of the inverter NMOS row
 
 GAP = 2          # empty finger slots between devices of a row
