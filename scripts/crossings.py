@@ -89,7 +89,7 @@ def judge(name, value):
 
 
 def command_line(name, corner, overrides):
-    command = ["signoff", "sim", CONFIG, *FIGURES, "--corner", corner, "--out", f"{RUNS}/{name}"]
+    command = ["signoff", "sim", CONFIG, *FIGURES, "--corner", corner, "--samples", "0", "--out", f"{RUNS}/{name}"]
     for key, value in overrides.items():
         command += ["--at", f"{key}={value}"]
     return command

@@ -61,7 +61,7 @@ def measure(root):
     figures = {}
     for bench, name in BENCHES.items():
         out = f"{RUNS}/{bench}"
-        simulate(["signoff", "sim", "signoff/lna.toml", bench, "--corner", "tt", "--schematic", "--out", out], root)
+        simulate(["signoff", "sim", "signoff/lna.toml", bench, "--corner", "tt", "--samples", "0", "--schematic", "--out", out], root)
         figures.update(read_run(os.path.join(root, out), bench, [name]))
     return figures
 
