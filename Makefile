@@ -18,7 +18,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 # every bench once at tt, then the table and the Touchstone file
-typical: venv
+typical: venv layout
 	@mkdir -p build; for bench in $(BENCHES); do \
 		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > build/$$bench.tt.txt 2>&1 || true; \
 	done
@@ -36,14 +36,15 @@ budget: venv
 	signoff sim signoff/lna.toml op_budget --corner tt --schematic
 
 # sp, noise and op where the specification's ranges cross outside the locked corners
-crossings: venv
+crossings: venv layout
 	$(BIN)/python scripts/crossings.py
 
 # s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
 rfmode: venv
 	$(BIN)/python scripts/rfmode.py
 
-signoff: venv
+signoff: venv layout
+	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
 # drawn core: build/lna_core.gds from the kit's PCells, and its picture
