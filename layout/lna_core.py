@@ -1,15 +1,4 @@
-# Layout of lna_core (circuits/lna_core.spice) from the kit's PCells.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_core.py
-# Writes build/lna_core.gds.
-#
-# Floor plan, bottom to top:
-#   inverter NMOS row (dummy, xmn1 half, xmn0, xmn1 half, dummy) | sink xmsk, mirror xmsd
-#   VSS rail on a ptap1 row
-#   VDD rail on an ntap1 row (in the PMOS well)
-#   inverter PMOS xmp1                                           | follower xmsf, isolated
-# Rf stands upright left of the inverter. Sources and drains that go to a rail
-# run on Metal1; the RF drains (inv, out) are Metal2 plates over the devices;
-# gates are poly bars with one contact a finger under a Metal1 strap.
+# floor plan, bottom to top: inverter nmos row and sink, vss rail, vdd rail, inverter pmos and follower
 import os
 import pya
 
@@ -28,7 +17,9 @@ STRAP = 0.6      # gate strap width
 RAIL = 1.8       # VSS and VDD rail width
 TIE = 1.0        # ptap1 and ntap1 width
 SPACE = 0.6      # between ties, wells, devices and wide metal
-BAR = 1.0        # Metal2 bar of inv and out between the rails
+BAR = 1.0        # between the rails
+INV_STRAP = 1.5  # Metal3 straps of inv (4.4 mA) and out (7 mA)
+OUT_STRAP = 2.0
 ISO_RING = 1.05  # NWell ring of the kit's isolbox
 ISO_GAP = 0.6    # ring to active inside, for nmosi.b (nBuLay 1.24 around it)
 
@@ -38,7 +29,8 @@ ly = pya.Layout()
 ly.technology_name = 'sg13g2'
 ly.dbu = 0.001
 top = ly.create_cell('lna_core')
-M1, M2, PO, NW = ly.layer(8, 0), ly.layer(10, 0), ly.layer(5, 0), ly.layer(31, 0)
+M1, M2, M3 = ly.layer(8, 0), ly.layer(10, 0), ly.layer(30, 0)
+PO, NW = ly.layer(5, 0), ly.layer(31, 0)
 
 
 def s(v):
@@ -109,11 +101,10 @@ class Mos:
         for k in strips:
             via(self.strip(k), (self.y + self.y2) / 2, rows=rows)
 
-    def fingers(self, strips, y):
-        """Metal2 over these strips, on to y, as wide as their pitch allows."""
-        half = min(0.4, self.pitch - 0.3)
-        return region([(self.strip(k) - half, min(y, self.y), self.strip(k) + half, max(y, self.y2))
-                       for k in strips])
+    def stacks(self, strips, yc, rows):
+        """Via stacks from these strips up to Metal3, centred on yc."""
+        for k in strips:
+            via(self.strip(k), yc, top_layer='Metal3', rows=rows)
 
     def gates(self, up, at=None):
         """Poly bar and contacts above (up) or below the fingers; returns the strap's y span."""
@@ -161,8 +152,6 @@ x += (ng_b + GAP) * p1
 dum_r = Mos('nmos', ws_n1 * DUMMY_NG, MN1_L, DUMMY_NG, x, -ws_n1)
 for m in (dum_l, mna, mn0, mnb, dum_r):
     m.extend(m.sources(), vss_y[0])
-for m in (mna, mnb):
-    m.vias(m.drains())
 ng_y = mna.gates(False)
 mnb.gates(False)
 rect(M1, mna.gate(0) - 0.13, ng_y[0], mnb.gate(mnb.ng - 1) + 0.13, ng_y[1])
@@ -184,27 +173,31 @@ label(10, 'nbias', d0, ng_y[0] - 0.6)
 # inverter PMOS, centred over the row
 mp1 = Mos('pmos', MP1_W, MP1_L, MP1_NG, pmos_x, yp)
 mp1.extend(mp1.sources(), vdd_y[1])
-mp1.vias(mp1.drains())
 in_y = mp1.gates(True)
 rect(NW, pmos_x - SPACE, vdd_y[0] + 0.4 - 0.3, well_x2, mp1.y2 + SPACE)
 place('ntap1', {'w': um(pmos_w), 'l': um(TIE)}, pmos_x, vdd_y[0] + 0.4)
 
-# Rf: its top end on the in strap, its bottom end (inv) to Metal2
+# Rf: its top end on the in strap, its bottom end (inv) up to Metal3
 rf_y = in_y[0] + 0.15 - (RF_L + 0.13)
 place('rppd', {'w': um(RF_W), 'l': um(RF_L), 'b': '0'}, 0, rf_y)
 rect(M1, RF_W / 2, in_y[0], mp1.gate(mp1.ng - 1) + 0.13, in_y[1])
 label(8, 'in', RF_W / 2, (in_y[0] + in_y[1]) / 2)
-via(RF_W / 2, rf_y - 0.28, cols=int((RF_W - 0.02 + 0.22) / 0.41))
+rf_cols = int((RF_W - 0.02 + 0.22) / 0.41)
+via(RF_W / 2, rf_y - 0.28, top_layer='Metal3', cols=rf_cols)
 
-# inv: a Metal2 finger on every drain, joined by a bar between the rails
-bar_y = (vss_y[1], vdd_y[0])
-inv = mp1.fingers(mp1.drains(), bar_y[0]) + mna.fingers(mna.drains(), bar_y[1]) \
-    + mnb.fingers(mnb.drains(), bar_y[1])
-inv += region([(mna.strip(1) - 0.2, bar_y[0], mnb.strip(max(mnb.drains())) + 0.2, bar_y[1]),
-               (0.1, rf_y - 0.43, mna.strip(1) + 0.2, rf_y - 0.13)])
-inv += mna.fingers([1], rf_y - 0.43)
-top.shapes(M2).insert(inv.merged())
-label(10, 'inv', mp1.strip(1), (bar_y[0] + bar_y[1]) / 2)
+# inv: Metal3 straps across both devices, one link over the rails
+yn, yp3 = -ws_n1 / 2, (mp1.y + mp1.y2) / 2
+for m in (mna, mnb):
+    m.stacks(m.drains(), yn, 3)
+mp1.stacks(mp1.drains(), yp3, 3)
+link = pmos_x + pmos_w / 2
+half = INV_STRAP / 2
+inv = region([(RF_W / 2 - 0.05 * rf_cols - 0.2, rf_y - 0.38, RF_W / 2 + 0.05 * rf_cols + 0.2, rf_y - 0.18),
+              (RF_W / 2 - half, yn - half, mnb.strip(max(mnb.drains())) + half, yn + half),
+              (mp1.strip(1) - half, yp3 - half, mp1.strip(max(mp1.drains())) + half, yp3 + half),
+              (link - half, yn, link + half, yp3)])
+top.shapes(M3).insert(inv)
+label(30, 'inv', link, (vss_y[1] + vdd_y[0]) / 2)
 
 # follower and sink column
 msk = Mos('nmos', MSK_W, MSK_L, MSK_NG, col_r, -ws_sk)
@@ -214,22 +207,27 @@ msf = Mos('nmos', MSF_W, MSF_L, MSF_NG, col_r, iso_y + ISO_GAP)
 right = max(msk.x2, msd.x2, msf.x2)
 for m in (msk, msd):
     m.extend(m.sources(), vss_y[0])
-msk.vias(msk.drains())
 nsink_y = msk.gates(False)
 msd.gates(False)
 msd.extend(msd.drains(), nsink_y[1])
 rect(M1, msk.gate(0) - 0.13, nsink_y[0], msd.strip(max(msd.drains())) + 0.08, nsink_y[1])
 label(8, 'nsink', msk.gate(0), (nsink_y[0] + nsink_y[1]) / 2)
 msf.extend(msf.drains(), vdd_y[1])
-msf.vias(msf.sources())
 bg_y = msf.gates(True)
 rect(M1, msf.gate(0) - 0.13, bg_y[0], msf.gate(msf.ng - 1) + 0.13, bg_y[1])
 label(8, 'bg', msf.gate(0), (bg_y[0] + bg_y[1]) / 2)
-out = msf.fingers(msf.sources(), bar_y[0]) + msk.fingers(msk.drains(), bar_y[1])
-out += region([(min(msf.strip(0), msk.strip(1)) - 0.2, bar_y[0],
-                max(msf.strip(msf.ng), msk.strip(max(msk.drains()))) + 0.2, bar_y[1])])
-top.shapes(M2).insert(out.merged())
-label(10, 'out', msf.strip(0), (bar_y[0] + bar_y[1]) / 2)
+
+# out: Metal3 straps across the follower and the sink, one link over the rails
+ys, yf = -ws_sk / 2, (msf.y + msf.y2) / 2
+msk.stacks(msk.drains(), ys, 4)
+msf.stacks(msf.sources(), yf, 4)
+link = msf.x + (msf.x2 - msf.x) / 2
+half = OUT_STRAP / 2
+out = region([(msk.strip(1) - half, ys - half, msk.strip(max(msk.drains())) + half, ys + half),
+              (msf.strip(0) - half, yf - half, msf.strip(msf.ng) + half, yf + half),
+              (link - half, ys, link + half, yf)])
+top.shapes(M3).insert(out)
+label(30, 'out', link, (vss_y[1] + vdd_y[0]) / 2)
 
 # substrate ties: a row under the VSS rail, and columns flanking every NMOS row
 tie_r = right + SPACE
