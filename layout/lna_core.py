@@ -17,7 +17,7 @@ STRAP = 0.6      # gate strap width
 RAIL = 1.8       # VSS and VDD rail width
 TIE = 1.0        # ptap1 and ntap1 width
 SPACE = 0.6      # between ties, wells, devices and wide metal
-BAR = 1.0        # between the rails
+RAIL_GAP = 1.0   # between the VSS and VDD rails
 INV_STRAP = 1.5  # Metal3 straps of inv (4.4 mA) and out (7 mA)
 OUT_STRAP = 2.0
 ISO_RING = 1.05  # NWell ring of the kit's isolbox
@@ -123,7 +123,7 @@ ws_n1, ws_sk = MN1_W / MN1_NG, MSK_W / MSK_NG
 assert abs(MN0_W / MN0_NG - ws_n1) < 1e-6 and MN0_L == MN1_L, 'xmn0 must match the xmn1 finger'
 assert MSD_W / MSD_NG <= ws_sk, 'xmsd stands on the bottom line of xmsk'
 vss_y = (0.8, 0.8 + RAIL)          # leaves room for xmn0's gate contact above its drain
-vdd_y = (vss_y[1] + BAR, vss_y[1] + BAR + RAIL)
+vdd_y = (vss_y[1] + RAIL_GAP, vss_y[1] + RAIL_GAP + RAIL)
 yp = vdd_y[1] + 0.25               # PMOS sources and drains start here
 
 # x plan: Rf, tie, inverter column, tie, follower and sink column, tie
@@ -192,7 +192,7 @@ for m in (mna, mnb):
 mp1.stacks(mp1.drains(), yp3, 3)
 link = pmos_x + pmos_w / 2
 half = INV_STRAP / 2
-inv = region([(RF_W / 2 - 0.05 * rf_cols - 0.2, rf_y - 0.38, RF_W / 2 + 0.05 * rf_cols + 0.2, rf_y - 0.18),
+inv = region([(RF_W / 2 - half, min(yn, rf_y - 0.38), RF_W / 2 + half, max(yn, rf_y - 0.18)),
               (RF_W / 2 - half, yn - half, mnb.strip(max(mnb.drains())) + half, yn + half),
               (mp1.strip(1) - half, yp3 - half, mp1.strip(max(mp1.drains())) + half, yp3 + half),
               (link - half, yn, link + half, yp3)])

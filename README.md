@@ -102,6 +102,10 @@ and it works on the schematic only.
 `make layout` draws the core (build/lna_core.gds) with KLayout from
 layout/lna_core.py, and `make layout-png` redraws its picture,
 doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
+The RF nets inv and out run on Metal3 straps across the drains of their
+devices, 1.5 um and 2 um wide for 4.4 mA and 7 mA at 105 C. Most of what
+remains of their extracted wiring capacitance is the coupling between the
+PCells' own Metal1 source and drain strips.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy and scikit-rf (installed by `make` into .venv), and
