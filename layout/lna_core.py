@@ -219,8 +219,8 @@ label(8, 'bg', msf.gate(0), (bg_y[0] + bg_y[1]) / 2)
 
 # out: Metal3 straps across the follower and the sink, one link over the rails
 ys, yf = -ws_sk / 2, (msf.y + msf.y2) / 2
-msk.stacks(msk.drains(), ys, 4)
-msf.stacks(msf.sources(), yf, 4)
+msk.stacks(msk.drains(), ys, 3)
+msf.stacks(msf.sources(), yf, 3)
 link = msf.x + (msf.x2 - msf.x) / 2
 half = OUT_STRAP / 2
 out = region([(msk.strip(1) - half, ys - half, msk.strip(max(msk.drains())) + half, ys + half),
