@@ -1,10 +1,10 @@
 * current-reuse inverter, feedback resistor, inverter bias mirror, output buffer
 .subckt lna_core vdd vss in ng inv bg out nbias nsink
 
-* inverter, 4.4 mA stack at tt
-* 21 uA/um in the pmos and 66 uA/um in the nmos at tt keep the pmos
-* source-gate voltage and the nmos saturation voltage 110 mV inside 1.08 V at
-* ss_hot_lowres; wider devices would put more overlap times (1 + A) on the input
+* inverter, 4.0 mA stack at tt
+* 25 uA/um in the pmos and 40 uA/um in the nmos at ss_hot_lowres (38 and 60 at
+* tt) leave 110 mV of nmos margin at 1.08 V; wider devices would put more
+* overlap times (1 + A) on the input
 xmp1 inv in vdd vdd sg13_lv_pmos w=105u l=0.13u ng=21
 * its gate and miller term set the lg resonance, kept above 8 GHz
 xmn1 inv ng vss vss sg13_lv_nmos w=66.5u l=0.13u ng=35
@@ -22,8 +22,8 @@ xmn0 nbias nbias vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 xmsf vdd bg out out sg13_lv_nmos w=188u l=0.13u ng=47
 
 * sink and its mirror input (1:37)
-* 0.6 um for gds against the 50 ohm load; 185 um keeps its saturation voltage
-* 110 mV under the output at ss_hot_lowres
+* 0.6 um for gds against the 50 ohm load; 185 um (38 uA/um at tt) keeps its
+* saturation voltage 110 mV under the output at ss_hot_lowres
 xmsk out nsink vss vss sg13_lv_nmos w=185u l=0.6u ng=37
 xmsd nsink nsink vss vss sg13_lv_nmos w=5u l=0.6u ng=1
 .ends lna_core

@@ -30,8 +30,8 @@ xcdn nbias vss cap_cmim w=30u l=30u
 
 * supply decoupling beside the inverter and follower
 * 20 pF undamped holds vdd at rf (2 ohm at 4 GHz). With the 1 nH bond wire it
-* would ring near 1.1 GHz, so 60 pF behind about 6 ohm in all damps that
-* resonance; the two sizes were chosen on s21 in band and k below it.
+* would ring near 1.1 GHz, so 60 pF behind 7.7 ohm (four 31 ohm branches), near
+* the 7 ohm of 1 nH against 20 pF, damps that resonance.
 xcloc1 vdd vss cap_cmim w=81.6u l=81.6u
 xcloc2 vdd vss cap_cmim w=81.6u l=81.6u
 xcdec1 vdd dec1 cap_cmim w=100u l=100u

@@ -3,10 +3,13 @@ Design review
 
 The plan was reviewed before design work by reviewers who had no part in it
 and who worked failing cases through it by hand. A second reading of the plan
-against the specification added cases S1 to S3. The table keeps each case
-that held, its severity, the fix and the run or test that covers it. Runs are
-named as ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or as the
-whole ``signoff run signoff/lna.toml``.
+against the specification added cases S1 to S3, and a device-by-device
+reading of the first circuit, each finding shown by one simulation, added
+cases C1 to C7. The table keeps each case that held, its severity, the fix
+and the run or test that covers it. Runs are named as
+``signoff sim signoff/lna.toml BENCH --corner CORNER`` or as the whole
+``signoff run signoff/lna.toml``, in which lna_core is the extracted layout
+and every other block is the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -24,8 +27,7 @@ whole ``signoff run signoff/lna.toml``.
      - serious
      - The reference resistor is rppd. Headroom is judged at every corner by
        own rows on the inverter NMOS and the sink (at least 100 mV above
-       their saturation voltage). Both rows still miss at ss_hot and the
-       inverter row at ss_cold, and are pending.
+       their saturation voltage). Both rows are met since the changes of C3.
      - op bench, rows inverter_headroom and sink_headroom; operating-point
        table in the design notes; s21 and s11 at ss_hot
    * - R2
@@ -103,9 +105,9 @@ whole ``signoff run signoff/lna.toml``.
      - Headroom set at ss_hot misses slow devices at 105 C and 1.08 V with
        low resistors, where the constant-gm current is higher still.
      - serious
-     - Not built yet. The corners count as closed only after that crossing
-       and the others of the specification have been run.
-     - pending item crossing_runs
+     - That case is the locked corner ss_hot_lowres (C4). The other crossings
+       run outside CI and are recorded in the design notes.
+     - every row at ss_hot_lowres; ``make crossings``
    * - S3
      - No figure shows that PD turns the IP off, with TE low or high.
      - serious
@@ -114,6 +116,64 @@ whole ``signoff run signoff/lna.toml``.
      - own rows pd_current and pd_current_fast_hot (at most 20 uA); the
        worst is 5.0 uA with fast devices at 105 C (schematic, whole
        sign-off run)
+   * - C1
+     - No supply decoupling in the IP and an ideal supply in every bench.
+       With 1 nH and 0.3 ohm in VDD, S21 fell from 10.80 to 6.54 dB at tt
+       and K to 0.59.
+     - serious
+     - Every bench feeds VDD through 1 nH and 0.3 ohm. lna_coupling holds
+       20 pF of undamped cap_cmim and 60 pF behind 7.7 ohm of rppd, which
+       damps the 1.1 GHz resonance of the bond wire with the 20 pF.
+     - s21, rollett_k and rollett_delta at every corner with the supply
+       model in place
+   * - C2
+     - No S21 margin for the drawn core, and no MIM bottom plates.
+     - serious
+     - Cin, Cb and Co are cap_rfcmim, each bottom plate on the side that
+       costs least. Cc stays cap_cmim with its bottom plate as a 16 fF load.
+       The 9.8 dB target on the schematic was not reached (9.0 dB at ss_hot
+       without the core's wiring), and the extracted core loses another
+       0.9 to 1.1 dB, most of it to Metal1 coupling inside the devices.
+     - s21 at every corner on the extracted core, pending with its best
+       figure
+   * - C3
+     - Headroom cannot be closed by sizing at 1.08 V.
+     - serious
+     - A reference of 2 um devices near strong inversion, flat over
+       temperature; the inverter at 21 and 66 uA/um (PMOS, NMOS) at tt; the
+       follower in an isolated p-well with its bulk on its source, which
+       lowers its gate-source voltage; a 185 um by 0.6 um sink.
+     - own rows inverter_headroom and sink_headroom at every corner, on
+       node voltages of the extracted core
+   * - C4
+     - Slow devices hot at 1.08 V with low resistors were not a corner.
+     - serious
+     - ss_hot_lowres is a locked corner. It sets the headroom, with 111 and
+       110 mV of margin.
+     - every row at ss_hot_lowres
+   * - C5
+     - The headroom figures read device internals that extraction renames.
+     - serious
+     - The op bench holds a probe device of each judged size at the core's
+       node voltages through voltage-controlled sources and reads the
+       probe's saturation voltage.
+     - own rows inverter_headroom and sink_headroom on the extracted core
+   * - C6
+     - The default rfmode=0 leaves out gate resistance and the
+       non-quasi-static channel.
+     - minor
+     - Measured, not changed. rfmode=1 on the inverter and follower costs
+       3.1 dB of S21 and adds 1.8 dB of noise figure at tt (schematic), far
+       more than the 0.2 dB estimated. The drawn devices are plain PCells,
+       which the extraction simulates with rfmode=0.
+     - ``make rfmode``, recorded in the design notes
+   * - C7
+     - S21 peaks below the band, so interferers below 3.1 GHz gain more
+       than the signal.
+     - minor
+     - No row holds it. The gain at 1, 2.4 and 7 GHz is recorded in the
+       design notes and goes into the datasheet.
+     - sp bench, design notes
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful

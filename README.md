@@ -5,8 +5,9 @@ on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
 -40 to 105 C. One resistive-feedback current-reuse inverter gives the gain and
 the broadband 50 ohm input match, with the gate inductor Lg in series with the
 NMOS gate alone, so the two input capacitances are split and the band extends
-to 5 GHz. A common-drain buffer drives the 50 ohm output. A constant-gm bias
-with start-up feeds every branch. In test mode a squaring detector with a
+to 5 GHz. A common-drain buffer in an isolated p-well drives the 50 ohm
+output. A constant-gm bias with start-up feeds every branch, and a damped
+MIM bank decouples the supply on chip. In test mode a squaring detector with a
 replica turns the output amplitude into a differential DC voltage, so wafer
 sort can read the gain without a network analyser.
 
@@ -14,14 +15,22 @@ sort can read the gain without a network analyser.
             Cin                  Rf (rppd)
  RFIN ──┤├──●────────────────/\/\/\──────────────┐
  (pad)      │ PMOS gate (self-biased through Rf) │
-            │                                    │   Cb          buffer gate      Co
-            └── Lg (Q = 10) ──┤├── NMOS gate     ●───┤├───●──── SF (NMOS) ──●──┤├──●── RFOUT (pad, 50 ohm)
-                              Cc      │       inverter    rhigh to VDD        │        │
-                                    rhigh     output                        sink   Cd1, Cd2
-                                      │                                        │        │
-                                 bias mirror ◄──────── constant-gm bias ───────┘     squarer ─► DETP
-                                                       with start-up ───────────────► replica ─► DETN
+            │                                    │   Cb          buffer gate        Co
+            └── Lg (Q = 10) ──┤├── NMOS gate     ●───┤├───●──── SF (NMOS) ──────●──┤├──●── RFOUT (pad, 50 ohm)
+                              Cc      │       inverter    rhigh to VDD  isolated  │        │
+                                    rhigh     output                   p-well   sink   Cd1, Cd2
+                                      │                                           │        │
+                                 bias mirror ◄──────── constant-gm bias ──────────┘     squarer ─► DETP
+                                                       with start-up ──────────────────► replica ─► DETN
                  TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off)
+
+ VDD ──●─────────●      supply decoupling beside the inverter and follower:
+       │         │      20 pF holds VDD at RF, and 60 pF behind 7.7 ohm
+     20 pF     60 pF    damps the resonance of the bond wire with the 20 pF
+       │         │
+       │      7.7 ohm
+       │         │
+ VSS ──●─────────●
 ```
 
 ## Pins
