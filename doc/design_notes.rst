@@ -1,19 +1,22 @@
 Design notes
 ============
 
-These notes keep the operating points, the capacitance budget of the
-inverter output and every design failure met so far, with its cause and fix.
-All figures are from the schematic with estimated wire loads, simulated by
-``signoff sim signoff/lna.toml BENCH --corner CORNER`` or by the whole
-``signoff run signoff/lna.toml``. No block is drawn yet, so no figure here
-comes from an extracted layout.
+These notes keep the operating points, the supply decoupling, the headroom
+design, the extracted core against the schematic's wire loads, the runs
+outside CI and every design failure met so far, with its cause and fix.
+Unless a paragraph says otherwise, figures come from
+``signoff run signoff/lna.toml`` of this revision, in which lna_core is the
+extracted layout (capacitance only) and every other block is the schematic
+with estimated wire loads and pad capacitance. ``signoff sim signoff/lna.toml
+BENCH --corner CORNER`` gives the same netlists for a single bench.
 
 Operating points
 ----------------
 
-Run: ``signoff sim signoff/lna.toml op --corner CORNER`` for each corner
-(schematic). The margins are the drain voltage less the saturation voltage
-that the device model reports.
+Run: the op bench of ``signoff run signoff/lna.toml`` at each corner
+(extracted core). The margins are the drain voltage less the saturation
+voltage of a probe device of the same size held at the core's node voltages.
+The stack and follower currents are those of the probes.
 
 .. list-table::
    :header-rows: 1
@@ -21,111 +24,356 @@ that the device model reports.
    * - Quantity
      - tt
      - ss_hot
+     - ss_hot_lowres
      - ss_cold
      - ff_cold
    * - Supply, temperature
      - 1.2 V, 27 C
      - 1.08 V, 105 C
+     - 1.08 V, 105 C
      - 1.08 V, -40 C
      - 1.32 V, -40 C
+   * - Resistors and capacitors
+     - typical
+     - high
+     - low
+     - high
+     - low
    * - Reference branch (uA)
-     - 49.4
-     - 51.1
-     - 30.1
-     - 48.9
+     - 96.2
+     - 61.6
+     - 65.1
+     - 67.1
+     - 115.7
    * - Inverter stack (mA)
-     - 3.85
-     - 3.49
-     - 2.15
-     - 4.13
+     - 3.98
+     - 2.47
+     - 2.63
+     - 2.48
+     - 5.05
    * - Source follower (mA)
-     - 5.15
-     - 4.80
-     - 3.15
-     - 5.39
+     - 7.09
+     - 4.59
+     - 4.92
+     - 4.66
+     - 8.68
    * - Supply current (mA)
-     - 9.32
-     - 8.61
-     - 5.49
-     - 9.84
+     - 11.59
+     - 7.40
+     - 7.91
+     - 7.50
+     - 14.34
    * - Inverter output (V)
-     - 0.487
-     - 0.336
-     - 0.359
-     - 0.646
+     - 0.457
+     - 0.368
+     - 0.358
+     - 0.325
+     - 0.591
+   * - Follower output (V)
+     - 0.551
+     - 0.460
+     - 0.452
+     - 0.395
+     - 0.672
    * - PMOS source-gate voltage (V)
-     - 0.713
-     - 0.744
-     - 0.721
-     - 0.674
-   * - gm of NMOS plus PMOS (mS)
-     - 49.9
-     - 41.0
-     - 38.1
-     - 57.6
+     - 0.740
+     - 0.710
+     - 0.720
+     - 0.753
+     - 0.725
+   * - NMOS gate-source voltage (V)
+     - 0.735
+     - 0.706
+     - 0.716
+     - 0.762
+     - 0.729
    * - Inverter NMOS margin (mV)
-     - 231
-     - 67
-     - 159
-     - 399
+     - 197
+     - 126
+     - 111
+     - 113
+     - 324
    * - Buffer sink margin (mV)
-     - 202
-     - 9
-     - 156
-     - 380
+     - 235
+     - 127
+     - 110
+     - 167
+     - 392
 
-The reference does not follow the plan's expectation of 1.4 times the
-typical current at ss_hot. The beta multiplier runs at about the typical
-current at ss_hot and at 0.6 times at ss_cold, because its 1 um devices sit
-in moderate inversion, where the square law behind a constant gm does not
-hold. The inverter's gm therefore falls by 18% at ss_hot and by 24% at
-ss_cold. At ss_hot the margins are short for another reason: at 1.08 V the
-PMOS source-gate voltage and the NMOS saturation voltage leave 67 mV, and the
-follower's gate-source voltage leaves the sink 9 mV.
+The reference is a beta multiplier whose NMOS pair is 2 um long and runs
+near strong inversion. Its current is nearly flat over temperature at the
+slow corners (ss_hot, ss_hot_lowres and ss_cold lie within 9% of each
+other), but it follows the process, at 0.64 times the typical current with
+slow devices. Headroom, not current, limits the slow corners: ss_hot_lowres
+and ss_cold keep 110 to 113 mV of margin, so no more current can be given to
+them without widening the devices.
 
-Inverter output capacitance
----------------------------
+Supply decoupling
+-----------------
 
-Run: ``signoff sim signoff/lna.toml op --corner tt`` (schematic) for the
-device parts. The Rf body is estimated from the kit's area coefficient of
-rppd (90 aF/um2), and the wire is the cparasitic loads of the netlist. The
-follower's gate-source part is bootstrapped by the follower gain, 0.57
-into 50 ohm, so 45% of it is counted.
+Every bench feeds VDD through 1 nH in series with 0.3 ohm. On the first
+circuit, which had no decoupling, that supply cost 4.3 dB of S21 and took K
+to 0.59 at tt (sp).
+The bank in lna_coupling has two parts. 20 pF of cap_cmim holds VDD at RF
+(2 ohm at 4 GHz), and 60 pF behind 7.7 ohm of rppd (four branches of 15 pF
+and 31 ohm) damps the resonance of the bond wire with the 20 pF near 1.1 GHz.
+A damped bank alone had to trade damping against in-band gain, since the
+inverter PMOS and the follower drain see its resistor.
+
+The trials were sp runs on copies of the blocks with the bank changed, on
+the first circuit with its bottom plates in place (schematic):
 
 .. list-table::
    :header-rows: 1
 
-   * - Part
-     - fF
-   * - Inverter NMOS drain, intrinsic and junction
-     - 14
-   * - Inverter PMOS drain, intrinsic and junction
-     - 18
-   * - Gate-drain overlap of both inverter devices
-     - 75
-   * - Follower gate to drain and bulk, through Cb
-     - 72
-   * - Follower gate to source, 45% of 131
-     - 59
-   * - Rf body (rppd, 4 um by 12.4 um)
-     - 5
-   * - Wire at the inverter output and the follower gate
-     - 25
-   * - Total, against a budget of 300
-     - 268
+   * - Bank
+     - S21, tt (dB)
+     - K, tt
+     - S21, ss_hot_lowres (dB)
+   * - none
+     - 6.31
+     - 0.63
+     - 4.12
+   * - 49 pF behind 4.3 ohm
+     - 9.67
+     - 3.23
+     - 7.65
+   * - 100 pF behind 2 ohm
+     - 9.92
+     - 4.18
+     - 7.89
+   * - 20 pF, and 60 pF behind 6 ohm
+     - 10.47
+     - 2.99
+     - 8.42
+   * - 20 pF, and 80 pF behind 5 ohm
+     - 10.47
+     - 3.27
+     - 8.41
 
-With 50 mS of gm into 268 fF the inverter's gain-bandwidth is about 30 GHz.
-Run ``signoff sim signoff/lna.toml stages --corner tt`` (schematic) gives
-the gain by stage: the inverter has 17.8 dB at 3 GHz and 16.1 dB at 5 GHz,
-Cb and the follower gate lose 0.4 dB, and the follower loses 4.8 dB into
-50 ohm (a gain of 0.57).
+On this revision at tt, S21 has no bump near the bank resonance (12.57 dB at
+1.0 GHz, 12.69 dB at 1.1 GHz) and K has its minimum over 10 MHz to 20 GHz,
+2.79, at 1.31 GHz.
+
+Bottom plates
+-------------
+
+Cin, Cb and Co are cap_rfcmim, whose model carries the bottom plate and its
+substrate network (31 fF for a 57 um plate, 21 fF for 45 um). Each bottom
+plate sits on the side where it costs least: the pads for Cin and Co, the
+follower gate for Cb. Cc stays cap_cmim, as the specification names it, with
+its bottom plate as a 16 fF cparasitic load, and so does the detector
+divider, whose two cap_cmim must match for the MIM corner to cancel. Cd1's
+bottom plate is a 4 fF load on RFOUT. On the first circuit the bottom plates
+cost 0.4 dB of S21 at every corner (sp, schematic).
+
+Headroom
+--------
+
+The inverter output sits one PMOS source-gate voltage below VDD, because the
+PMOS gate is the input node and Rf carries no DC current. At 1.08 V the PMOS
+source-gate voltage, the NMOS saturation voltage and 100 mV must fit
+together, and the follower's gate-source voltage, the sink's saturation
+voltage and 100 mV likewise, since the follower gate is biased at VDD. The
+kit's PSP model puts a floor of about 140 mV under the saturation voltage, so
+both stacks are closed by current density, not by length. At ss_hot_lowres
+the PMOS must stay below about 22 uA/um and the NMOS below about 40 uA/um.
+
+The changes that closed both rows:
+
+- The inverter stack runs at 25 uA/um in the PMOS (105 um) and 40 uA/um in
+  the NMOS (66.5 um) at ss_hot_lowres, and at 38 and 60 uA/um at tt.
+- The reference of 2 um devices replaced the weak-inversion pair of 1 um
+  devices, whose current went as the square of temperature, 0.61 times the
+  typical at ss_cold. The new one gives the slow corners nearly the same
+  current, so ss_cold no longer starves while ss_hot_lowres keeps its margin.
+- The follower sits in an isolated p-well (the kit's isolbox) with its bulk on
+  its source. Without body effect its gate-source voltage is about 40 mV
+  lower at the slow corners, which the sink takes as margin, and its gain
+  into 50 ohm rises by 0.6 to 0.8 dB. The box's two junctions are not
+  extracted, so lna_coupling carries the kit's isolbox model at the drawn
+  box's outer size (29.17 um by 7.65 um).
+- The sink is 185 um by 0.6 um (38 uA/um at tt).
+
+S21 at the slow corners
+-----------------------
+
+S21 at the hot slow corners is the row still missed: 7.77 dB at ss_hot and
+7.84 dB at ss_hot_lowres, while ss_cold holds 9.49 dB and tt 11.08 dB. With
+headroom binding at ss_hot_lowres and ss_cold, the inverter's current density, and with it its
+gm per fF, is fixed there, so the gain at 5 GHz comes down to the
+capacitance outside the devices and to the follower. Each attempt below was
+a coordinate search over the inverter widths, the stack and follower
+currents, the sink, Rf and Lg, scored on the worst S21 of the sp bench at
+the five corners, with the op bench's margins at least 110 mV, S11 at most
+-7.8 dB, the Lg resonance at least 8.15 GHz and at most 13.5 mA at tt as
+bounds. The searches ran on copies of the blocks (schematic, with the
+estimated wire loads of the time).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst S21 (dB)
+     - Where
+     - From
+   * - 1. First reference, sizes searched
+     - 6.34
+     - ss_cold
+     - schematic
+   * - 2. Reference of 2 um devices, sizes searched
+     - 7.61
+     - ss_hot
+     - schematic
+   * - 3. Isolated follower, sizes searched
+     - 8.35
+     - ss_hot
+     - schematic
+   * - 3, with lna_core extracted, first layout
+     - 7.65
+     - ss_hot
+     - extracted
+   * - 3, with the core's RF nets rerouted on Metal3 and Lg at 2.45 nH
+     - 7.77
+     - ss_hot
+     - extracted
+
+The 9.8 dB that the schematic was to hold before the core was drawn was not
+reached. With Lg at 2.53 nH and no wire loads in the core, the schematic
+gives 9.00 dB at ss_hot, and the extracted core 7.81 dB, 1.2 dB less. Two smaller levers were
+measured and left: the detector tap costs 0.14 dB at tt, and an Rf 10%
+longer gains 0.06 to 0.08 dB for 0.4 dB of S11. The row stays in
+signoff/pending with its best figure.
+
+Extracted core against the schematic
+------------------------------------
+
+``signoff run signoff/lna_core.toml`` gives lna_core.wiring_fF = 130.8 fF,
+against the 45 fF that the schematic carried as cparasitic wire loads
+(15 fF each on in, inv and out). By net, from ``signoff extract
+signoff/lna_core.toml lna_core``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted (fF)
+     - Schematic estimate (fF)
+   * - inv
+     - 28.2
+     - 15
+   * - out
+     - 48.9
+     - 15
+   * - in
+     - 7.7
+     - 15
+   * - bg
+     - 13.0
+     - none in the core
+   * - ng
+     - 7.6
+     - none in the core
+
+About 17 fF of inv and 25 fF of out is Metal1 coupling between the source
+and drain strips inside the kit's PCells, which no routing removes. At tt the
+wiring capacitors cost 0.87 dB of S21 and the finger-by-finger devices
+another 0.2 dB (sp, the extracted netlist simulated with and without its
+capacitors). The first layout, with Metal2 plates over the rails, had
+153.4 fF. The core is 75.11 um by 18.18 um.
+
+Gain outside the band
+---------------------
+
+From the sp bench at tt (extracted core), S21 is 12.6 dB at 1 GHz, 14.0 dB
+at 2.4 GHz and 8.9 dB at 7 GHz, with its peak of 14.1 dB at 2.13 GHz, 3 dB
+above its value at 5 GHz. Interferers below the band therefore gain more
+than the signal. No row holds this.
+
+Runs outside CI
+---------------
+
+**Crossings.** ``make crossings`` runs sp, noise and op at the crossings of
+the ranges that no locked corner holds (extracted core):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Corner and overrides
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - K
+     - Inverter margin (mV)
+     - Sink margin (mV)
+   * - fast, 105 C, 1.08 V
+     - ff_cold temp=105 vdd=1.08
+     - 9.588
+     - -9.593
+     - 3.779
+     - 3.52
+     - 173
+     - 162
+   * - slow, -40 C, 1.32 V
+     - ss_cold vdd=1.32
+     - 11.31
+     - -11.02
+     - 2.322
+     - 2.447
+     - 291
+     - 361
+   * - typical, 27 C, 1.08 V
+     - tt vdd=1.08
+     - 9.743
+     - -9.625
+     - 3.167
+     - 3.272
+     - 138
+     - 167
+   * - typical, 27 C, 1.32 V
+     - tt vdd=1.32
+     - 12.04
+     - -10.42
+     - 2.682
+     - 2.449
+     - 264
+     - 309
+
+Every figure meets its limit at every crossing, the magnitude of delta included (at most
+0.9989). Slow devices at 105 C and 1.08 V with low resistors are not a
+crossing here, because they are the locked corner ss_hot_lowres.
+
+**RF device model.** ``make rfmode`` runs sp and noise at tt on the
+schematic, as drawn and with rfmode=1 on xmp1, xmn1 and xmsf in a copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - rfmode=0
+     - rfmode=1
+     - Change
+   * - S21, worst in band (dB)
+     - 12.05
+     - 8.92
+     - -3.13
+   * - Noise figure, worst in band (dB)
+     - 2.89
+     - 4.69
+     - +1.81
+
+The RF model card adds gate resistance, a non-quasi-static channel and larger
+charge dimensions. The drawn devices are
+plain PCells, which the extraction simulates with the default card, so every
+signed-off figure carries this difference as a model uncertainty.
 
 Design failures
 ---------------
 
-Each figure below comes from the schematic, from the bench named in
-brackets at the corner given, on the revision of the circuit that the
-paragraph describes.
+Each figure below comes from the bench named in brackets at the corner
+given, on the revision of the circuit that the paragraph describes. Up to
+the drawn core every figure is from the schematic.
 
 **First sizing mismatched the input.** With the plan's 7 mA stack in wide
 devices (216 um PMOS, 158 um NMOS), S11 was -4.7 dB and S21 7.3 dB at tt (sp).
@@ -171,13 +419,49 @@ S11 and the Lg resonance as bounds, settled on 3.9 mA: S21 rose from 10.1 to
 10.8 dB at tt and from 7.8 to 9.0 dB at ss_hot, and the supply power fell to
 11.2 mW (sp at all four corners, startup at tt). The architecture's 7 mA line is superseded by this.
 
-**Still open.** S21 is 8.95 dB at ss_cold and 8.98 dB at ss_hot, against
-9 dB. The inverter NMOS keeps 67 mV and the sink 9 mV above saturation at
-ss_hot, against 100 mV. A wider sink restores its margin but its drain
-capacitance costs 0.2 dB at ss_cold, and a reference of 0.13 um devices
-raises the ss_cold current but not the ss_hot gm. These rows are pending and
-are to be closed with the corners. S22 (a stretch row) is -6.2 dB at ff_cold,
-because the 5 mA follower's output resistance is about 20 ohm.
+**Reference current followed T squared.** The first beta multiplier's
+1 um pair sat in weak inversion, where a constant-gm loop gives a current
+that goes as the square of temperature: 0.61 times the typical current at
+ss_cold (op). Sizing alone then left 6.34 dB at ss_cold (attempt 1 above).
+Fix: a 2 um pair near strong inversion, 96 uA at tt and within 9% across the
+slow corners.
+
+**Short sink loaded the follower.** A 250 um sink at 0.13 um, tried for its
+low saturation voltage, dropped the follower's gain into 50 ohm from 0.56 to
+0.46 at tt through its output conductance (stages, on a copy of the blocks).
+Fix: 0.6 um long and wider.
+
+**Wider inverter lost its gain.** Widening the inverter to 200 um and
+110 um, which closed both margins at once, lowered its gain at 5 GHz from
+16.1 to 13.4 dB at tt through the overlap capacitance on its output
+(stages). Fix: the searched widths (105 um and 66.5 um) with the other
+headroom levers.
+
+**Isolation box on the output.** The isolated follower gained 0.8 dB with
+an ideal bulk, but the kit's isolbox model of its junctions takes some of it
+back through the p-well capacitance on the output: 0.47 dB at ss_hot with a
+first estimate of the box (36 um by 12 um), and 0.06 dB at tt and 0.17 dB at
+ss_hot with the drawn box of 29.17 um by 7.65 um (sp, on copies of the
+blocks with the core as schematic). The box is drawn as small as the
+follower allows.
+
+**Core wiring over the rails.** The first layout ran inv and out as Metal2
+plates and bars over the VDD and VSS rails (153.4 fF of wiring), and S21 lost
+0.87 dB to it at tt. Fix: Metal3 straps over the drains with one link over
+the rails each (130.8 fF), 0.18 dB back at every corner (lna_core.toml,
+core_gain).
+
+**Conversion curve of the first circuit.** The detector read went on using
+the curve taken on the first circuit, and erred by 0.32 dB at tt and
+1.02 dB at ff_cold against S21 (whole sign-off run). The curve belongs to
+the design it is read on. Fix: ``make curve`` at tt on this design, after
+which the read errs by 0.16 dB at tt and 0.84 dB at ff_cold (detector bench,
+extracted core).
+
+**Still open.** S21 misses 9 dB at ss_hot and ss_hot_lowres on the
+extracted core, and sits in signoff/pending with its best figure. S22, a
+stretch row, is -3.97 dB at ff_cold, because the 7 mA isolated follower's
+output resistance is well below 50 ohm.
 
 Testbench and fault failures
 ----------------------------
@@ -205,3 +489,19 @@ wide in the bias block only raised the supply power to 15.5 mW at tt, because
 the PMOS mirror left saturation and the inverter PMOS limited the stack. The
 fault now planted is a buffer sink mirror input typed ten times too narrow,
 which raises the power to 26 mW.
+
+**Core gain taken without decoupling.** The core's own row first read 4.9 dB
+at tt, because its bench fed VDD through the bond wire while lna_coupling had
+no bank yet. The row's limit was set again, 1 dB under the worst extracted
+corner, after the bank was in.
+
+**Crossings read 31 runs.** Once the s21_mismatch row existed, ``signoff sim
+... sp`` ran 30 samples beside the corner and the crossings script refused
+the extra folders. The crossings and rfmode runs pass ``--samples 0``.
+
+**Planted fault moved off the drawn core.** The earlier fault patched
+lna_core's schematic, which the extracted netlist replaces, so it would no
+longer change anything simulated. The circuit fault is now the sink mirror
+output in lna_bias typed ten times too wide, caught by sink_headroom, and the
+layout fault is the inverter NMOS drawn one finger short in the layout
+script, caught by LVS.

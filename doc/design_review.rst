@@ -114,8 +114,7 @@ and every other block is the schematic.
      - The startup bench measures the supply current with PD high, for TE
        low and high, at every corner and once with fast devices at 105 C.
      - own rows pd_current and pd_current_fast_hot (at most 20 uA); the
-       worst is 5.0 uA with fast devices at 105 C (schematic, whole
-       sign-off run)
+       worst is 6.7 uA with fast devices at 105 C (whole sign-off run)
    * - C1
      - No supply decoupling in the IP and an ideal supply in every bench.
        With 1 nH and 0.3 ohm in VDD, S21 fell from 10.80 to 6.54 dB at tt
@@ -133,7 +132,7 @@ and every other block is the schematic.
        costs least. Cc stays cap_cmim with its bottom plate as a 16 fF load.
        The 9.8 dB target on the schematic was not reached (9.0 dB at ss_hot
        without the core's wiring), and the extracted core loses another
-       0.9 to 1.1 dB, most of it to Metal1 coupling inside the devices.
+       1.2 dB there, most of it to Metal1 coupling inside the devices.
      - s21 at every corner on the extracted core, pending with its best
        figure
    * - C3

@@ -47,32 +47,54 @@ sort can read the gain without a network analyser.
 
 ## Results
 
-Worst case over the corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C), ss_cold
+Worst case over the five corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
+ss_hot_lowres (1.08 V, 105 C, low resistors and capacitors), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), from the run
-`signoff run signoff/lna.toml` of this revision. Every figure comes from the
-schematic with estimated wire loads and pad capacitance; no block is drawn yet.
+`signoff run signoff/lna.toml` of this revision. In that run lna_core is its
+extracted layout (capacitance only) and every other block is the schematic
+with estimated wire loads and pad capacitance. signoff's own tables label
+these rows "schematic", because some blocks are; each run's cells.spice holds
+lna_core as extracted by Magic.
 
-| Row | Limit | Worst | Where | From | Status |
-|---|---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 10.80 dB | tt | schematic | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 8.95 dB | ss_cold | schematic | missed, pending |
-| Noise figure, referred to 290 K | at most 5.0 dB | 3.82 dB | ss_hot | schematic | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -8.70 dB | ss_hot | schematic | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 5.38 | ff_cold | schematic | met |
-| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | schematic | met |
-| Current error 1 us after a 10 us ramp | at most 5% | 0.0009% | ss_cold | schematic | met |
-| Supply power, normal mode | at most 17 mW | 11.18 mW | tt | schematic | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.73 dB | ff_cold | schematic | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.33 dB | tt | schematic | met |
-| Model S21 error at 4 GHz | at most 0.7 dB | | | model | not built, pending |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.50 dBm | tt | schematic | met |
-| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -6.11 dB | ff_cold | schematic | missed |
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 11.08 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 7.77 dB | ss_hot | missed, pending |
+| Noise figure, referred to 290 K | at most 5.0 dB | 4.40 dB | ss_hot_lowres | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.92 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 2.32 | ff_cold | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | met |
+| Current error 1 us after a 10 us ramp | at most 5% | 0.0055% | ss_cold | met |
+| Supply power, normal mode | at most 17 mW | 13.91 mW | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.84 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.35 dB | tt | met |
+| Model S21 error at 4 GHz | at most 0.7 dB | | | model not built, pending |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.26 dBm | tt | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -3.97 dB | ff_cold | missed |
 
-The project adds rows of its own in signoff/lna.toml: the inverter NMOS and
-buffer sink headroom (both missed at ss_hot and pending), the share of the
-squarer gate in the detector tap, the Lg resonance above 8 GHz, the release of the start-up circuit, the recovery after PD
-release, and the supply current with PD high. The open items, each with its
-best figure and reason, are listed in signoff/pending.
+S21 by corner is 11.08 dB at tt, 7.77 dB at ss_hot, 7.84 dB at ss_hot_lowres,
+9.49 dB at ss_cold and 12.54 dB at ff_cold. At the hot slow corners the
+100 mV headroom at 1.08 V caps the inverter's current density, and the design
+notes keep the attempts made to close the row.
+
+The project's own rows in signoff/lna.toml are all met: S21 over 30 mismatch
+samples at tt (at least 10.88 dB), the inverter NMOS and buffer sink headroom
+(at least 111 and 110 mV, both at ss_hot_lowres), the squarer gate's share of
+the detector tap (at most 7.1%), the Lg resonance (at least 8.16 GHz, at
+ff_cold), the release of the start-up circuit, the supply current late in the
+ramp, the recovery after PD release and the supply current with PD high (at
+most 6.7 uA, fast devices at 105 C).
+
+The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
+SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
+the gain from the inverter input to the follower output at 4 GHz with the
+neighbouring blocks in place (at least 7.91 dB at ss_hot against a limit of
+6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of extracted wiring.
+
+![lna_core layout](doc/lna_core_layout.png)
+
+The open items, each with its best figure and reason, are listed in
+signoff/pending.
 
 ## Use
 
@@ -80,11 +102,12 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
+| `make` | draws the core, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
 | `make test` | builds the Python environment and runs the tests of the measurement code |
 
-Other targets: `make signoff` runs the whole sign-off, and `make curve`
-regenerates the detector's conversion curve (benches/detector_curve.csv) at tt.
+Other targets: `make signoff` runs the whole sign-off of both configurations,
+and `make curve` regenerates the detector's conversion curve
+(benches/detector_curve.csv) at tt.
 The design targets below only run testbenches and tabulate their figures.
 
 | Target | Runs | Writes |
@@ -112,7 +135,7 @@ and it works on the schematic only.
 layout/lna_core.py, and `make layout-png` redraws its picture,
 doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
 The RF nets inv and out run on Metal3 straps across the drains of their
-devices, 1.5 um and 2 um wide for 4.4 mA and 7 mA at 105 C. Most of what
+devices, 1.5 um and 2 um wide for 4 mA and 7 mA at 105 C. Most of what
 remains of their extracted wiring capacitance is the coupling between the
 PCells' own Metal1 source and drain strips.
 
@@ -129,7 +152,8 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 | circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
 | benches/ | ngspice testbenches and the post scripts that measure them |
 | lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3 |
+| layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
 | scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs and the rfmode comparison |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| tests/ | tests of the measurement code, their inputs (tests/cases) and the planted fault (tests/faults) |
-| doc/ | design review and design notes |
+| signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
+| tests/ | tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults), one in the bias block and one in the layout script |
+| doc/ | design review, design notes and the picture of the core's layout |
