@@ -200,8 +200,8 @@ S21 at the slow corners
 
 S21 at the hot slow corners is the row still missed: 7.77 dB at ss_hot and
 7.84 dB at ss_hot_lowres, while ss_cold holds 9.49 dB and tt 11.08 dB. With
-headroom binding at ss_hot_lowres and ss_cold, the inverter's current density, and with it its
-gm per fF, is fixed there, so the gain at 5 GHz comes down to the
+headroom binding at ss_hot_lowres and ss_cold, the inverter's current
+density, and with it its gm per fF, is fixed there, so the gain at 5 GHz comes down to the
 capacitance outside the devices and to the follower. Each attempt below was
 a coordinate search over the inverter widths, the stack and follower
 currents, the sink, Rf and Lg, scored on the worst S21 of the sp bench at
@@ -240,8 +240,8 @@ estimated wire loads of the time).
 
 The 9.8 dB that the schematic was to hold before the core was drawn was not
 reached. With Lg at 2.53 nH and no wire loads in the core, the schematic
-gives 9.00 dB at ss_hot, and the extracted core 7.81 dB, 1.2 dB less. Two smaller levers were
-measured and left: the detector tap costs 0.14 dB at tt, and an Rf 10%
+gives 9.00 dB at ss_hot, and the extracted core 7.81 dB, 1.2 dB less. Two
+smaller levers were measured and left: the detector tap costs 0.14 dB at tt, and an Rf 10%
 longer gains 0.06 to 0.08 dB for 0.4 dB of S11. The row stays in
 signoff/pending with its best figure.
 
@@ -276,11 +276,11 @@ signoff/lna_core.toml lna_core``:
      - none in the core
 
 About 17 fF of inv and 25 fF of out is Metal1 coupling between the source
-and drain strips inside the kit's PCells, which no routing removes. At tt the
-wiring capacitors cost 0.87 dB of S21 and the finger-by-finger devices
+and drain strips inside the kit's PCells, which no routing removes. The
+first layout, with Metal2 plates over the rails, had 153.4 fF. On it the
+wiring capacitors cost 0.87 dB of S21 at tt and the finger-by-finger devices
 another 0.2 dB (sp, the extracted netlist simulated with and without its
-capacitors). The first layout, with Metal2 plates over the rails, had
-153.4 fF. The core is 75.11 um by 18.18 um.
+capacitors). The core is 75.11 um by 18.18 um.
 
 Gain outside the band
 ---------------------
