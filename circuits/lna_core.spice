@@ -17,7 +17,7 @@ xmn0 nbias nbias vss vss sg13_lv_nmos w=1.9u l=0.13u ng=1
 
 * source follower, 7 mA into 50 ohm
 * bulk on its source in an isolated p-well, which removes the body effect
-* (0.6 dB of s21 and 40 mV of sink margin); the well's junctions are modelled
+* (0.8 dB of s21 and 40 mV of sink margin); the well's junctions are modelled
 * in lna_coupling, because the extraction does not give them
 xmsf vdd bg out out sg13_lv_nmos w=188u l=0.13u ng=47
 

@@ -108,6 +108,60 @@ slow devices. Headroom, not current, limits the slow corners: ss_hot_lowres
 and ss_cold keep 110 to 113 mV of margin, so no more current can be given to
 them without widening the devices.
 
+Inverter output capacitance
+---------------------------
+
+Run: ``make budget`` (benches/op_budget.sp at tt on the schematic) for the
+device parts, and ``signoff extract signoff/lna_core.toml lna_core`` for the
+core's wiring. The follower's gate-source part is bootstrapped by the
+follower's gain into 50 ohm, 0.632 at 5 GHz (``signoff sim signoff/lna.toml
+stages --corner tt``, extracted core), so 37% of it is counted. Cb's bottom
+plate is the kit's cap_rfcmim figure for a 45 um plate, and the Rf body is
+estimated from rppd's area coefficient (90 aF/um2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - fF
+     - From
+   * - Inverter NMOS drain, intrinsic and junction
+     - 14
+     - schematic
+   * - Inverter PMOS drain, intrinsic and junction
+     - 17
+     - schematic
+   * - Gate-drain overlap of both inverter devices
+     - 69
+     - schematic
+   * - Follower gate to drain and bulk, through Cb
+     - 84
+     - schematic
+   * - Follower gate to source, 37% of 152
+     - 56
+     - schematic
+   * - Cb bottom plate, on the follower gate
+     - 21
+     - kit figure
+   * - Rf body (rppd, 4 um by 12.2 um)
+     - 4
+     - estimate
+   * - Wiring of inv in the core
+     - 28
+     - extracted
+   * - Wiring of bg, in the core and outside it
+     - 23
+     - 13 extracted, 10 schematic estimate
+   * - Total, against a budget of 300
+     - 316
+     -
+
+The inverter's gm is 49.2 mS at tt (``make budget``), so its gain-bandwidth
+into 316 fF is about 25 GHz, and the stages bench gives it 15.5 dB at 5 GHz.
+Half the node is the follower's gate and the wiring, which is why the
+follower and the layout were the levers left once headroom fixed the
+inverter's current density.
+
 Supply decoupling
 -----------------
 
@@ -151,7 +205,7 @@ the first circuit with its bottom plates in place (schematic):
      - 3.27
      - 8.41
 
-On this revision at tt, S21 has no bump near the bank resonance (12.57 dB at
+On this revision at tt (sp, extracted core), S21 has no bump near the bank resonance (12.57 dB at
 1.0 GHz, 12.69 dB at 1.1 GHz) and K has its minimum over 10 MHz to 20 GHz,
 2.79, at 1.31 GHz.
 
@@ -178,6 +232,9 @@ voltage and 100 mV likewise, since the follower gate is biased at VDD. The
 kit's PSP model puts a floor of about 140 mV under the saturation voltage, so
 both stacks are closed by current density, not by length. At ss_hot_lowres
 the PMOS must stay below about 22 uA/um and the NMOS below about 40 uA/um.
+These three figures come from a characterisation deck of single 0.13 um
+devices swept in gate voltage at ss_hot_lowres and tt (schematic), run once
+through ``signoff sim`` and not kept in the project.
 
 The changes that closed both rows:
 
@@ -189,8 +246,9 @@ The changes that closed both rows:
   current, so ss_cold no longer starves while ss_hot_lowres keeps its margin.
 - The follower sits in an isolated p-well (the kit's isolbox) with its bulk on
   its source. Without body effect its gate-source voltage is about 40 mV
-  lower at the slow corners, which the sink takes as margin, and its gain
-  into 50 ohm rises by 0.6 to 0.8 dB. The box's two junctions are not
+  lower at the slow corners, which the sink takes as margin, and S21 rises by
+  0.8 to 0.9 dB (sp and op on copies of the blocks, schematic, bulk moved
+  from VSS to the source with no junction model). The box's two junctions are not
   extracted, so lna_coupling carries the kit's isolbox model at the drawn
   box's outer size (29.17 um by 7.65 um).
 - The sink is 185 um by 0.6 um (38 uA/um at tt).
@@ -458,6 +516,12 @@ the design it is read on. Fix: ``make curve`` at tt on this design, after
 which the read errs by 0.16 dB at tt and 0.84 dB at ff_cold (detector bench,
 extracted core).
 
+**Lg resonance below 8 GHz after the reroute.** Moving inv and out onto
+Metal3 changed the Miller load on the NMOS gate, and with Lg at 2.53 nH the
+resonance fell to 7.97 GHz at ff_cold against the own row's 8 GHz (whole
+sign-off run, extracted core). Fix: Lg 2.45 nH, 8.16 GHz at ff_cold, for
+0.04 dB of S21 at ss_hot.
+
 **Still open.** S21 misses 9 dB at ss_hot and ss_hot_lowres on the
 extracted core, and sits in signoff/pending with its best figure. S22, a
 stretch row, is -3.97 dB at ff_cold, because the 7 mA isolated follower's
@@ -498,6 +562,13 @@ corner, after the bank was in.
 **Crossings read 31 runs.** Once the s21_mismatch row existed, ``signoff sim
 ... sp`` ran 30 samples beside the corner and the crossings script refused
 the extra folders. The crossings and rfmode runs pass ``--samples 0``.
+
+**Pending rows left behind.** Once the headroom rows were met, the first
+whole sign-off run on the extracted core failed on the pending list itself,
+because signoff refuses a pending row under which nothing fails. Fix: the
+rows inverter_headroom and sink_headroom, and the items for the drawn core,
+the layout fault and the crossings, left signoff/pending as each was built
+and met.
 
 **Planted fault moved off the drawn core.** The earlier fault patched
 lna_core's schematic, which the extracted netlist replaces, so it would no

@@ -118,7 +118,7 @@ and every other block is the schematic.
    * - C1
      - No supply decoupling in the IP and an ideal supply in every bench.
        With 1 nH and 0.3 ohm in VDD, S21 fell from 10.80 to 6.54 dB at tt
-       and K to 0.59.
+       and K to 0.59 (sp, schematic of the first circuit).
      - serious
      - Every bench feeds VDD through 1 nH and 0.3 ohm. lna_coupling holds
        20 pF of undamped cap_cmim and 60 pF behind 7.7 ohm of rppd, which

@@ -16,7 +16,7 @@ def read(case, names):
 
 
 def test_met_and_missed():
-    figures = read("crossings_sp.log", crossings.FIGURES["sp"])
+    figures = read("crossings_sp.txt", crossings.FIGURES["sp"])
     assert figures == {"s21_min_db": 10.8041, "s11_max_db": -6.5, "k_min": 5.38, "delta_max": 0.9992}
     assert crossings.judge("s21_min_db", figures["s21_min_db"])
     assert crossings.judge("k_min", figures["k_min"])
@@ -33,7 +33,7 @@ def test_bounds_are_inclusive():
     assert not crossings.judge("nf_max_db", 5.001)
 
 
-@pytest.mark.parametrize("case", ["crossings_twice_rising.log", "crossings_twice_falling.log"])
+@pytest.mark.parametrize("case", ["crossings_twice_rising.txt", "crossings_twice_falling.txt"])
 def test_worst_of_two(case):
     figures = read(case, ["s21_min_db", "nf_max_db", "delta_max"])
     assert figures == {"s21_min_db": 9.4, "nf_max_db": 4.1, "delta_max": -1.02}
@@ -44,10 +44,10 @@ def test_worst_of_two(case):
 @pytest.mark.parametrize(
     "case, names, culprit",
     [
-        ("crossings_garbled.log", crossings.FIGURES["op"], "sink_margin_v"),
-        ("crossings_not_number.log", ["s21_min_db"], "s21_min_db"),
-        ("crossings_nan.log", ["nf_max_db"], "nf_max_db"),
-        ("crossings_missing.log", crossings.FIGURES["op"], "sink_margin_v"),
+        ("crossings_garbled.txt", crossings.FIGURES["op"], "sink_margin_v"),
+        ("crossings_not_number.txt", ["s21_min_db"], "s21_min_db"),
+        ("crossings_nan.txt", ["nf_max_db"], "nf_max_db"),
+        ("crossings_missing.txt", crossings.FIGURES["op"], "sink_margin_v"),
     ],
 )
 def test_unreadable_figure_fails(case, names, culprit):
