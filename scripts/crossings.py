@@ -7,8 +7,11 @@ import re
 import subprocess
 import sys
 
+import tomllib
+
 import numpy as np
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CONFIG = "signoff/lna.toml"
 OUTPUT = "build/crossings.txt"
 RUNS = "build/crossings"
@@ -27,18 +30,10 @@ FIGURES = {
     "op": ["inverter_margin_v", "sink_margin_v"],
 }
 
-# figure: (kind, bound), kind min or max, or max_abs for a magnitude
-LIMITS = {
-    "s21_min_db": ("min", 9.0),
-    "s11_max_db": ("max", -7.0),
-    "nf_max_db": ("max", 5.0),
-    "k_min": ("min", 1.0),
-    "delta_max": ("max_abs", 1.0),
-    "inverter_margin_v": ("min", 0.1),
-    "sink_margin_v": ("min", 0.1),
-}
-
 COLUMNS = ["s21_min_db", "s11_max_db", "nf_max_db", "k_min", "delta_max", "inverter_margin_v", "sink_margin_v"]
+
+# |delta| is judged as a magnitude, as its row prints it
+MAGNITUDES = {"delta_max"}
 
 LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=(.*)$")
 SPICE_ERROR = re.compile(r"^\s*error\b.*$", re.I | re.M)
@@ -46,6 +41,34 @@ SPICE_ERROR = re.compile(r"^\s*error\b.*$", re.I | re.M)
 
 class FigureError(Exception):
     pass
+
+
+def load_limits(config=CONFIG):
+    """(kind, bound) of each column, from the rows that hold at every corner of the sign-off configuration."""
+    rows = []
+    pending = [config]
+    while pending:
+        with open(os.path.join(ROOT, pending.pop()), "rb") as stream:
+            data = tomllib.load(stream)
+        include = data.get("include", [])
+        pending += [include] if isinstance(include, str) else include
+        rows += data.get("spec", [])
+
+    limits = {}
+    for row in rows:
+        figure = row["figure"].partition(".")[2]
+        if figure not in COLUMNS or row.get("stretch") or "corners" in row or "samples" in row:
+            continue
+        kind = "min" if "min" in row else "max"
+        limits[figure] = ("max_abs" if figure in MAGNITUDES else kind, float(row[kind]))
+
+    missing = [figure for figure in COLUMNS if figure not in limits]
+    if missing:
+        raise FigureError(f"{config}: no row holds {', '.join(missing)} at every corner")
+    return limits
+
+
+LIMITS = load_limits()
 
 
 def read_figures(text, names, source="output"):

@@ -57,3 +57,14 @@ def test_unreadable_figure_fails(case, names, culprit):
 
 def test_figure_absent_from_table_is_not_a_pass():
     assert crossings.cell("k_min", {}) == "not run"
+
+
+def test_limits_follow_the_configuration():
+    assert crossings.LIMITS["s21_min_db"] == ("min", 9.0)
+    assert crossings.LIMITS["s11_max_db"] == ("max", -7.0)
+    assert crossings.LIMITS["delta_max"] == ("max_abs", 1.0)
+
+
+def test_configuration_short_of_a_row_fails():
+    with pytest.raises(crossings.FigureError, match="nf_max_db"):
+        crossings.load_limits("tests/cases/crossings_limits_short.toml")
