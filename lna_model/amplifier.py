@@ -1,0 +1,152 @@
+import math
+from dataclasses import dataclass
+
+Z0 = 50.0
+MILLER_ITERATIONS = 40
+
+
+def series_rc(r, c, omega):
+    return r + 1 / (1j * omega * c)
+
+
+def shunt(p, node, omega):
+    return p[f"g_{node}_shunt"] + 1j * omega * p[f"c_{node}_shunt"]
+
+
+def lg_resonance(l_g, c_gate):
+    """Series resonance of Lg with the gate capacitance behind it."""
+    return 1 / (2 * math.pi * math.sqrt(l_g * c_gate))
+
+
+def lg_boost(frequency, l_g, r_g, z_coupling, y_gate):
+    """NMOS gate voltage over the voltage at the PMOS gate.
+
+    Lg with its loss, Cc and the gate form one series circuit. For a lossless
+    gate capacitance C behind Cc this is k/(1 - (f/f0)^2 + j (f/f0)/Q), k being
+    the Cc divider; the miller term makes the gate admittance complex, so the
+    divider is kept whole.
+    """
+    omega = 2 * math.pi * frequency
+    z_gate = 1 / y_gate
+    return z_gate / (r_g + 1j * omega * l_g + z_coupling + z_gate)
+
+
+def lg_branch_admittance(frequency, l_g, r_g, z_coupling, y_gate):
+    omega = 2 * math.pi * frequency
+    return 1 / (r_g + 1j * omega * l_g + z_coupling + 1 / y_gate)
+
+
+def follower_gain(gm_f, c_gs_f, g_out, c_out, y_load, omega):
+    """Source follower, output over gate, into its load admittance."""
+    return (gm_f + 1j * omega * c_gs_f) / (g_out + 1j * omega * c_out + y_load)
+
+
+def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_gd_p, c_gd_n, y_output, omega):
+    """Inverter output over its input: both transconductances into the output node.
+
+    y_output is every admittance at the output, rf and the gate-drain
+    capacitances included. The PMOS gate is the input and its source moves by
+    bounce times the input; the NMOS gate sees the Lg boost.
+    """
+    drive = (gm_p * (1 - bounce) - 1 / rf - 1j * omega * c_gd_p) + (gm_n - 1j * omega * c_gd_n) * boost
+    return -drive / y_output
+
+
+@dataclass
+class Response:
+    s21: complex
+    s11: complex
+    inverter: complex
+    boost: complex
+    follower: complex
+    cb_divider: complex
+    f0: float
+    nodes: dict
+
+
+def solve(p, frequency=4e9):
+    """S21 and S11 of the whole amplifier between 50 ohm ports."""
+    omega = 2 * math.pi * frequency
+
+    # output side: rfout node, co, follower
+    y_rfout = 1 / Z0 + shunt(p, "rfout", omega) + 1j * omega * (p["c_pad_out"] + p["c_det"]) + p["g_det"]
+    z_co = series_rc(p["r_co"], p["c_co"], omega)
+    y_load = shunt(p, "out", omega) + 1 / (z_co + 1 / y_rfout)
+    y_sink_gate = sink_gate_admittance(p, omega)
+    a_follower = follower_gain(p["gm_f"], p["c_gs_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega)
+    out_to_rfout = (1 / y_rfout) / (z_co + 1 / y_rfout)
+
+    # buffer gate through cb, with the miller share of cgs
+    y_bg = shunt(p, "bg", omega) + 1j * omega * (p["c_bg"] - p["c_gs_f"]) + 1j * omega * p["c_gs_f"] * (1 - a_follower)
+    z_cb = series_rc(p["r_cb"], p["c_cb"], omega)
+    y_cb_branch = 1 / (z_cb + 1 / y_bg)
+    cb_divider = (1 / y_bg) / (z_cb + 1 / y_bg)
+
+    # inverter, with the miller share of cgd at the nmos gate
+    y_output = p["g_inv"] + 1 / p["rf"] + 1j * omega * p["c_inv"] + shunt(p, "inv", omega) + y_cb_branch
+    z_cc = series_rc(p["r_cc"], p["c_cc"], omega)
+    y_supply = shunt(p, "vdd", omega) + 1 / (p["r_bond"] + 1j * omega * p["l_bond"])
+    gain = -(p["gm_n"] + p["gm_p"]) / y_output
+    boost = 1.0
+    for _ in range(MILLER_ITERATIONS):
+        bounce = supply_bounce(p["gm_p"], p["gm_f"] * cb_divider * gain * (1 - a_follower), y_supply)
+        y_gate = gate_admittance(p, gain / boost, omega)
+        boost = lg_boost(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
+        gain = inverter_gain(p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_gd_p"], p["c_gd_n"], y_output, omega)
+    c_gate = (y_gate / (1j * omega)).real
+    f0 = lg_resonance(p["l_g"], p["c_cc"] * c_gate / (p["c_cc"] + c_gate))
+
+    # input node: pmos gate, rf with the miller gain, the lg branch
+    y_lg_branch = lg_branch_admittance(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
+    y_in = (
+        shunt(p, "in", omega)
+        + 1j * omega * (p["c_in"] - p["c_gd_p"] - p["c_gs_p"])
+        + 1j * omega * p["c_gs_p"] * (1 - bounce)
+        + (1 / p["rf"] + 1j * omega * p["c_gd_p"]) * (1 - gain)
+        + y_lg_branch
+    )
+
+    # input network: pad, cin
+    z_in = 1 / y_in
+    z_cin = series_rc(p["r_cin"], p["c_cin"], omega)
+    y_rfin = shunt(p, "rfin", omega) + 1j * omega * p["c_pad_in"] + 1 / (z_cin + z_in)
+    z_rfin = 1 / y_rfin
+    s11 = (z_rfin - Z0) / (z_rfin + Z0)
+    rfin_per_source = z_rfin / (z_rfin + Z0)
+    in_per_rfin = z_in / (z_cin + z_in)
+
+    s21 = 2 * rfin_per_source * in_per_rfin * gain * cb_divider * a_follower * out_to_rfout
+    nodes = {
+        "y_in": y_in, "y_output": y_output, "y_load": y_load, "y_rfout": y_rfout,
+        "z_cin": z_cin, "z_co": z_co, "y_gate": y_gate, "in_per_source": rfin_per_source * in_per_rfin,
+    }
+    nodes["bounce"] = bounce
+    nodes["y_lg_branch"] = y_lg_branch
+    return Response(s21, s11, gain, boost, a_follower, cb_divider, f0, nodes)
+
+
+def sink_gate_admittance(p, omega):
+    """Extra load at the output: the sink's gate is held only by its mirror,
+    so cgd lifts it with the output and the sink's gm follows."""
+    lift = 1j * omega * p["c_gd_sink"] / (p["g_nsink"] + 1j * omega * p["c_nsink"])
+    return (p["gm_sink"] - 1j * omega * p["c_gd_sink"]) * lift
+
+
+def supply_bounce(gm_p, follower_drive, y_supply):
+    """VDD over the input voltage.
+
+    The PMOS and the follower drain both draw their signal current from VDD,
+    which the decoupling bank and the bond wire hold only to y_supply;
+    follower_drive is the follower's gate-source voltage over the input.
+    """
+    return (gm_p - follower_drive) / (y_supply + gm_p)
+
+
+def gate_admittance(p, gate_gain, omega):
+    """NMOS gate node: its gate, wire and bias resistor, and cgd times (1 - v_inv/v_ng)."""
+    miller = 1j * omega * p["c_gd_n"] * (1 - gate_gain)
+    return 1j * omega * (p["c_ng"] - p["c_gd_n"]) + miller + shunt(p, "ng", omega)
+
+
+def db(value):
+    return 20 * math.log10(abs(value))

@@ -1,0 +1,245 @@
+import math
+
+import numpy as np
+
+from lna_model import ModelError, spice
+from lna_model.netlist import instance
+
+FREQUENCY = 4e9
+LOW_FREQUENCY = 100e6
+# a linear sweep whose first point is the low frequency and whose last is 4 GHz;
+# ngspice gives one point for "lin 2"
+SWEEP_POINTS = 40
+SWEEP_SPAN = 0.3
+SWEEP_STEP = 0.002
+CORE_PORTS = ("in", "ng", "inv", "bg", "out", "vdd", "nsink", "nbias")
+COUPLING_PORTS = ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd")
+# short-circuit noise current of the core at these ports, the others held
+NOISE_PORTS = ("inv", "out")
+TOP_NODES = ("vdd", "detp", "detn")
+NODES = ("vdd", "in", "ng", "inv", "bg", "out", "nbias", "nsink", "detb", "detp", "detn")
+
+BOND_WIRE = {"l_bond": 1e-9, "r_bond": 0.3}
+SUPPLY = """
+* supply through a bond wire and its pad
+vsupply sup 0 {vdd}
+lsup sup sup_r {l_bond:g}
+rsup sup_r vdd {r_bond:g}
+vss vss 0 0
+"""
+
+
+def header(header_path, netlist_path, title, temp):
+    return (
+        f"{title}\n.include {header_path}\n.temp {temp}\n.include {netlist_path}\n"
+        f".include {spice.ROOT / 'circuits' / 'lna.spice'}\n"
+    )
+
+
+def whole(paths, folder, vdd, temp, tag):
+    """Operating point of the whole circuit, its S21 at 4 GHz, and the detector in test mode."""
+    header_path, netlist_path = paths
+    probes = {node: f"v({node})" if node in TOP_NODES else f"v(xdut.{node})" for node in NODES}
+    node_echo = "\n".join(f'let m_v_{node} = {probe}\nprint m_v_{node}' for node, probe in probes.items())
+    deck = header(header_path, netlist_path, "lna operating point and s21 for the model", temp)
+    deck += SUPPLY.format(vdd=vdd, **BOND_WIRE) + f"""
+xdut vdd vss rfin rfout te pd detp detn lna
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+.param tehold=0
+vte tedrv 0 {{tehold*{vdd}}}
+rte tedrv te 1k
+vpd pddrv 0 0
+rpd pddrv pd 1k
+rmeter detp detn 10meg
+
+.control
+op
+{node_echo}
+let m_iref = @n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
+print m_iref
+let m_idd = -i(vsupply)
+print m_idd
+sp lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let m_s21_re = real(s_2_1)
+let m_s21_im = imag(s_2_1)
+let m_s11_re = real(s_1_1)
+let m_s11_im = imag(s_1_1)
+print m_s21_re
+print m_s21_im
+print m_s11_re
+print m_s11_im
+
+alterparam tehold=1
+reset
+op
+let m_squarer_ids = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids]
+let m_squarer_gm = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[gm]
+print m_squarer_ids
+print m_squarer_gm
+ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
+let m_tap_ratio = mag(v(xdut.xdetector.tap)/v(rfout))
+let m_test_out = mag(v(rfout))
+print m_tap_ratio
+print m_test_out
+.endc
+.end
+"""
+    expect = [f"v_{node}" for node in NODES] + [
+        "iref", "idd", "s21_re", "s21_im", "s11_re", "s11_im",
+        "squarer_ids", "squarer_gm", "tap_ratio", "test_out",
+    ]
+    return dict(spice.run(deck, f"whole_{tag}", folder, expect), **BOND_WIRE)
+
+
+def held(prefix, node, volts, ac=False):
+    return f"v{prefix}_{node} {prefix}_{node} 0 dc {volts:.9g}" + (" ac 0" if ac else "")
+
+
+def admittance_echo(prefix, ports, driven, points):
+    """Echo the column of Y for the driven port: current into each port, per frequency."""
+    lines = []
+    for port in ports:
+        for index, point in enumerate(points):
+            name = f"m_{prefix}_{port}_{driven}_{index}"
+            lines.append(f"let {name}_re = -real(i(v{prefix}_{port})[{point}])")
+            lines.append(f"let {name}_im = -imag(i(v{prefix}_{port})[{point}])")
+            lines.append(f"print {name}_re")
+            lines.append(f"print {name}_im")
+    return lines
+
+
+def admittances(paths, folder, op, temp, tag):
+    """Port admittances of the core, coupling network, Lg, pads and detector input, and device noise."""
+    header_path, netlist_path = paths
+    v = {node: op[f"v_{node}"] for node in NODES}
+    v["vss"] = 0.0
+    points = (0, SWEEP_POINTS - 1)
+    deck = header(header_path, netlist_path, "lna block admittances for the model", temp)
+
+    # core, extracted
+    core_nodes = ("vdd", "vss", "in", "ng", "inv", "bg", "out", "nbias", "nsink")
+    deck += "\n* core\n"
+    deck += "xcore " + " ".join("0" if n == "vss" else f"c_{n}" for n in core_nodes) + " lna_core\n"
+    for node in core_nodes[2:] + ("vdd",):
+        if node in NOISE_PORTS:
+            deck += f"vc_{node} c_{node}_held 0 dc {v[node]:.9g} ac 0\n"
+            deck += f"vsense_{node} c_{node} c_{node}_held 0\n"
+            deck += f"hc_{node} c_{node}_noise 0 vsense_{node} 1\n"
+        else:
+            deck += held("c", node, v[node], node in CORE_PORTS) + "\n"
+
+    # coupling network
+    coupling_dc = dict(v, rfin=0.0, rfout=0.0, lgo=v["in"])
+    coupling_nodes = ("vdd", "vss", "rfin", "in", "lgo", "ng", "nbias", "inv", "bg", "out", "rfout")
+    deck += "\n* coupling\n"
+    deck += "xcoupling " + " ".join("0" if n == "vss" else f"p_{n}" for n in coupling_nodes) + " lna_coupling\n"
+    for node in coupling_nodes[2:] + ("vdd",):
+        deck += held("p", node, coupling_dc[node], node in COUPLING_PORTS) + "\n"
+
+    # gate inductor
+    deck += "\n* lg\nxlg l_a l_b lna_ind\n"
+    deck += held("l", "a", v["in"], True) + "\n" + held("l", "b", v["in"], True) + "\n"
+
+    # pads, from the top level
+    deck += "\n* pads\n"
+    for pad, node in (("xpadin", "rfin"), ("xpadout", "rfout")):
+        _, model, parameters = instance("circuits/lna.spice", pad)
+        deck += f"{pad} q_{node} 0 {model} {parameters}\n" + held("q", node, 0.0, True) + "\n"
+
+    # detector input in normal mode
+    detector_nodes = ("vdd", "vss", "rfout", "detb", "detp", "detn")
+    detector_dc = dict(v, rfout=0.0)
+    deck += "\n* detector\n"
+    deck += "xdetector " + " ".join("0" if n == "vss" else f"d_{n}" for n in detector_nodes) + " lna_detector\n"
+    for node in detector_nodes[2:] + ("vdd",):
+        deck += held("d", node, detector_dc[node], node == "rfout") + "\n"
+
+    # device probes at the core's node voltages, for the branch currents
+    deck += "\n* device probes\n"
+    probes = {
+        "inverter_n": ("xmn1", {"d": v["inv"], "g": v["ng"], "s": 0.0, "b": 0.0}),
+        "inverter_p": ("xmp1", {"d": v["inv"], "g": v["in"], "s": v["vdd"], "b": v["vdd"]}),
+        "follower": ("xmsf", {"d": v["vdd"], "g": v["bg"], "s": v["out"], "b": v["out"]}),
+        "sink": ("xmsk", {"d": v["out"], "g": v["nsink"], "s": 0.0, "b": 0.0}),
+    }
+    for probe, (device, bias) in probes.items():
+        _, model, parameters = instance("circuits/lna_core.spice", device)
+        deck += f"x{probe} {probe}_dd {probe}_g {probe}_s {probe}_b {model} {parameters}\n"
+        deck += f"v{probe}_sense {probe}_d {probe}_dd 0\n"
+        for terminal, volts in bias.items():
+            deck += f"v{probe}_{terminal} {probe}_{terminal} 0 dc {volts:.9g}\n"
+
+    control = ["op"]
+    for probe, (device, _) in probes.items():
+        for quantity in ("gm", "gds", "ids"):
+            control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance('circuits/lna_core.spice', device)[1]}[{quantity}]")
+            control.append(f'print m_{probe}_{quantity}')
+    ports = {"c": CORE_PORTS, "p": COUPLING_PORTS, "l": ("a", "b"), "d": ("rfout",)}
+    for index in range(max(len(group) for group in ports.values())):
+        driven = {prefix: group[index] for prefix, group in ports.items() if index < len(group)}
+        if index < 2:
+            driven.update({"q": ("rfin", "rfout")[index]})
+        for prefix, port in driven.items():
+            control.append(f"alter @v{prefix}_{port}[acmag] = 1")
+        control.append(f"ac lin {SWEEP_POINTS} {LOW_FREQUENCY:g} {FREQUENCY:g}")
+        for prefix, port in driven.items():
+            group = ports.get(prefix, (port,))
+            control += admittance_echo(prefix, group, port, points)
+            control.append(f"alter @v{prefix}_{port}[acmag] = 0")
+    for node in NOISE_PORTS:
+        control.append(f"noise v(c_{node}_noise) vc_in lin 1 {FREQUENCY:g} {FREQUENCY:g}")
+        control.append(f"let m_noise_{node} = onoise_spectrum^2")
+        control.append(f"print m_noise_{node}")
+        control.append("setplot const")
+    deck += "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
+    expect = [f"{probe}_ids" for probe in probes] + [f"noise_{node}" for node in NOISE_PORTS]
+    return spice.run(deck, f"blocks_{tag}", folder, expect)
+
+
+def transfer_sweeps(paths, folder, op, temp, tag, boost, inverter_load, follower_load):
+    """DC transfer of the inverter and the follower about the operating point.
+
+    The inverter's inputs move together, the NMOS gate by the magnitude of the
+    Lg boost, and its output works into inverter_load (ohm) returned to the
+    operating voltage, so the sweep has the 4 GHz gain. The follower drives
+    follower_load the same way.
+    """
+    header_path, netlist_path = paths
+    v = {node: op[f"v_{node}"] for node in NODES}
+    core_nodes = ("vdd", "vss", "in", "ng", "inv", "bg", "out", "nbias", "nsink")
+    deck = header(header_path, netlist_path, "lna stage transfers for the model", temp)
+    deck += "vsweep sweep 0 0\n"
+
+    # inverter
+    deck += "xinverter " + " ".join("0" if n == "vss" else f"i_{n}" for n in core_nodes) + " lna_core\n"
+    deck += f"ei_in i_in i_in0 sweep 0 1\nvi_in0 i_in0 0 dc {v['in']:.9g}\n"
+    deck += f"ei_ng i_ng i_ng0 sweep 0 {boost:.9g}\nvi_ng0 i_ng0 0 dc {v['ng']:.9g}\n"
+    deck += f"ri_load i_inv i_inv0 {inverter_load:.9g}\nvi_inv0 i_inv0 0 dc {v['inv']:.9g}\n"
+    for node in ("vdd", "bg", "out", "nbias", "nsink"):
+        deck += held("i", node, v[node]) + "\n"
+
+    # follower
+    deck += "xfollower " + " ".join("0" if n == "vss" else f"f_{n}" for n in core_nodes) + " lna_core\n"
+    deck += f"ef_bg f_bg f_bg0 sweep 0 1\nvf_bg0 f_bg0 0 dc {v['bg']:.9g}\n"
+    deck += f"rf_load f_out f_out0 {follower_load:.9g}\nvf_out0 f_out0 0 dc {v['out']:.9g}\n"
+    for node in ("vdd", "in", "ng", "inv", "nbias", "nsink"):
+        deck += held("f", node, v[node]) + "\n"
+
+    deck += f"""
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+dc vsweep {-SWEEP_SPAN:g} {SWEEP_SPAN:g} {SWEEP_STEP:g}
+wrdata transfer_{tag}.dat v(i_inv) v(f_out)
+let m_points = length(v(i_inv))
+print m_points
+.endc
+.end
+"""
+    figures = spice.run(deck, f"transfer_{tag}", folder, ["points"])
+    table = np.loadtxt(folder / f"transfer_{tag}.dat", skiprows=1)
+    if table.ndim != 2 or table.shape[0] != int(figures["points"]) or table.shape[1] < 3:
+        raise ModelError(f"{folder / f'transfer_{tag}.dat'}: {table.shape} where {int(figures['points'])} rows of 3 are expected")
+    return table[:, 0], table[:, 1] - v["inv"], table[:, 2] - v["out"]

@@ -1,0 +1,167 @@
+import json
+import math
+from pathlib import Path
+
+from lna_model import ModelError
+from lna_model.blocks import FREQUENCY
+
+BOLTZMANN = 1.380649e-23
+CHARGE = 1.602176634e-19
+
+# name: (unit, block run that gives it)
+PARAMETERS = {
+    "temp": ("C", "corner"),
+    "vdd": ("V", "corner"),
+    "gm_n": ("S", "core, Y(inv, ng) at 100 MHz"),
+    "gm_p": ("S", "core, Y(inv, in) at 100 MHz, with 1/rf added back"),
+    "rf": ("ohm", "core, Y(in, inv) at 100 MHz"),
+    "g_inv": ("S", "core, Y(inv, inv) at 100 MHz, less 1/rf"),
+    "c_inv": ("F", "core, Y(inv, inv) at 4 GHz"),
+    "c_in": ("F", "core, Y(in, in) at 4 GHz"),
+    "c_gd_p": ("F", "core, Y(in, inv) at 4 GHz"),
+    "c_gs_p": ("F", "core, Y(in, vdd) at 4 GHz"),
+    "c_ng": ("F", "core, Y(ng, ng) at 4 GHz"),
+    "c_gd_n": ("F", "core, Y(ng, inv) at 4 GHz"),
+    "gm_f": ("S", "core, Y(out, bg) at 100 MHz"),
+    "g_out": ("S", "core, Y(out, out) at 100 MHz"),
+    "c_out": ("F", "core, Y(out, out) at 4 GHz"),
+    "c_bg": ("F", "core, Y(bg, bg) at 4 GHz"),
+    "c_gs_f": ("F", "core, Y(bg, out) at 4 GHz"),
+    "gm_sink": ("S", "core, Y(out, nsink) at 100 MHz"),
+    "c_gd_sink": ("F", "core, Y(nsink, out) at 4 GHz"),
+    "g_nsink": ("S", "core, Y(nsink, nsink) at 100 MHz"),
+    "c_nsink": ("F", "core, Y(nsink, nsink) at 4 GHz"),
+    "l_bond": ("H", "bench supply, the bond wire every bench feeds VDD through"),
+    "r_bond": ("ohm", "bench supply, the pad resistance in series with the bond wire"),
+    "l_g": ("H", "lna_ind, Y(a, b) at 4 GHz"),
+    "r_g": ("ohm", "lna_ind, Y(a, b) at 4 GHz"),
+    "c_pad_in": ("F", "pad at RFIN, 4 GHz"),
+    "c_pad_out": ("F", "pad at RFOUT, 4 GHz"),
+    "g_det": ("S", "lna_detector at RFOUT in normal mode, 4 GHz"),
+    "c_det": ("F", "lna_detector at RFOUT in normal mode, 4 GHz"),
+    "i2_inverter": ("A2/Hz", "core, noise current into inv at 4 GHz, less that of rf"),
+    "i2_buffer": ("A2/Hz", "core, noise current into out at 4 GHz"),
+    "n_squarer": ("", "whole circuit in test mode, squarer Id over gm Ut"),
+    "tap": ("", "whole circuit in test mode, v(tap)/v(RFOUT) at 4 GHz"),
+    "iref": ("A", "whole circuit, bias reference branch"),
+    "i_stack": ("A", "inverter NMOS probe, drain current"),
+    "i_follower": ("A", "follower probe, drain current"),
+}
+for series in ("cin", "cc", "cb", "co"):
+    PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series} at 4 GHz")
+    PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series} at 4 GHz")
+for node in ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd"):
+    PARAMETERS[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz")
+    PARAMETERS[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz")
+
+
+def thermal_voltage(temp):
+    return BOLTZMANN * (temp + 273.15) / CHARGE
+
+
+def fit(whole, blocks, vdd, temp):
+    """Named model parameters from the figures of the whole-circuit and block runs."""
+    omega = 2 * math.pi * FREQUENCY
+
+    def y(prefix, row, column, point):
+        key = f"{prefix}_{row}_{column}_{point}"
+        return complex(blocks[f"{key}_re"], blocks[f"{key}_im"])
+
+    def core(row, column, point):
+        return y("c", row, column, point)
+
+    def coupling(row, column):
+        return y("p", row, column, 1)
+
+    kt4 = 4 * BOLTZMANN * (temp + 273.15)
+    p = {"temp": temp, "vdd": vdd}
+
+    # inverter and follower
+    p["rf"] = -1 / core("in", "inv", 0).real
+    p["gm_n"] = core("inv", "ng", 0).real
+    p["gm_p"] = core("inv", "in", 0).real + 1 / p["rf"]
+    p["g_inv"] = core("inv", "inv", 0).real - 1 / p["rf"]
+    p["c_inv"] = core("inv", "inv", 1).imag / omega
+    p["c_in"] = core("in", "in", 1).imag / omega
+    p["c_gd_p"] = -core("in", "inv", 1).imag / omega
+    p["c_gs_p"] = -core("in", "vdd", 1).imag / omega
+    p["c_ng"] = core("ng", "ng", 1).imag / omega
+    p["c_gd_n"] = -core("ng", "inv", 1).imag / omega
+    p["gm_f"] = -core("out", "bg", 0).real
+    p["g_out"] = core("out", "out", 0).real
+    p["c_out"] = core("out", "out", 1).imag / omega
+    p["c_bg"] = core("bg", "bg", 1).imag / omega
+    p["c_gs_f"] = -core("bg", "out", 1).imag / omega
+    p["gm_sink"] = core("out", "nsink", 0).real
+    p["c_gd_sink"] = -core("nsink", "out", 1).imag / omega
+    p["g_nsink"] = core("nsink", "nsink", 0).real
+    p["c_nsink"] = core("nsink", "nsink", 1).imag / omega
+
+    # series elements as r + 1/(j omega c), shunts as g + j omega c
+    for series, (a, b) in {"cin": ("rfin", "in"), "cc": ("lgo", "ng"), "cb": ("inv", "bg"), "co": ("out", "rfout")}.items():
+        impedance = -1 / coupling(a, b)
+        p[f"r_{series}"] = impedance.real
+        p[f"c_{series}"] = -1 / (omega * impedance.imag)
+    ports = ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd")
+    for node in ports:
+        shunt = sum(coupling(node, other) for other in ports)
+        p[f"g_{node}_shunt"] = shunt.real
+        p[f"c_{node}_shunt"] = shunt.imag / omega
+
+    p["l_bond"] = whole["l_bond"]
+    p["r_bond"] = whole["r_bond"]
+    impedance = -1 / y("l", "a", "b", 1)
+    p["r_g"] = impedance.real
+    p["l_g"] = impedance.imag / omega
+    p["c_pad_in"] = y("q", "rfin", "rfin", 1).imag / omega
+    p["c_pad_out"] = y("q", "rfout", "rfout", 1).imag / omega
+    p["g_det"] = y("d", "rfout", "rfout", 1).real
+    p["c_det"] = y("d", "rfout", "rfout", 1).imag / omega
+
+    # noise and currents
+    p["i2_inverter"] = blocks["noise_inv"] - kt4 / p["rf"]
+    p["i2_buffer"] = blocks["noise_out"]
+    p["i_stack"] = blocks["inverter_n_ids"]
+    p["i_follower"] = blocks["follower_ids"]
+    p["iref"] = whole["iref"]
+
+    # squarer
+    p["n_squarer"] = whole["squarer_ids"] / (whole["squarer_gm"] * thermal_voltage(temp))
+    p["tap"] = whole["tap_ratio"]
+    check(p, "block runs")
+    return p
+
+
+def check(p, source):
+    missing = [name for name in PARAMETERS if name not in p]
+    if missing:
+        raise ModelError(f"{source}: no {', '.join(missing)}")
+    unknown = [name for name in p if name not in PARAMETERS]
+    if unknown:
+        raise ModelError(f"{source}: unknown parameter {', '.join(unknown)}")
+    for name, value in p.items():
+        if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+            raise ModelError(f"{source}: {name} = {value!r} is not a finite number")
+
+
+def write(path, p):
+    check(p, path)
+    rows = {name: {"value": p[name], "unit": unit, "run": run} for name, (unit, run) in PARAMETERS.items()}
+    Path(path).write_text(json.dumps(rows, indent=1) + "\n")
+
+
+def read(path):
+    try:
+        rows = json.loads(Path(path).read_text())
+    except FileNotFoundError:
+        raise ModelError(f"{path}: parameter file not found") from None
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise ModelError(f"{path}: can't read parameters ({error})") from None
+    if not isinstance(rows, dict):
+        raise ModelError(f"{path}: parameters must be a table")
+    try:
+        p = {name: row["value"] for name, row in rows.items()}
+    except (TypeError, KeyError):
+        raise ModelError(f"{path}: each parameter needs a value") from None
+    check(p, path)
+    return p
