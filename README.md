@@ -107,7 +107,12 @@ Two commands do all the set-up:
 
 Other targets: `make signoff` runs the whole sign-off of both configurations,
 and `make curve` regenerates the detector's conversion curve
-(benches/detector_curve.csv) at tt.
+(benches/detector_curve.csv) at tt. `make datasheet` runs sp and noise at the
+five corners and draws the datasheet's plots into doc (datasheet_*.png) with
+the table of S21 out of band (doc/datasheet_out_of_band.txt). It also plots
+gain, noise figure and detector-read error against temperature from the model
+sweep build/model/sweep.csv, and exits non-zero when that file is missing,
+after the plots of the transistor runs are written.
 The design targets below only run testbenches and tabulate their figures.
 
 | Target | Runs | Writes |
@@ -140,8 +145,8 @@ remains of their extracted wiring capacitance is the coupling between the
 PCells' own Metal1 source and drain strips.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
-with numpy, scipy and scikit-rf (installed by `make` into .venv), and
-`signoff`, the project's sign-off command. The last line of
+with numpy, scipy, scikit-rf, matplotlib and Pillow (installed by `make` into
+.venv), and `signoff`, the project's sign-off command. The last line of
 `signoff run signoff/lna.toml` is the verdict, and only SIGNOFF PASS is signed
 off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 
@@ -153,7 +158,7 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 | benches/ | ngspice testbenches and the post scripts that measure them |
 | lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3 |
 | layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
-| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs and the rfmode comparison |
+| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison and the datasheet generator |
 | signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults), one in the bias block and one in the layout script |
-| doc/ | design review, design notes and the picture of the core's layout |
+| doc/ | design review, design notes, the picture of the core's layout and the datasheet's plots |
