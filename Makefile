@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode datasheet signoff layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode datasheet model-sweep signoff layout layout-png clean
 
 all: typical
 
@@ -42,6 +42,10 @@ crossings: venv layout
 # s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
 rfmode: venv
 	$(BIN)/python scripts/rfmode.py
+
+# model against supply and temperature at every corner, build/model/sweep.csv
+model-sweep: venv layout
+	$(BIN)/python scripts/model_sweep.py
 
 # datasheet plots and out-of-band table, sp and noise at five corners and the model sweep
 datasheet: venv layout
