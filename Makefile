@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode signoff layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode signoff compression layout layout-png clean
 
 all: typical
 
@@ -42,6 +42,10 @@ crossings: venv layout
 # s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
 rfmode: venv
 	$(BIN)/python scripts/rfmode.py
+
+# input 1 dB compression at 4 GHz and tt, from a power sweep of one tone
+compression: venv layout
+	$(BIN)/python scripts/compression.py
 
 signoff: venv layout
 	signoff run signoff/lna_core.toml
