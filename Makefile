@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode signoff compression layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode signoff compression detector-spot layout layout-png clean
 
 all: typical
 
@@ -46,6 +46,10 @@ rfmode: venv
 # input 1 dB compression at 4 GHz and tt, from a power sweep of one tone
 compression: venv layout
 	$(BIN)/python scripts/compression.py
+
+# detector read of the gain at tt, -40 and 105 C, through the curve taken at 27 C
+detector-spot: venv layout
+	$(BIN)/python scripts/detector_spot.py
 
 signoff: venv layout
 	signoff run signoff/lna_core.toml
