@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode signoff compression detector-spot layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode signoff compression detector-spot touchstone layout layout-png clean
 
 all: typical
 
@@ -50,6 +50,10 @@ compression: venv layout
 # detector read of the gain at tt, -40 and 105 C, through the curve taken at 27 C
 detector-spot: venv layout
 	$(BIN)/python scripts/detector_spot.py
+
+# s-parameters at every locked corner, as build/touchstone/lna_CORNER.s2p
+touchstone: venv layout
+	$(BIN)/python scripts/touchstone.py
 
 signoff: venv layout
 	signoff run signoff/lna_core.toml
