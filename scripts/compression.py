@@ -36,7 +36,7 @@ def amplitude_text(level):
 
 
 def read_level(level):
-    folder = os.path.join(ROOT, RUNS, f"tt_tone_amp_{amplitude_text(level)}")
+    folder = os.path.join(RUNS, f"tt_tone_amp_{amplitude_text(level)}")
     figures = post.read_figures(os.path.join(folder, "post.log"), FIGURES)
     if abs(figures["pin_dbm"] - level) > PIN_TOLERANCE_DB:
         raise MeasurementError(f"{folder}: pin_dbm = {figures['pin_dbm']:.4f}, {level:g} dBm was asked")
@@ -51,9 +51,8 @@ def table(rows):
 
 
 def write_csv(rows):
-    path = os.path.join(ROOT, TABLE)
-    os.makedirs(os.path.dirname(path), exist_ok=True)
-    with open(path, "w") as stream:
+    os.makedirs(os.path.dirname(TABLE), exist_ok=True)
+    with open(TABLE, "w") as stream:
         stream.write(",".join(FIGURES) + "\n")
         for figures in rows:
             stream.write(",".join(f"{figures[name]:.4f}" for name in FIGURES) + "\n")
@@ -68,12 +67,13 @@ def main():
     parser.add_argument("--fine-to", type=float, default=-10)
     parser.add_argument("--fine-step", type=float, default=1)
     arguments = parser.parse_args()
+    os.chdir(ROOT)
 
     sweep = levels(arguments)
     command = ["signoff", "sim", "signoff/lna.toml", "compression", "--corner", "tt", "--samples", "0",
                "--at", "tone_amp=" + ",".join(amplitude_text(level) for level in sweep)]
     print(" ".join(command), flush=True)
-    result = subprocess.run(command, cwd=ROOT)
+    result = subprocess.run(command)
 
     rows = []
     failed = []
@@ -101,14 +101,14 @@ def main():
     report += ["", "run:", "  " + " ".join(command)]
     text = "\n".join(report) + "\n"
 
-    with open(os.path.join(ROOT, OUTPUT), "w") as stream:
+    with open(OUTPUT, "w") as stream:
         stream.write(text)
     print(text, end="")
 
     # a stale table must not reach the datasheet
     if failed:
-        if os.path.exists(os.path.join(ROOT, TABLE)):
-            os.remove(os.path.join(ROOT, TABLE))
+        if os.path.exists(TABLE):
+            os.remove(TABLE)
         return 1
     write_csv(rows)
     return 0

@@ -24,7 +24,7 @@ HEADER = (
 
 def run_folder(temperature):
     folders = []
-    for folder in glob.glob(os.path.join(ROOT, RUNS, "tt_temp_*")):
+    for folder in glob.glob(os.path.join(RUNS, "tt_temp_*")):
         try:
             if float(os.path.basename(folder).removeprefix("tt_temp_")) == temperature:
                 folders.append(folder)
@@ -53,12 +53,13 @@ def table(rows):
 
 
 def main():
+    os.chdir(ROOT)
     command = ["signoff", "sim", "signoff/lna.toml", "detector", "--corner", "tt", "--samples", "0",
                "--at", "temp=" + ",".join(str(temperature) for temperature in TEMPERATURES)]
     print(" ".join(command), flush=True)
 
     # signoff sim exits with 1 when a row misses, so only missing figures mark a failed run
-    result = subprocess.run(command, cwd=ROOT)
+    result = subprocess.run(command)
 
     rows = []
     failed = []
@@ -69,13 +70,14 @@ def main():
             rows.append((temperature, None))
             failed.append(f"{temperature} C: {error}")
 
-    report = [HEADER, "", *table(rows), "", "run:", "  " + " ".join(command)]
+    report = [HEADER, "", *table(rows)]
     if failed:
         report += ["", f"failed runs (signoff sim exit code {result.returncode}):"]
         report += [f"  {line}" for line in failed]
+    report += ["", "run:", "  " + " ".join(command)]
     text = "\n".join(report) + "\n"
 
-    with open(os.path.join(ROOT, OUTPUT), "w") as stream:
+    with open(OUTPUT, "w") as stream:
         stream.write(text)
     print(text, end="")
     return 1 if failed else 0
