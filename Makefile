@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode datasheet model-sweep signoff layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep datasheet signoff layout layout-png clean
 
 all: typical
 
@@ -42,6 +42,18 @@ crossings: venv layout
 # s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
 rfmode: venv
 	$(BIN)/python scripts/rfmode.py
+
+# input 1 dB compression at 4 GHz and tt, from a power sweep of one tone
+compression: venv layout
+	$(BIN)/python scripts/compression.py
+
+# detector read of the gain at tt, -40 and 105 C, through the curve taken at 27 C
+detector-spot: venv layout
+	$(BIN)/python scripts/detector_spot.py
+
+# s-parameters at every locked corner, as build/touchstone/lna_CORNER.s2p
+touchstone: venv layout
+	$(BIN)/python scripts/touchstone.py
 
 # model against supply and temperature at every corner, build/model/sweep.csv
 model-sweep: venv layout
