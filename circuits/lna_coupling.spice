@@ -9,7 +9,7 @@ xcin in rfin vss cap_rfcmim w=57u l=57u
 xcc lgo ng cap_cmim w=36u l=36u
 * cap_cmim has no bottom plate; 16 fF is the kit's cap_rfcmim figure for 36 um
 xwcc lgo vss cparasitic c=16f
-* gate bias from the mirror; 15 k sets a 50 ns time constant with cc, so the
+* gate bias from the mirror; 15 k sets a 30 ns time constant with cc, so the
 * gate follows the mirror within 1 us of a pd release at ss_cold
 xrng nbias ng vss rhigh w=0.5u l=5u
 

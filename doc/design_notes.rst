@@ -348,8 +348,118 @@ at 2.4 GHz and 8.9 dB at 7 GHz, with its peak of 14.1 dB at 2.13 GHz, 3 dB
 above its value at 5 GHz. Interferers below the band therefore gain more
 than the signal. No row holds this.
 
+Model
+-----
+
+The package lna_model computes S21, S11, noise figure, input compression,
+IIP3 and the detector's rise at 4 GHz. The model bench
+(``python3 -m lna_model.bench``, the bench model of signoff/lna.toml) runs at
+each corner. It simulates the whole circuit for its operating point and its
+S21, then the blocks at that operating point, fits the parameters, writes
+them with the run that gives each (parameters_*.json in the run folder) and
+prints s21_error_db. The block runs are the port admittances of the
+extracted core at 100 MHz and 4 GHz, those of lna_coupling, Lg, the pads and
+the detector input at 4 GHz, the core's short-circuit noise currents at the
+inverter output and the follower output, DC sweeps of the inverter and the
+follower about their operating points, and the squarer's current and gm in
+test mode.
+
+The equations follow the signal. The Lg branch is a series circuit of Lg, its
+loss, Cc and the NMOS gate, so the gate sees k/(1 - (f/f0)^2 + j (f/f0)/Q)
+when its admittance is a plain capacitance. The inverter gain is the sum of
+gm_p and the boosted gm_n into every admittance at its output, with Rf and
+both gate-drain capacitances. The input admittance is Rf times (1 - A) in
+parallel with the PMOS gate and the Lg branch, and it sets S11 and the share
+of the source reaching the input. The follower's gain into 50 ohm, Co and
+the detector tap closes S21. Two loops are solved by iteration: the Miller
+term at the NMOS gate, and the supply bounce, because the PMOS and the
+follower drain draw their signal current through the decoupling bank and
+the bond wire. The noise figure solves the input, the NMOS gate and the
+inverter output as three nodes for Rf, the inverter's channel noise, Lg's
+loss and the buffer's noise referred back. Compression cascades the
+third-order terms of the two swept stages. The squarer's source rises by
+Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over gm Ut.
+
+``signoff run signoff/lna.toml`` gives a model S21 error of 0.077 dB at tt,
+0.127 dB at ss_hot, 0.116 dB at ss_hot_lowres, 0.087 dB at ss_cold and
+0.052 dB at ff_cold, against the 0.7 dB of the row model_s21. ``make
+model-sweep`` runs the bench at 1.08, 1.2 and 1.32 V at every corner, and the
+model stays within 0.13 dB of the transistors' S21 at all 75 points
+(doc/model_sweep.txt).
+
+The other figures were compared at tt, 1.2 V and 27 C:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Transistor run
+   * - S21 at 4 GHz (dB)
+     - 12.41
+     - 12.33
+     - model bench, whole circuit
+   * - Noise figure at 4 GHz (dB)
+     - 2.59
+     - 2.86
+     - noise bench of signoff run
+   * - Input 1 dB compression (dBm)
+     - -16.07
+     - -15.58
+     - ``make compression``
+   * - IIP3 (dBm)
+     - -6.44
+     - -5.26
+     - iip3 bench of signoff run
+   * - Detector-read gain error, 27 C (dB)
+     - -0.37
+     - 0.16 (magnitude)
+     - detector bench of signoff run
+   * - Detector-read gain error, -40 C (dB)
+     - +0.60
+     - +0.96
+     - ``make detector-spot``
+   * - Detector-read gain error, 105 C (dB)
+     - -1.27
+     - -1.17
+     - ``make detector-spot``
+
+The noise figure leaves out the DC blocks' substrate loss, the bias
+resistors and the bias block, and falls 0.27 dB short of the transistors.
+The squarer runs at about 90 mV of drain-source voltage and near
+moderate inversion, where Id over gm Ut overstates the slope factor, so the
+model's rise is 6% low and its read 0.37 dB low at the point where the curve
+was taken. The spread of the read over temperature is modelled to within
+0.4 dB, and the model's stretch row detector_gain_temperature (at most
+1.5 dB over -40 to 105 C) is missed at ff_cold with 1.99 dB, of which the
+0.37 dB offset is part. The transistors at tt read 0.96 dB high at -40 C and
+1.17 dB low at 105 C, so the read is only to be used near 27 C, as the
+specification holds it.
+
+**Planted model fault.** tests/faults/reference_resistor_long.patch types the
+bias reference resistor at twice its length in lna_bias, a block that stays
+schematic. The model bench on a patched copy at tt fitted a reference current
+of 41.9 uA against 96.2 uA, a stack current of 1.85 mA against 3.98 mA and a
+model S21 at 4 GHz of 8.73 dB against 12.41 dB, while still agreeing with the
+transistors within 0.14 dB. The fault is caught by s21_typical (6.97 dB on the
+transistors), and ``signoff run signoff/lna.toml`` reports both planted
+faults caught.
+
 Runs outside CI
 ---------------
+
+**Compression.** ``make compression`` sweeps one 4 GHz tone from -40 to
+-2 dBm at tt on the extracted core and records doc/compression_tt.txt: a
+small-signal gain of 12.32 dB and an input 1 dB compression of -15.58 dBm.
+
+**Detector read over temperature.** ``make detector-spot`` runs the detector
+bench at tt at -40 and 105 C and records doc/detector_temperature_tt.txt,
+set beside the model above.
+
+**Model sweep.** ``make model-sweep`` runs the model bench at the three
+supplies at every corner (doc/model_sweep.txt), and ``make datasheet`` plots
+it.
 
 **Crossings.** ``make crossings`` runs sp, noise and op at the crossings of
 the ranges that no locked corner holds (extracted core):
@@ -521,6 +631,31 @@ Metal3 changed the Miller load on the NMOS gate, and with Lg at 2.53 nH the
 resonance fell to 7.97 GHz at ff_cold against the own row's 8 GHz (whole
 sign-off run, extracted core). Fix: Lg 2.45 nH, 8.16 GHz at ff_cold, for
 0.04 dB of S21 at ss_hot.
+
+**Model S21 1.7 dB high.** The first model put the Miller term of the NMOS
+gate into its capacitance and dropped the real part. The inverter gain has a
+phase of about 115 degrees at 4 GHz, so cgd times (1 - A) is mostly a
+conductance, which loads the Lg branch (6.2 mS against 0.3 mS). Fix: the gate
+admittance is kept complex (model bench at tt, 13.99 dB against 12.33 dB on
+the transistors, then 12.61 dB).
+
+**Model S21 0.3 dB high after that.** Composing the measured block
+admittances into one nodal solution gave the transistors' S21 only once the
+sink's gate was left free and the supply was given its bond wire. The sink
+gate is held by nothing at RF but its mirror, so its cgd lifts it with the
+output and its gm loads the follower (0.4 dB), and the PMOS and the follower
+drain move VDD (0.19 dB the other way). Fix: both are terms of the model
+(0.08 dB at tt).
+
+**Model noise figure 0.4 dB high.** Solving the input and the inverter output
+as two nodes missed the channel noise that returns to the NMOS gate through
+cgd. Fix: three nodes, checked against a nodal solution of the block
+admittances, 2.59 dB against 2.86 dB on the transistors.
+
+**Squarer slope from gms.** Taking the squarer's thermal voltage as Id over
+gms and n as gms over gm made the rise 28% high, because at 90 mV of
+drain-source voltage gds is most of gms. Fix: back to n as Id over gm Ut
+(6% low).
 
 **Still open.** S21 misses 9 dB at ss_hot and ss_hot_lowres on the
 extracted core, and sits in signoff/pending with its best figure. S22, a

@@ -170,9 +170,9 @@ and every other block is the schematic.
      - S21 peaks below the band, so interferers below 3.1 GHz gain more
        than the signal.
      - minor
-     - No row holds it. The gain at 1, 2.4 and 7 GHz is recorded in the
-       design notes and goes into the datasheet.
-     - sp bench, design notes
+     - No row holds it. The gain at 1, 2.4 and 7 GHz at every corner is
+       given in the datasheet.
+     - ``make datasheet`` (doc/datasheet_out_of_band.txt), design notes
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful

@@ -68,9 +68,10 @@ lna_core as extracted by Magic.
 | Supply power, normal mode | at most 17 mW | 13.91 mW | tt | met |
 | Detector-read gain error, 27 C | at most 1.5 dB | 0.84 dB | ff_cold | met |
 | Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.35 dB | tt | met |
-| Model S21 error at 4 GHz | at most 0.7 dB | | | model not built, pending |
+| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.13 dB | ss_hot | met |
 | IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.26 dBm | tt | met |
 | S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -3.97 dB | ff_cold | missed |
+| Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 1.99 dB | ff_cold, 105 C | missed |
 
 S21 by corner is 11.08 dB at tt, 7.77 dB at ss_hot, 7.84 dB at ss_hot_lowres,
 9.49 dB at ss_cold and 12.54 dB at ff_cold. At the hot slow corners the
@@ -93,6 +94,25 @@ neighbouring blocks in place (at least 7.91 dB at ss_hot against a limit of
 
 ![lna_core layout](doc/lna_core_layout.png)
 
+The model (lna_model, fitted at each corner to block runs of the extracted
+core) gives at tt an S21 at 4 GHz of 12.41 dB against 12.33 dB on the
+transistors, a noise figure of 2.59 dB at 4 GHz against 2.86 dB, an input
+1 dB compression of -16.07 dBm against -15.58 dBm (`make compression`) and an
+IIP3 of -6.44 dBm against -5.26 dBm. Its S21 stays within 0.13 dB of the
+transistors from 1.08 to 1.32 V and -40 to 105 C at every corner
+(`make model-sweep`, doc/model_sweep.txt). Its predicted detector-read error
+over temperature includes a 0.37 dB offset of its own at tt and 27 C, and the
+transistors at tt read 0.96 dB high at -40 C and 1.17 dB low at 105 C
+(`make detector-spot`). The design notes compare the two.
+
+Both planted faults are caught in that run: the sink mirror typed ten times
+too wide (sink_headroom) and the bias reference resistor typed at twice its
+length, which the model follows to 8.73 dB of S21 at tt and which
+s21_typical catches. The layout fault is caught by LVS in
+`signoff run signoff/lna_core.toml`.
+
+The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
+
 The open items, each with its best figure and reason, are listed in
 signoff/pending.
 
@@ -103,7 +123,7 @@ Two commands do all the set-up:
 | Command | What it does |
 |---|---|
 | `make` | draws the core, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
-| `make test` | builds the Python environment and runs the tests of the measurement code |
+| `make test` | builds the Python environment and runs the tests of the measurement code and the model |
 
 Other targets: `make signoff` runs the whole sign-off of both configurations,
 and `make curve` regenerates the detector's conversion curve
@@ -112,7 +132,8 @@ five corners and draws the datasheet's plots into doc (datasheet_*.png) with
 the table of S21 out of band (doc/datasheet_out_of_band.txt). It also plots
 gain, noise figure and detector-read error against temperature from the model
 sweep build/model/sweep.csv, and exits non-zero when that file is missing,
-after the plots of the transistor runs are written.
+after the plots of the transistor runs are written, so `make model-sweep`
+comes first.
 The design targets below only run testbenches and tabulate their figures.
 
 | Target | Runs | Writes |
@@ -120,6 +141,10 @@ The design targets below only run testbenches and tabulate their figures.
 | `make crossings` | sp, noise and op at the crossings of the supply, temperature and process ranges that no locked corner holds, judged against the locked limits | build/crossings.txt |
 | `make rfmode` | sp and noise at tt on the schematic, as drawn and with rfmode=1 on xmp1, xmn1 and xmsf in a copy under build/rfmode | build/rfmode.txt |
 | `make budget` | benches/op_budget.sp at tt on the schematic: the inverter output capacitance by device and the inverter gm | build/signoff/lna.sim.op_budget |
+| `make compression` | benches/compression.sp at tt, one 4 GHz tone from -40 to -2 dBm, and the input 1 dB point | doc/compression_tt.txt, build/compression_tt.csv |
+| `make detector-spot` | the detector bench at tt at -40 and 105 C, read through the curve taken at 27 C | doc/detector_temperature_tt.txt |
+| `make touchstone` | sp at the five corners | build/touchstone/lna_CORNER.s2p |
+| `make model-sweep` | the model bench at 1.08, 1.2 and 1.32 V at every corner, each run fitting the model from -40 to 105 C | build/model/sweep.csv, doc/model_sweep.txt |
 
 The crossings are ff_cold at 105 C and 1.08 V, ss_cold at 1.32 V, and tt at
 1.08 V and at 1.32 V. Slow devices at 105 C and 1.08 V with low resistors is
@@ -156,9 +181,10 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
 | benches/ | ngspice testbenches and the post scripts that measure them |
-| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3 |
+| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression |
+| lna_model/ | the Python model: its block runs, the fit of its parameters, its equations and the model bench |
 | layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
-| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison and the datasheet generator |
+| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
 | signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
-| tests/ | tests of the measurement code, their inputs (tests/cases) and the planted faults (tests/faults), one in the bias block and one in the layout script |
-| doc/ | design review, design notes, the picture of the core's layout and the datasheet's plots |
+| tests/ | tests of the measurement code and the model, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
+| doc/ | the datasheet and its plots, design review, design notes, the picture of the core's layout and the records of the runs outside CI |
