@@ -1,5 +1,3 @@
-import math
-
 import numpy as np
 
 from lna_model import ModelError, spice
@@ -96,8 +94,8 @@ def held(prefix, node, volts, ac=False):
     return f"v{prefix}_{node} {prefix}_{node} 0 dc {volts:.9g}" + (" ac 0" if ac else "")
 
 
-def admittance_echo(prefix, ports, driven, points):
-    """Echo the column of Y for the driven port: current into each port, per frequency."""
+def admittance_prints(prefix, ports, driven, points):
+    """Print the column of Y for the driven port: current into each port, per frequency."""
     lines = []
     for port in ports:
         for index, point in enumerate(points):
@@ -110,7 +108,7 @@ def admittance_echo(prefix, ports, driven, points):
 
 
 def admittances(paths, folder, op, temp, tag):
-    """Port admittances of the core, coupling network, Lg, pads and detector input, and device noise."""
+    """Port admittances of the core, coupling network, Lg, pads and detector input, the core's noise currents and its branch currents."""
     header_path, netlist_path = paths
     v = {node: op[f"v_{node}"] for node in NODES}
     v["vss"] = 0.0
@@ -176,6 +174,7 @@ def admittances(paths, folder, op, temp, tag):
             control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance('circuits/lna_core.spice', device)[1]}[{quantity}]")
             control.append(f'print m_{probe}_{quantity}')
     ports = {"c": CORE_PORTS, "p": COUPLING_PORTS, "l": ("a", "b"), "d": ("rfout",)}
+    expect = [f"{probe}_ids" for probe in probes] + [f"noise_{node}" for node in NOISE_PORTS]
     for index in range(max(len(group) for group in ports.values())):
         driven = {prefix: group[index] for prefix, group in ports.items() if index < len(group)}
         if index < 2:
@@ -185,7 +184,8 @@ def admittances(paths, folder, op, temp, tag):
         control.append(f"ac lin {SWEEP_POINTS} {LOW_FREQUENCY:g} {FREQUENCY:g}")
         for prefix, port in driven.items():
             group = ports.get(prefix, (port,))
-            control += admittance_echo(prefix, group, port, points)
+            control += admittance_prints(prefix, group, port, points)
+            expect += [f"{prefix}_{row}_{port}_{index}_{part}" for row in group for index in range(len(points)) for part in ("re", "im")]
             control.append(f"alter @v{prefix}_{port}[acmag] = 0")
     for node in NOISE_PORTS:
         control.append(f"noise v(c_{node}_noise) vc_in lin 1 {FREQUENCY:g} {FREQUENCY:g}")
@@ -193,7 +193,6 @@ def admittances(paths, folder, op, temp, tag):
         control.append(f"print m_noise_{node}")
         control.append("setplot const")
     deck += "\n.control\n" + "\n".join(control) + "\n.endc\n.end\n"
-    expect = [f"{probe}_ids" for probe in probes] + [f"noise_{node}" for node in NOISE_PORTS]
     return spice.run(deck, f"blocks_{tag}", folder, expect)
 
 
@@ -239,7 +238,11 @@ print m_points
 .end
 """
     figures = spice.run(deck, f"transfer_{tag}", folder, ["points"])
-    table = np.loadtxt(folder / f"transfer_{tag}.dat", skiprows=1)
+    path = folder / f"transfer_{tag}.dat"
+    try:
+        table = np.loadtxt(path, skiprows=1)
+    except (OSError, ValueError) as error:
+        raise ModelError(f"{path}: {error}") from None
     if table.ndim != 2 or table.shape[0] != int(figures["points"]) or table.shape[1] < 3:
-        raise ModelError(f"{folder / f'transfer_{tag}.dat'}: {table.shape} where {int(figures['points'])} rows of 3 are expected")
+        raise ModelError(f"{path}: {table.shape} where {int(figures['points'])} rows of 3 are expected")
     return table[:, 0], table[:, 1] - v["inv"], table[:, 2] - v["out"]
