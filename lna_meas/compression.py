@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from lna_meas import MeasurementError, twotone, wrdata
+from lna_meas import MeasurementError, twotone
 
 SOURCE_OHMS = 50.0
 LOAD_OHMS = 50.0
@@ -28,23 +28,9 @@ def load_dbm(amplitude):
 def tone_amplitude(time, voltage, frequency, tstart, source):
     """Peak amplitude at frequency, from whole periods after tstart."""
     hertz = twotone.whole_hertz(frequency, "frequency")
-    step = wrdata.uniform_step(time, source)
-    per_period = 1.0 / (hertz * step)
-    slip = abs(per_period - round(per_period)) * time.size / per_period
-    if slip > 1e-3:
-        raise MeasurementError(
-            f"{source}: {per_period:.6f} samples per {1 / hertz:g} s period,"
-            " the tone would fall between FFT bins"
-        )
-    per_period = int(round(per_period))
-
-    first = int(np.searchsorted(time, tstart - 1e-6 * step))
-    periods = (time.size - first) // per_period
-    if periods < MIN_PERIODS:
-        raise MeasurementError(
-            f"{source}: record after {tstart:g} s holds {periods} periods of {1 / hertz:g} s,"
-            f" at least {MIN_PERIODS} needed"
-        )
+    first, periods, per_period, step = twotone.whole_periods(
+        time, 1.0 / hertz, tstart, MIN_PERIODS, source, "the tone"
+    )
     count = periods * per_period
     if not periods < count // 2:
         raise MeasurementError(f"{source}: tone falls outside the FFT range of step {step:g} s")

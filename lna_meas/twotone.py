@@ -19,6 +19,30 @@ def whole_hertz(frequency, name):
     return int(round(frequency))
 
 
+def whole_periods(time, period, tstart, least, source, what, kind="period"):
+    """First sample, count of whole periods, samples a period and step of a record after tstart.
+
+    The FFT bins fall on the tones only when a period holds a whole number of
+    samples, so anything else is refused.
+    """
+    step = wrdata.uniform_step(time, source)
+    per_period = period / step
+    slip = abs(per_period - round(per_period)) * time.size / per_period
+    if slip > 1e-3:
+        raise MeasurementError(
+            f"{source}: {per_period:.6f} samples per {period:g} s period,"
+            f" {what} would fall between FFT bins"
+        )
+    per_period = int(round(per_period))
+
+    first = int(np.searchsorted(time, tstart - 1e-6 * step))
+    periods = (time.size - first) // per_period
+    if periods < least:
+        needed = f"one {kind}" if least == 1 else f"{least} whole {kind}s"
+        raise MeasurementError(f"{source}: record after {tstart:g} s is shorter than {needed} of {period:g} s")
+    return first, periods, per_period, step
+
+
 def tone_levels(time, voltage, f1, f2, tstart, source):
     """Tone and IM3 powers in dBm into the load, from whole common periods after tstart."""
     hz1 = whole_hertz(f1, "f1")
@@ -28,22 +52,7 @@ def tone_levels(time, voltage, f1, f2, tstart, source):
     common = math.gcd(hz1, hz2)
     period = 1.0 / common
 
-    step = wrdata.uniform_step(time, source)
-    per_period = period / step
-    slip = abs(per_period - round(per_period)) * time.size / per_period
-    if slip > 1e-3:
-        raise MeasurementError(
-            f"{source}: {per_period:.6f} samples per {period:g} s common period,"
-            " the tones would fall between FFT bins"
-        )
-    per_period = int(round(per_period))
-
-    first = int(np.searchsorted(time, tstart - 1e-6 * step))
-    periods = (time.size - first) // per_period
-    if periods < 1:
-        raise MeasurementError(
-            f"{source}: record after {tstart:g} s is shorter than one common period of {period:g} s"
-        )
+    first, periods, per_period, step = whole_periods(time, period, tstart, 1, source, "the tones", "common period")
     count = periods * per_period
     spectrum = np.fft.rfft(voltage[first : first + count])
 

@@ -2,6 +2,7 @@ import math
 
 import numpy as np
 
+from lna_meas.compression import available_dbm as source_power_dbm
 from lna_model import ModelError
 
 # the polynomial is fitted over this share of the swept input
@@ -38,7 +39,6 @@ def compression_amplitude(c1, c3):
     return math.sqrt(4 / 3 * abs(c1 / c3) * (1 - 10 ** (-1 / 20)))
 
 
-def available_dbm(amplitude, input_per_source, impedance=50.0):
+def available_dbm(amplitude, input_per_source):
     """Available source power that puts this amplitude at the inverter input."""
-    source = amplitude / abs(input_per_source)
-    return 10 * math.log10(source**2 / (8 * impedance) / 1e-3)
+    return source_power_dbm(amplitude / abs(input_per_source))

@@ -4,10 +4,9 @@ from scipy.special import i0e
 
 from lna_meas import MeasurementError
 from lna_meas import detector as conversion
+from lna_meas.compression import source_amplitude
 from lna_model import ModelError
 from lna_model.parameters import thermal_voltage
-
-LOAD = 50.0
 
 
 def squarer_rise(amplitude, n, temp):
@@ -25,8 +24,7 @@ def squarer_rise(amplitude, n, temp):
 
 def output_amplitude(s21_db, pin_dbm):
     """Tone amplitude at RFOUT for an available input power from 50 ohm."""
-    source = math.sqrt(8 * LOAD * 1e-3 * 10 ** (pin_dbm / 10))
-    return 10 ** (s21_db / 20) * source / 2
+    return 10 ** (s21_db / 20) * source_amplitude(pin_dbm) / 2
 
 
 def read_error(s21_db, n, tap, temp, pin_dbm, curve, source):

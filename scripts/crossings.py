@@ -7,11 +7,12 @@ import re
 import subprocess
 import sys
 
-import tomllib
-
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lna_meas import config as config_file  # noqa: E402
 CONFIG = "signoff/lna.toml"
 OUTPUT = "build/crossings.txt"
 RUNS = "build/crossings"
@@ -45,14 +46,7 @@ class FigureError(Exception):
 
 def load_limits(config=CONFIG):
     """(kind, bound) of each column, from the rows that hold at every corner of the sign-off configuration."""
-    rows = []
-    pending = [config]
-    while pending:
-        with open(os.path.join(ROOT, pending.pop()), "rb") as stream:
-            data = tomllib.load(stream)
-        include = data.get("include", [])
-        pending += [include] if isinstance(include, str) else include
-        rows += data.get("spec", [])
+    rows, _ = config_file.load(config)
 
     limits = {}
     for row in rows:

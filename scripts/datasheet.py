@@ -11,8 +11,6 @@ import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
-import tomllib
-
 import matplotlib
 
 matplotlib.use("Agg")
@@ -27,6 +25,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from lna_meas import MeasurementError, band, detector, noise, sparams  # noqa: E402
+from lna_meas import config as config_file  # noqa: E402
 
 GENERATOR = "scripts/datasheet.py (make datasheet)"
 CONFIG = "signoff/lna.toml"
@@ -78,17 +77,8 @@ MODEL_SOURCE = "model, build/model/sweep.csv (make model-sweep), plotted by make
 
 def load_config(config=CONFIG):
     """Specification rows by name and corners by name, following includes."""
-    rows = {}
-    corners = {}
-    pending = [config]
-    while pending:
-        with open(ROOT / pending.pop(), "rb") as stream:
-            data = tomllib.load(stream)
-        include = data.get("include", [])
-        pending += [include] if isinstance(include, str) else include
-        rows.update({row["name"]: row for row in data.get("spec", [])})
-        corners.update({corner["name"]: corner for corner in data.get("corner", [])})
-    return rows, corners
+    rows, corners = config_file.load(config)
+    return {row["name"]: row for row in rows}, {corner["name"]: corner for corner in corners}
 
 
 def load_limits(rows, config=CONFIG):
@@ -503,7 +493,7 @@ def main():
     try:
         rows, corners = load_config()
         limits = load_limits(rows)
-    except (MeasurementError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+    except (MeasurementError, KeyError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
         return 1
 

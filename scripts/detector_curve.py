@@ -16,16 +16,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lna_meas import MeasurementError, detector, wrdata  # noqa: E402
+from lna_meas import MeasurementError, compression, detector, wrdata  # noqa: E402
 
 TONE_HZ = 4e9
 OFF_WINDOW = (100e-9, 150e-9)
 ON_WINDOW = (300e-9, 350e-9)
 RUNS = "build/signoff/lna.sim.detector/spec/detector"
-
-
-def tone_amplitude(pin_dbm):
-    return math.sqrt(8 * 50 * 1e-3 * 10 ** (pin_dbm / 10))
 
 
 def fundamental_dbm(time, voltage, frequency, window):
@@ -34,7 +30,7 @@ def fundamental_dbm(time, voltage, frequency, window):
     mask = (time >= window[0]) & (time < window[0] + periods / frequency)
     phase = np.exp(-2j * np.pi * frequency * time[mask])
     amplitude = 2 * abs(np.mean(voltage[mask] * phase))
-    return 10 * math.log10(amplitude**2 / (2 * 50) / 1e-3)
+    return compression.load_dbm(amplitude)
 
 
 def read_run(folder):
@@ -59,7 +55,7 @@ def main():
     args = parser.parse_args()
 
     levels = np.arange(args.from_dbm, args.to_dbm + args.step_db / 2, args.step_db)
-    amplitudes = ",".join(f"{tone_amplitude(level):.6g}" for level in levels)
+    amplitudes = ",".join(f"{compression.source_amplitude(level):.6g}" for level in levels)
     command = ["signoff", "sim", "signoff/lna.toml", "detector", "--corner", "tt", "--samples", "0",
                "--at", f"tone_amp={amplitudes}"]
     print(" ".join(command), flush=True)

@@ -9,11 +9,14 @@ doc/model_sweep.txt as the record.
 import csv
 import subprocess
 import sys
-import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from lna_meas import config as config_file  # noqa: E402
+
 SUPPLIES = ("1.08", "1.2", "1.32")
 OUT = Path("build/model")
 SWEEP = OUT / "sweep.csv"
@@ -23,8 +26,7 @@ COMMAND = "signoff sim signoff/lna.toml model --corner {corner} --at vdd=" + ","
 
 
 def corners():
-    limits = tomllib.loads((ROOT / "signoff" / "lna.limits.toml").read_text())
-    return {corner["name"]: corner for corner in limits["corner"]}
+    return {corner["name"]: corner for corner in config_file.load()[1]}
 
 
 def run(corner):

@@ -6,23 +6,17 @@ import shutil
 import subprocess
 import sys
 
-import tomllib
-
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lna_meas import config as config_file  # noqa: E402
 CONFIG = "signoff/lna.toml"
 RUNS = "build/signoff/lna.sim.sp/spec/sp"
 OUTPUT = "build/touchstone"
 
 
 def corners(config=CONFIG):
-    names = []
-    pending = [config]
-    while pending:
-        with open(os.path.join(ROOT, pending.pop()), "rb") as stream:
-            data = tomllib.load(stream)
-        include = data.get("include", [])
-        pending += [include] if isinstance(include, str) else include
-        names += [corner["name"] for corner in data.get("corner", [])]
+    names = [corner["name"] for corner in config_file.load(config)[1]]
     if not names:
         sys.exit(f"touchstone: {config} names no corner")
     return names
