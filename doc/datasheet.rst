@@ -168,7 +168,8 @@ tap divider Cd1 and Cd2 puts 0.47 of the RFOUT amplitude (M, tt) on the gate
 of a squarer held in weak inversion by a constant sink, so its source rises
 with the square of a small tone. A replica without the tone gives DETN, and
 the difference DETP - DETN cancels the squarer's offset. Test mode changes
-the gain by less than 0.01 dB at tt (the model bench's whole-circuit run).
+the gain by less than 0.01 dB at tt (the model bench's whole-circuit run,
+core extracted).
 
 Wafer sort reads the gain as follows:
 
@@ -183,8 +184,8 @@ Wafer sort reads the gain as follows:
 
 The conversion curve is benches/detector_curve.csv, taken on the transistors
 at tt, 1.2 V and 27 C by ``make curve``. It maps the rise to output power,
-linear in log10 of the rise between its rows. At the typical gain the rise is
-about 1.6 mV.
+linear in log10 of the rise between its rows. At the typical gain (12.33 dB
+at 4 GHz) the curve gives a rise of about 1.6 mV.
 
 .. figure:: datasheet_detector_curve.png
 
@@ -237,6 +238,6 @@ Lg, of the pads and of the detector input, the core's noise currents, the
 operating point and the squarer's slope factor. The model's S21 agrees with
 the transistors within 0.13 dB at every point of the sweep from 1.08 to
 1.32 V and -40 to 105 C at the five corners (M). At tt it gives a noise
-figure of 2.59 dB against 2.86 dB on the transistors, an input 1 dB
-compression of -16.07 dBm against -15.58 dBm (C), and an IIP3 of -6.44 dBm
-against -5.26 dBm (A).
+figure of 2.59 dB against 2.86 dB on the transistors (noise bench on the
+netlist of A), an input 1 dB compression of -16.07 dBm against -15.58 dBm
+(C), and an IIP3 of -6.44 dBm against -5.26 dBm (A).

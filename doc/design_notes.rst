@@ -439,7 +439,9 @@ specification holds it.
 
 **Planted model fault.** tests/faults/reference_resistor_long.patch types the
 bias reference resistor at twice its length in lna_bias, a block that stays
-schematic. The model bench on a patched copy at tt fitted a reference current
+schematic. The model bench (``signoff sim signoff/lna.toml model --corner
+tt``, core extracted), run once by hand on a patched copy of the project and
+not kept, fitted a reference current
 of 41.9 uA against 96.2 uA, a stack current of 1.85 mA against 3.98 mA and a
 model S21 at 4 GHz of 8.73 dB against 12.41 dB, while still agreeing with the
 transistors within 0.14 dB. The fault is caught by s21_typical (6.97 dB on the
@@ -636,26 +638,28 @@ sign-off run, extracted core). Fix: Lg 2.45 nH, 8.16 GHz at ff_cold, for
 gate into its capacitance and dropped the real part. The inverter gain has a
 phase of about 115 degrees at 4 GHz, so cgd times (1 - A) is mostly a
 conductance, which loads the Lg branch (6.2 mS against 0.3 mS). Fix: the gate
-admittance is kept complex (model bench at tt, 13.99 dB against 12.33 dB on
-the transistors, then 12.61 dB).
+admittance is kept complex (model bench at tt with the core extracted,
+13.99 dB against 12.33 dB on the transistors, then 12.61 dB).
 
-**Model S21 0.3 dB high after that.** Composing the measured block
-admittances into one nodal solution gave the transistors' S21 only once the
+**Model S21 0.3 dB high after that.** Composing the block admittances of the
+model bench at tt into one nodal solution, in a scratch script that was not
+kept, gave the transistors' S21 only once the
 sink's gate was left free and the supply was given its bond wire. The sink
 gate is held by nothing at RF but its mirror, so its cgd lifts it with the
 output and its gm loads the follower (0.4 dB), and the PMOS and the follower
 drain move VDD (0.19 dB the other way). Fix: both are terms of the model
-(0.08 dB at tt).
+(0.08 dB at tt, model bench, core extracted).
 
 **Model noise figure 0.4 dB high.** Solving the input and the inverter output
 as two nodes missed the channel noise that returns to the NMOS gate through
-cgd. Fix: three nodes, checked against a nodal solution of the block
-admittances, 2.59 dB against 2.86 dB on the transistors.
+cgd. Fix: three nodes, checked against the same scratch nodal solution,
+2.59 dB against 2.86 dB on the transistors (noise bench at tt, core
+extracted).
 
 **Squarer slope from gms.** Taking the squarer's thermal voltage as Id over
-gms and n as gms over gm made the rise 28% high, because at 90 mV of
-drain-source voltage gds is most of gms. Fix: back to n as Id over gm Ut
-(6% low).
+gms and n as gms over gm made the rise 28% high against the conversion curve
+(model bench at tt, core extracted), because at 90 mV of drain-source
+voltage gds is most of gms. Fix: back to n as Id over gm Ut (6% low).
 
 **Still open.** S21 misses 9 dB at ss_hot and ss_hot_lowres on the
 extracted core, and sits in signoff/pending with its best figure. S22, a
@@ -678,6 +682,21 @@ writes.
 the first startup bench took its live reference with no supply. The supply
 now starts at full value for the operating point and is switched to the ramp
 by alterparam before the transient.
+
+**One point from a two-point sweep.** In the model's block deck
+``ac lin 2 100meg 4g`` gave a single frequency, so the admittances had no
+4 GHz value. The deck sweeps 40 linear points, whose first is 100 MHz and
+whose last 4 GHz.
+
+**Six digits from echo.** The model's decks first printed their figures with
+``echo $&vector``, which keeps six significant digits, too few for the shunts
+that come from row sums of nearly equal admittances. They print with
+``print``, at the start-up file's ten digits.
+
+**Noise run on a removed node.** When the core's noise currents replaced the
+device probes' noise in the block deck, the noise analyses of the probes were
+left naming outputs that no longer existed, and ngspice stopped with an
+internal error. The bench failed as it must; the stale analyses were removed.
 
 **Device currents lost after reset.** A save list given before reset does
 not carry over, and the start-up branch currents read zero. The save list is

@@ -95,20 +95,22 @@ neighbouring blocks in place (at least 7.91 dB at ss_hot against a limit of
 ![lna_core layout](doc/lna_core_layout.png)
 
 The model (lna_model, fitted at each corner to block runs of the extracted
-core) gives at tt an S21 at 4 GHz of 12.41 dB against 12.33 dB on the
-transistors, a noise figure of 2.59 dB at 4 GHz against 2.86 dB, an input
-1 dB compression of -16.07 dBm against -15.58 dBm (`make compression`) and an
-IIP3 of -6.44 dBm against -5.26 dBm. Its S21 stays within 0.13 dB of the
-transistors from 1.08 to 1.32 V and -40 to 105 C at every corner
+core) gives at tt, in the model bench of that run, an S21 at 4 GHz of
+12.41 dB against 12.33 dB on the transistors with the core extracted, a
+noise figure of 2.59 dB at 4 GHz against 2.86 dB (noise bench, extracted), an
+input 1 dB compression of -16.07 dBm against -15.58 dBm (`make compression`,
+extracted) and an IIP3 of -6.44 dBm against -5.26 dBm (iip3 bench,
+extracted). Its S21 stays within 0.13 dB of the transistors from 1.08 to
+1.32 V and -40 to 105 C at every corner
 (`make model-sweep`, doc/model_sweep.txt). Its predicted detector-read error
 over temperature includes a 0.37 dB offset of its own at tt and 27 C, and the
 transistors at tt read 0.96 dB high at -40 C and 1.17 dB low at 105 C
-(`make detector-spot`). The design notes compare the two.
+(`make detector-spot`, extracted). The design notes compare the two.
 
 Both planted faults are caught in that run: the sink mirror typed ten times
 too wide (sink_headroom) and the bias reference resistor typed at twice its
-length, which the model follows to 8.73 dB of S21 at tt and which
-s21_typical catches. The layout fault is caught by LVS in
+length, which the model follows to 8.73 dB of S21 at tt (model bench on a
+patched copy, run once by hand) and which s21_typical catches. The layout fault is caught by LVS in
 `signoff run signoff/lna_core.toml`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
