@@ -55,8 +55,11 @@ def evaluate(paths, folder, vdd, temp, curve):
     tag = f"{temp:g}C".replace("-", "m")
     whole = blocks.whole(paths, folder, vdd, temp, tag)
     figures = blocks.admittances(paths, folder, whole, temp, tag)
-    p = parameters.fit(whole, figures, vdd, temp)
-    parameters.write(folder / f"parameters_{tag}.json", p)
+    path = folder / f"parameters_{tag}.json"
+    parameters.write(path, parameters.fit(whole, figures, vdd, temp))
+
+    # the model runs from the file, so what it was given is what is kept
+    p = parameters.read(path)
 
     response = amplifier.solve(p)
     s21_db = amplifier.db(response.s21)
