@@ -5,8 +5,11 @@
 xpadin rfin vss cparasitic c=80f
 xpadout rfout vss cparasitic c=80f
 
-xcoupling vdd vss rfin in lgo ng nbias inv bg out rfout lna_coupling
-xlg in lgo lna_ind
+xcoupling vdd vss rfin in lgo ng nbias inv loi bg out rfout pdb lna_coupling
+* lg resonates with the nmos gate and its miller term at 8.1 GHz or above
+xlg in lgo lna_ind l=2.45n
+* lo peaks the follower gate at the band edge, damped in lna_coupling
+xlo loi bg lna_ind l=2.1n
 xcore vdd vss in ng inv bg out nbias nsink lna_core
 xbias vdd vss pdi pdb nbias nsink ndet lna_bias
 xswitch vdd vss te pd pdi pdb ndet detb nbias nsink lna_switch

@@ -13,10 +13,10 @@ xmnb pb na nr vss sg13_lv_nmos w=16u l=2u ng=8
 xrref nr vss vss rppd w=2u l=14.5u
 
 * mirror outputs
-* 125 uA to the inverter mirror, 190 uA to the sink mirror (7 mA); the stack
-* takes 4.0 mA, not 35 times 125 uA, because its drains sit 0.28 V below the
+* 180 uA to the inverter mirror, 190 uA to the sink mirror (7 mA); the stack
+* takes 5.8 mA, not 35 times 180 uA, because its drains sit 0.25 V below the
 * mirror input's
-xmpi ninv pb vdd vdd sg13_lv_pmos w=13u l=1u ng=3
+xmpi ninv pb vdd vdd sg13_lv_pmos w=19u l=1u ng=4
 xmps nsink pb vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
 * a few uA for the detector; its value does not enter the read
 xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1

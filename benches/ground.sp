@@ -1,0 +1,33 @@
+lna s-parameters with inductance in the ground, 10 MHz to 20 GHz
+.include circuits/lna.spice
+
+* ground bond wire; the ports and the supply return to the board ground
+.param lvss=50p
+
+* supply through a bond wire and its pad
+vdd sup 0 {vdd}
+lsup sup sup_r 1n
+rsup sup_r vdd 0.3
+lvss vss 0 {lvss}
+xdut vdd vss rfin rfout te pd detp detn lna
+
+* 50 ohm ports
+vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
+
+* normal mode, pins driven through 1 k from the board
+vte tedrv 0 0
+rte tedrv te 1k
+vpd pddrv 0 0
+rpd pddrv pd 1k
+
+rmeter detp detn 10meg
+
+.control
+set wr_singlescale
+set wr_vecnames
+set numdgt=16
+sp lin 2000 10meg 20g
+wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
+.endc
+.end
