@@ -5,7 +5,7 @@ export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
 
-.PHONY: all typical test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep datasheet signoff layout layout-png clean
+.PHONY: all typical test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep ground datasheet signoff layout layout-png clean
 
 all: typical
 
@@ -58,6 +58,10 @@ touchstone: venv layout
 # model against supply and temperature at every corner, build/model/sweep.csv
 model-sweep: venv layout
 	$(BIN)/python scripts/model_sweep.py
+
+# largest inductance in vss for which k stays above 1 at every corner
+ground: venv layout
+	$(BIN)/python scripts/ground.py
 
 # datasheet plots and out-of-band table, sp and noise at five corners and the model sweep
 datasheet: venv layout
