@@ -88,9 +88,10 @@ most 6.7 uA, fast devices at 105 C).
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
-the gain from the inverter input to the follower output at 4 GHz with the
-neighbouring blocks in place (at least 7.91 dB at ss_hot against a limit of
-6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of extracted wiring.
+the gain from the inverter input to the follower output at 4 GHz in the
+whole top level, detector included (at least 7.85 dB at ss_hot against a
+limit of 6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of
+extracted wiring.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
