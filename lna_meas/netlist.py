@@ -1,0 +1,94 @@
+import math
+import re
+from pathlib import Path
+
+from lna_meas import MeasurementError
+
+ROOT = Path(__file__).resolve().parent.parent
+OP_DECK = "benches/op.sp"
+CORE = "circuits/lna_core.spice"
+
+# headroom probe of benches/op.sp and the core device it repeats
+PROBES = {"inverter": "xmn1", "sink": "xmsk"}
+SIZES = ("w", "l", "ng")
+
+SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
+NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
+ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+
+
+def read(path):
+    try:
+        return (ROOT / path).read_text()
+    except OSError as error:
+        raise MeasurementError(f"{path}: can't read ({error.strerror})") from None
+
+
+def statements(text):
+    """Lines in lower case, continuations joined, comments dropped."""
+    joined = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].strip()
+        if line.startswith("+") and joined:
+            joined[-1] += " " + line[1:]
+        elif line and not line.startswith("*"):
+            joined.append(line)
+    return joined
+
+
+def parameters(text):
+    values = {}
+    for line in statements(text):
+        if line.startswith(".param"):
+            values.update(ASSIGNMENT.findall(line))
+    return values
+
+
+def subcircuits(text):
+    """Statements inside each .subckt, by subcircuit name."""
+    cells = {}
+    body = None
+    for line in statements(text):
+        words = line.split()
+        if words[0] == ".subckt":
+            body = cells.setdefault(words[1], [])
+        elif words[0] == ".ends":
+            body = None
+        elif body is not None:
+            body.append(line)
+    return cells
+
+
+def instances(body):
+    return {line.split()[0]: dict(ASSIGNMENT.findall(line)) for line in body if not line.startswith(".")}
+
+
+def value(text, where):
+    match = NUMBER.fullmatch(text)
+    if not match:
+        raise MeasurementError(f"{where}: {text} is not a number")
+    return float(match[1]) * SCALES.get(match[2], 1)
+
+
+def probe_differences(deck=OP_DECK, core=CORE):
+    """Every probe size in the deck that differs from the core device it repeats."""
+    probes = parameters(read(deck))
+    cells = subcircuits(read(core))
+    if "lna_core" not in cells:
+        raise MeasurementError(f"{core}: no subcircuit lna_core")
+    devices = instances(cells["lna_core"])
+
+    differences = []
+    for probe, name in PROBES.items():
+        if name not in devices:
+            raise MeasurementError(f"{core}: no instance {name} in lna_core")
+        for size in SIZES:
+            key = f"{probe}_{size}"
+            if key not in probes:
+                raise MeasurementError(f"{deck}: no .param {key}")
+            if size not in devices[name]:
+                raise MeasurementError(f"{core}: {name} has no {size}")
+            drawn = devices[name][size]
+            if not math.isclose(value(probes[key], deck), value(drawn, core), rel_tol=1e-9):
+                differences.append(f"{deck} {key}={probes[key]}, {core} {name} {size}={drawn}")
+    return differences

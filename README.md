@@ -160,9 +160,9 @@ extraction renames them. A probe sg13_lv_nmos of the judged device's size is
 placed in the testbench, with its terminals held at the core's node voltages by
 voltage-controlled sources, and the margin is the drain voltage less the
 probe's vdss. The probe sizes at the top of the deck must follow the core's
-xmn1 and xmsk. op_budget reads the core's devices by name, so it is listed as
-a bench only because `signoff sim` runs listed benches alone. No row uses it,
-and it works on the schematic only.
+xmn1 and xmsk, and `make test` fails on any difference. op_budget reads the
+core's devices by name, so it is listed as a bench only because `signoff sim`
+runs listed benches alone. No row uses it, and it works on the schematic only.
 
 `make layout` draws the core (build/lna_core.gds) with KLayout from
 layout/lna_core.py, and `make layout-png` redraws its picture,
@@ -184,10 +184,10 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
 | benches/ | ngspice testbenches and the post scripts that measure them |
-| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression |
+| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression, and the netlist reader |
 | lna_model/ | the Python model: its block runs, the fit of its parameters, its equations and the model bench |
 | layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
 | scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
 | signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
-| tests/ | tests of the measurement code and the model, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
+| tests/ | tests of the measurement code, the model and the probe sizes of benches/op.sp, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
 | doc/ | the datasheet and its plots, design review, design notes, the picture of the core's layout and the records of the runs outside CI |
