@@ -4,8 +4,9 @@ BIN := $(CURDIR)/$(VENV)/bin
 export PATH := $(BIN):$(PATH)
 
 BENCHES := op sp stages noise startup detector iip3
+JOBS ?= $(words $(BENCHES))
 
-.PHONY: all typical test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep datasheet signoff layout layout-png clean
+.PHONY: all typical $(BENCHES:%=typical-%) test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep datasheet signoff layout layout-png clean
 
 all: typical
 
@@ -17,12 +18,17 @@ $(VENV)/.done: requirements.txt
 	$(BIN)/pip install --quiet -r requirements.txt
 	touch $@
 
-# every bench once at tt, then the table and the Touchstone file
+# every bench once at tt, JOBS at a time, then the table and the Touchstone file
 typical: venv layout
-	@mkdir -p build; for bench in $(BENCHES); do \
-		signoff sim signoff/lna.toml $$bench --corner tt --samples 0 > build/$$bench.tt.txt 2>&1 || true; \
-	done
+	@mkdir -p build
+	@$(MAKE) --no-print-directory -j$(JOBS) $(BENCHES:%=typical-%)
 	$(BIN)/python scripts/typical.py $(BENCHES)
+
+# the last run's folder is removed first, so that a run failing early leaves no
+# old figures for the table
+$(BENCHES:%=typical-%): typical-%:
+	@rm -rf build/signoff/lna.sim.$*
+	signoff sim signoff/lna.toml $* --corner tt --samples 0 > build/$*.tt.txt 2>&1 || true
 
 test: venv
 	$(BIN)/python -m pytest -q tests

@@ -15,6 +15,7 @@ SIZES = ("w", "l", "ng")
 SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|[tgkmunpf])?[a-z]*")
 ASSIGNMENT = re.compile(r"(\w+)\s*=\s*(\S+)")
+EXTRACTED = re.compile(r"x\d+")
 
 
 def read(path):
@@ -92,3 +93,16 @@ def probe_differences(deck=OP_DECK, core=CORE):
             if not math.isclose(value(probes[key], deck), value(drawn, core), rel_tol=1e-9):
                 differences.append(f"{deck} {key}={probes[key]}, {core} {name} {size}={drawn}")
     return differences
+
+
+def kind(body, schematic):
+    """'schematic' or 'extracted', for a cell's subcircuit body against its schematic's."""
+    devices = instances(body)
+    if devices.keys() == instances(schematic).keys():
+        return "schematic"
+
+    # magic numbers its devices (x0, x1, ...) and gives each transistor its drain area
+    calls = [name for name in devices if name.startswith("x")]
+    if calls and all(EXTRACTED.fullmatch(name) for name in calls) and any("ad" in devices[name] for name in calls):
+        return "extracted"
+    raise MeasurementError("neither its schematic nor a Magic extraction")

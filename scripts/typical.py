@@ -2,22 +2,62 @@
 """Table of the typical-corner figures left by `signoff sim`, and the Touchstone file."""
 import csv
 import os
+import re
 import shutil
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, ROOT)
+
+from lna_meas import MeasurementError, netlist  # noqa: E402
+
 RUNS = "build/signoff/lna.sim.{bench}/spec"
+CORE = "lna_core"
+LABELS = {"schematic": "schematic", "extracted": "core extracted, rest schematic"}
+
+
+def netlist_label(path):
+    """Netlists that a run simulated, read from its cells.spice against circuits/."""
+    cells = netlist.subcircuits(netlist.read(path))
+    if CORE not in cells:
+        raise MeasurementError(f"{path}: no subcircuit {CORE}")
+
+    kinds = {}
+    for name, body in cells.items():
+        schematic = netlist.subcircuits(netlist.read(f"circuits/{name}.spice")).get(name, [])
+        try:
+            kinds[name] = netlist.kind(body, schematic)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: can't tell which netlist {name} is, {error}") from None
+
+    others = [name for name in kinds if name != CORE and kinds[name] != "schematic"]
+    if others:
+        raise MeasurementError(f"{path}: {', '.join(others)} extracted, which the table has no label for")
+    return LABELS[kinds[CORE]]
 
 
 def main(benches):
     rows = []
     missing = []
     for bench in benches:
-        path = os.path.join(RUNS.format(bench=bench), "values.csv")
+        runs = RUNS.format(bench=bench)
+        path = os.path.join(runs, "values.csv")
         if not os.path.exists(path):
             missing.append(f"{bench}: no {path}, see build/{bench}.tt.txt")
             continue
         with open(path, newline="") as stream:
-            rows += [row for row in csv.DictReader(stream) if row["where"].startswith("tt")]
+            for row in csv.DictReader(stream):
+                if not row["where"].startswith("tt"):
+                    continue
+
+                # a row taken at tt with temp=27 has its run in tt_temp_27
+                run = os.path.join(runs, bench, re.sub(r"[ =]", "_", row["where"]))
+                try:
+                    row["netlist"] = netlist_label(os.path.join(run, "cells.spice"))
+                except MeasurementError as error:
+                    missing.append(f"{row['row']}: {error}")
+                    continue
+                rows.append(row)
 
     print(f"{'row':24} {'value':>12}  {'unit':4}  netlist")
     for row in rows:

@@ -53,8 +53,8 @@ ss_hot_lowres (1.08 V, 105 C, low resistors and capacitors), ss_cold
 `signoff run signoff/lna.toml` of this revision. In that run lna_core is its
 extracted layout (capacitance only) and every other block is the schematic
 with estimated wire loads and pad capacitance. signoff's own tables label
-these rows "schematic", because some blocks are; each run's cells.spice holds
-lna_core as extracted by Magic.
+these rows "schematic", because some blocks are, and the table of `make`
+labels them "core extracted, rest schematic".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -127,6 +127,13 @@ Two commands do all the set-up:
 |---|---|
 | `make` | draws the core, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
 | `make test` | builds the Python environment and runs the tests of the measurement code and the model |
+
+The testbenches of `make` run side by side, one ngspice process each, and
+`make JOBS=3` runs at most three at once. The table reads the cells.spice of
+each run and labels the run's figures "core extracted, rest schematic" when
+lna_core there is the extraction by Magic, and "schematic" when it is
+circuits/lna_core.spice. A testbench that leaves no figure, or a run whose
+netlist can't be told, makes `make` fail after the table.
 
 Other targets: `make signoff` runs the whole sign-off of both configurations,
 and `make curve` regenerates the detector's conversion curve
