@@ -53,8 +53,8 @@ ss_hot_lowres (1.08 V, 105 C, low resistors and capacitors), ss_cold
 `signoff run signoff/lna.toml` of this revision. In that run lna_core is its
 extracted layout (capacitance only) and every other block is the schematic
 with estimated wire loads and pad capacitance. signoff's own tables label
-these rows "schematic", because some blocks are; each run's cells.spice holds
-lna_core as extracted by Magic.
+these rows "schematic", because some blocks are, and the table of `make`
+labels them "core extracted, rest schematic".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -88,9 +88,10 @@ most 6.7 uA, fast devices at 105 C).
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
-the gain from the inverter input to the follower output at 4 GHz with the
-neighbouring blocks in place (at least 7.91 dB at ss_hot against a limit of
-6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of extracted wiring.
+the gain from the inverter input to the follower output at 4 GHz in the
+whole top level, detector included (at least 7.85 dB at ss_hot against a
+limit of 6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of
+extracted wiring.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
@@ -127,6 +128,13 @@ Two commands do all the set-up:
 | `make` | draws the core, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
 | `make test` | builds the Python environment and runs the tests of the measurement code and the model |
 
+The testbenches of `make` run side by side, one ngspice process each, and
+`make JOBS=3` runs at most three at once. The table reads the cells.spice of
+each run and labels the run's figures "core extracted, rest schematic" when
+lna_core there is the extraction by Magic, and "schematic" when it is
+circuits/lna_core.spice. A testbench that leaves no figure, or a run whose
+netlist can't be told, makes `make` fail after the table.
+
 Other targets: `make signoff` runs the whole sign-off of both configurations,
 and `make curve` regenerates the detector's conversion curve
 (benches/detector_curve.csv) at tt. `make datasheet` runs sp and noise at the
@@ -159,9 +167,9 @@ extraction renames them. A probe sg13_lv_nmos of the judged device's size is
 placed in the testbench, with its terminals held at the core's node voltages by
 voltage-controlled sources, and the margin is the drain voltage less the
 probe's vdss. The probe sizes at the top of the deck must follow the core's
-xmn1 and xmsk. op_budget reads the core's devices by name, so it is listed as
-a bench only because `signoff sim` runs listed benches alone. No row uses it,
-and it works on the schematic only.
+xmn1 and xmsk, and `make test` fails on any difference. op_budget reads the
+core's devices by name, so it is listed as a bench only because `signoff sim`
+runs listed benches alone. No row uses it, and it works on the schematic only.
 
 `make layout` draws the core (build/lna_core.gds) with KLayout from
 layout/lna_core.py, and `make layout-png` redraws its picture,
@@ -183,10 +191,10 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 |---|---|
 | circuits/ | one hand-written subcircuit a block, and lna.spice, the top level |
 | benches/ | ngspice testbenches and the post scripts that measure them |
-| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression |
+| lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression, and the netlist reader |
 | lna_model/ | the Python model: its block runs, the fit of its parameters, its equations and the model bench |
 | layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
 | scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
 | signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
-| tests/ | tests of the measurement code and the model, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
+| tests/ | tests of the measurement code, the model and the probe sizes of benches/op.sp, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
 | doc/ | the datasheet and its plots, design review, design notes, the picture of the core's layout and the records of the runs outside CI |
