@@ -32,8 +32,10 @@ xrlo loi bg vss rppd w=4u l=1.3u
 xrsh in shl vss rppd w=1u l=6u
 xmsh shl pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
-* output dc block, 5 pF, bottom plate on the pad side
-xco out rfout vss cap_rfcmim w=57u l=57u
+* output dc block, 7.4 pF, bottom plate on the pad side
+* 5 pF kept 0.987 of the follower's output at 4 GHz; 7.4 pF keeps 0.994, and
+* with it 0.1 to 0.2 dB of s21 across the band
+xco out rfout vss cap_rfcmim w=70u l=70u
 
 * junctions of the follower's isolated p-well (pwell to buried layer, buried
 * layer to substrate), the kit's model at the drawn box's outer size, because
