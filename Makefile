@@ -6,7 +6,7 @@ export PATH := $(BIN):$(PATH)
 BENCHES := op sp ground stages noise startup detector iip3
 JOBS ?= $(words $(BENCHES))
 
-.PHONY: all typical $(BENCHES:%=typical-%) test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep ground datasheet signoff layout layout-png clean
+.PHONY: all typical $(BENCHES:%=typical-%) test venv curve budget crossings rfmode compression detector-spot touchstone model-sweep ground gate-resistance datasheet signoff layout layout-png clean
 
 all: typical
 
@@ -48,6 +48,10 @@ crossings: venv layout
 # s21 and noise figure at tt with rfmode=1 on the inverter and follower, in a copy
 rfmode: venv
 	$(BIN)/python scripts/rfmode.py
+
+# s21 and noise figure at tt and ss_hot with the drawn gate resistance at the inverter and follower gates, in a copy
+gate-resistance: venv
+	$(BIN)/python scripts/gate_resistance.py
 
 # input 1 dB compression at 4 GHz and tt, from a power sweep of one tone
 compression: venv layout

@@ -45,6 +45,13 @@ echo "tap_gate_pct = $&tap_gate_pct"
 save v(detp) v(detn) v(rfout)
 tran 10p 350n 0 10p
 let vdet = v(detp) - v(detn)
+
+* a run that starts off its operating point drifts before the tone
+meas tran off_early avg vdet from=50n to=100n
+meas tran off_late avg vdet from=100n to=150n
+let off_drift_uv = 1e6*abs(off_late - off_early)
+echo "off_drift_uv = $&off_drift_uv"
+
 linearize vdet v(rfout)
 wrdata det_tran.dat vdet
 wrdata det_out.dat v(rfout)

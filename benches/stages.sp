@@ -24,10 +24,32 @@ ac lin 5 3g 5g
 let input = mag(v(xdut.in))
 let gate_boost = mag(v(xdut.ng)/v(xdut.in))
 let inverter = mag(v(xdut.inv)/v(xdut.in))
-let coupling = mag(v(xdut.bg)/v(xdut.inv))
-let follower = mag(v(rfout)/v(xdut.bg))
-print input gate_boost inverter coupling follower
+let cb = mag(v(xdut.loi)/v(xdut.inv))
+let gate_network = mag(v(xdut.bg)/v(xdut.loi))
+let follower = mag(v(xdut.out)/v(xdut.bg))
+let output = mag(v(rfout)/v(xdut.out))
+print input gate_boost inverter cb gate_network follower output
+
+* each stage at the band edge, in dB
+meas ac input_5g_db find vdb(xdut.in) at=5g
+meas ac gate_boost_5g_db find vdb(xdut.ng) at=5g
 meas ac inverter_5g_db find vdb(xdut.inv) at=5g
-meas ac follower_5g find follower at=5g
+meas ac loi_5g_db find vdb(xdut.loi) at=5g
+meas ac bg_5g_db find vdb(xdut.bg) at=5g
+meas ac out_5g_db find vdb(xdut.out) at=5g
+meas ac rfout_5g_db find vdb(rfout) at=5g
+let boost_db = gate_boost_5g_db - input_5g_db
+let stage_inverter_db = inverter_5g_db - input_5g_db
+let stage_cb_db = loi_5g_db - inverter_5g_db
+let stage_gate_network_db = bg_5g_db - loi_5g_db
+let stage_follower_db = out_5g_db - bg_5g_db
+let stage_output_db = rfout_5g_db - out_5g_db
+echo "stage_input_db = $&input_5g_db"
+echo "stage_boost_db = $&boost_db"
+echo "stage_inverter_db = $&stage_inverter_db"
+echo "stage_cb_db = $&stage_cb_db"
+echo "stage_gate_network_db = $&stage_gate_network_db"
+echo "stage_follower_db = $&stage_follower_db"
+echo "stage_output_db = $&stage_output_db"
 .endc
 .end
