@@ -41,6 +41,25 @@ def follower_gain(gm_f, c_gs_f, g_out, c_out, y_load, omega):
     return (gm_f + 1j * omega * c_gs_f) / (g_out + 1j * omega * c_out + y_load)
 
 
+def peaking_impedance(l_o, r_o, g_damping, c_damping, omega):
+    """Lo with its loss, in parallel with its damping resistor."""
+    z_inductor = r_o + 1j * omega * l_o
+    return z_inductor / (1 + z_inductor * (g_damping + 1j * omega * c_damping))
+
+
+def gate_path(z_cb, y_loi, z_peaking, y_gate):
+    """Follower gate over inverter output, and the admittance the path loads the inverter with.
+
+    Cb runs to loi, which has its own shunt, and Lo with its damping runs on
+    to the gate. Nothing is divided by an admittance, so an open gate or a
+    zero Lo is a valid input.
+    """
+    to_gate = 1 / (1 + z_peaking * y_gate)
+    y_loi_total = y_loi + y_gate * to_gate
+    to_loi = 1 / (1 + z_cb * y_loi_total)
+    return to_loi * to_gate, y_loi_total * to_loi
+
+
 def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_gd_p, c_gd_n, y_output, omega):
     """Inverter output over its input: both transconductances into the output node.
 
@@ -59,7 +78,7 @@ class Response:
     inverter: complex
     boost: complex
     follower: complex
-    cb_divider: complex
+    gate_divider: complex
     f0: float
     nodes: dict
 
@@ -76,20 +95,20 @@ def solve(p, frequency=4e9):
     a_follower = follower_gain(p["gm_f"], p["c_gs_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega)
     out_to_rfout = (1 / y_rfout) / (z_co + 1 / y_rfout)
 
-    # buffer gate through cb, with the miller share of cgs
+    # buffer gate through cb and the damped lo, with the miller share of cgs
     y_bg = shunt(p, "bg", omega) + 1j * omega * (p["c_bg"] - p["c_gs_f"]) + 1j * omega * p["c_gs_f"] * (1 - a_follower)
     z_cb = series_rc(p["r_cb"], p["c_cb"], omega)
-    y_cb_branch = 1 / (z_cb + 1 / y_bg)
-    cb_divider = (1 / y_bg) / (z_cb + 1 / y_bg)
+    z_peaking = peaking_impedance(p["l_o"], p["r_o"], p["g_rlo"], p["c_rlo"], omega)
+    gate_divider, y_gate_path = gate_path(z_cb, shunt(p, "loi", omega), z_peaking, y_bg)
 
     # inverter, with the miller share of cgd at the nmos gate
-    y_output = p["g_inv"] + 1 / p["rf"] + 1j * omega * p["c_inv"] + shunt(p, "inv", omega) + y_cb_branch
+    y_output = p["g_inv"] + 1 / p["rf"] + 1j * omega * p["c_inv"] + shunt(p, "inv", omega) + y_gate_path
     z_cc = series_rc(p["r_cc"], p["c_cc"], omega)
     y_supply = shunt(p, "vdd", omega) + 1 / (p["r_bond"] + 1j * omega * p["l_bond"])
     gain = -(p["gm_n"] + p["gm_p"]) / y_output
     boost = 1.0
     for _ in range(MILLER_ITERATIONS):
-        bounce = supply_bounce(p["gm_p"], p["gm_f"] * cb_divider * gain * (1 - a_follower), y_supply)
+        bounce = supply_bounce(p["gm_p"], p["gm_f"] * gate_divider * gain * (1 - a_follower), y_supply)
         y_gate = gate_admittance(p, gain / boost, omega)
         boost = lg_boost(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
         gain = inverter_gain(p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_gd_p"], p["c_gd_n"], y_output, omega)
@@ -115,14 +134,15 @@ def solve(p, frequency=4e9):
     rfin_per_source = z_rfin / (z_rfin + Z0)
     in_per_rfin = z_in / (z_cin + z_in)
 
-    s21 = 2 * rfin_per_source * in_per_rfin * gain * cb_divider * a_follower * out_to_rfout
+    s21 = 2 * rfin_per_source * in_per_rfin * gain * gate_divider * a_follower * out_to_rfout
     nodes = {
         "y_in": y_in, "y_output": y_output, "y_load": y_load, "y_rfout": y_rfout,
         "z_cin": z_cin, "z_co": z_co, "y_gate": y_gate, "in_per_source": rfin_per_source * in_per_rfin,
+        "z_cb": z_cb, "z_peaking": z_peaking, "y_bg": y_bg,
     }
     nodes["bounce"] = bounce
     nodes["y_lg_branch"] = y_lg_branch
-    return Response(s21, s11, gain, boost, a_follower, cb_divider, f0, nodes)
+    return Response(s21, s11, gain, boost, a_follower, gate_divider, f0, nodes)
 
 
 def sink_gate_admittance(p, omega):

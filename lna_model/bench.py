@@ -42,7 +42,7 @@ def stage_compression(paths, folder, whole, p, response, tag):
     )
     first = compression.polynomial(drive, inverter, compression.FIT_SPAN["inverter"])
     second = compression.polynomial(drive, follower, compression.FIT_SPAN["follower"])
-    c1, _, c3 = compression.cascade(first, abs(response.cb_divider), second)
+    c1, _, c3 = compression.cascade(first, abs(response.gate_divider), second)
     to_source = response.nodes["in_per_source"]
     return (
         compression.available_dbm(compression.compression_amplitude(c1, c3), to_source),

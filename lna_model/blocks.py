@@ -1,7 +1,7 @@
 import numpy as np
 
 from lna_model import ModelError, spice
-from lna_model.netlist import instance
+from lna_model.netlist import instance, ports
 
 FREQUENCY = 4e9
 LOW_FREQUENCY = 100e6
@@ -10,12 +10,38 @@ LOW_FREQUENCY = 100e6
 SWEEP_POINTS = 40
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 0.002
-CORE_PORTS = ("in", "ng", "inv", "bg", "out", "vdd", "nsink", "nbias")
-COUPLING_PORTS = ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd")
+TOP = "circuits/lna.spice"
+# lna_coupling's bias and control nets, held at their DC level with no signal
+HELD_NETS = ("nbias", "pdb")
 # short-circuit noise current of the core at these ports, the others held
 NOISE_PORTS = ("inv", "out")
-TOP_NODES = ("vdd", "detp", "detn")
-NODES = ("vdd", "in", "ng", "inv", "bg", "out", "nbias", "nsink", "detb", "detp", "detn")
+# block name in the deck for each inductor instance of the top level
+INDUCTORS = {"xlg": "lg", "xlo": "lo"}
+
+
+def nets(name):
+    """Top-level nets of one instance in lna.spice, VSS left out."""
+    return tuple(net for net in instance(TOP, name)[0] if net != "vss")
+
+
+def coupling_ports():
+    return tuple(net for net in nets("xcoupling") if net not in HELD_NETS)
+
+
+def probed_nodes():
+    """Every net that a block run holds at its operating point."""
+    found = []
+    for name in ("xcore", "xcoupling", "xdetector", *INDUCTORS):
+        found += [net for net in nets(name) if net not in found]
+    return tuple(found)
+
+
+def block(prefix, name, label=None):
+    """Instance line of one top-level block, its nets prefixed and VSS on ground."""
+    nodes, model, parameters = instance(TOP, name)
+    line = f"{label or name} " + " ".join("0" if net == "vss" else f"{prefix}_{net}" for net in nodes)
+    return f"{line} {model} {parameters}".rstrip() + "\n"
+
 
 BOND_WIRE = {"l_bond": 1e-9, "r_bond": 0.3}
 SUPPLY = """
@@ -37,57 +63,67 @@ def header(header_path, netlist_path, title, temp):
 def whole(paths, folder, vdd, temp, tag):
     """Operating point of the whole circuit, its S21 at 4 GHz, and the detector in test mode."""
     header_path, netlist_path = paths
-    probes = {node: f"v({node})" if node in TOP_NODES else f"v(xdut.{node})" for node in NODES}
-    node_echo = "\n".join(f'let m_v_{node} = {probe}\nprint m_v_{node}' for node, probe in probes.items())
-    deck = header(header_path, netlist_path, "lna operating point and s21 for the model", temp)
-    deck += SUPPLY.format(vdd=vdd, **BOND_WIRE) + f"""
-xdut vdd vss rfin rfout te pd detp detn lna
+    pins = ports(TOP, "lna")
+    nodes = probed_nodes()
+    probes = {node: f"v({node})" if node in pins else f"v(xdut.{node})" for node in nodes}
+
+    def deck(title, test_mode, lines):
+        text = header(header_path, netlist_path, title, temp)
+        return text + SUPPLY.format(vdd=vdd, **BOND_WIRE) + f"""
+xdut {" ".join(pins)} lna
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-.param tehold=0
-vte tedrv 0 {{tehold*{vdd}}}
+vte tedrv 0 {vdd if test_mode else 0}
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
 rmeter detp detn 10meg
+""" + "\n".join(lines) + "\n.end\n"
 
-.control
-op
-{node_echo}
-let m_iref = @n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
-print m_iref
-let m_idd = -i(vsupply)
-print m_idd
-sp lin 1 {FREQUENCY:g} {FREQUENCY:g}
-let m_s21_re = real(s_2_1)
-let m_s21_im = imag(s_2_1)
-let m_s11_re = real(s_1_1)
-let m_s11_im = imag(s_1_1)
-print m_s21_re
-print m_s21_im
-print m_s11_re
-print m_s11_im
-
-alterparam tehold=1
-reset
-op
-let m_squarer_ids = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids]
-let m_squarer_gm = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[gm]
-print m_squarer_ids
-print m_squarer_gm
-ac lin 1 {FREQUENCY:g} {FREQUENCY:g}
-let m_tap_ratio = mag(v(xdut.xdetector.tap)/v(rfout))
-let m_test_out = mag(v(rfout))
-print m_tap_ratio
-print m_test_out
-.endc
-.end
-"""
-    expect = [f"v_{node}" for node in NODES] + [
-        "iref", "idd", "s21_re", "s21_im", "s11_re", "s11_im",
-        "squarer_ids", "squarer_gm", "tap_ratio", "test_out",
+    # normal mode
+    control = [".control", "op"]
+    for node, probe in probes.items():
+        control += [f"let m_v_{node} = {probe}", f"print m_v_{node}"]
+    control += [
+        "let m_iref = @n.xdut.xbias.xmna.nsg13_lv_nmos[ids]",
+        "print m_iref",
+        "let m_idd = -i(vsupply)",
+        "print m_idd",
+        f"sp lin 1 {FREQUENCY:g} {FREQUENCY:g}",
     ]
-    return dict(spice.run(deck, f"whole_{tag}", folder, expect), **BOND_WIRE)
+    for name, part in (("s21_re", "real(s_2_1)"), ("s21_im", "imag(s_2_1)"), ("s11_re", "real(s_1_1)"), ("s11_im", "imag(s_1_1)")):
+        control += [f"let m_{name} = {part}", f"print m_{name}"]
+    control.append(".endc")
+    figures = ["iref", "idd", "s21_re", "s21_im", "s11_re", "s11_im"]
+    normal = spice.run(
+        deck("lna operating point and s21 for the model", False, control),
+        f"whole_{tag}", folder, [f"v_{node}" for node in nodes] + figures,
+    )
+
+    # test mode
+    # the amplifier's nets start at their normal-mode voltages, because at tt and
+    # 65 C the test-mode operating point does not converge from scratch (gmin and
+    # source stepping and the transient start all fail at xiso's diode)
+    amplifier_nets = [net for net in nodes if net in nets("xcore") + nets("xcoupling")]
+    start = " ".join(f"{probes[net]}={normal[f'v_{net}']:.9g}" for net in amplifier_nets)
+    control = [
+        f".nodeset {start}",
+        ".control",
+        "op",
+        "let m_squarer_ids = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids]",
+        "print m_squarer_ids",
+        "let m_squarer_gm = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[gm]",
+        "print m_squarer_gm",
+        f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
+        "let m_tap_ratio = mag(v(xdut.xdetector.tap)/v(rfout))",
+        "print m_tap_ratio",
+        "let m_test_out = mag(v(rfout))",
+        "print m_test_out",
+        ".endc",
+    ]
+    figures = ["squarer_ids", "squarer_gm", "tap_ratio", "test_out"]
+    test = spice.run(deck("lna detector in test mode for the model", True, control), f"test_{tag}", folder, figures)
+    return dict(normal, **test, **BOND_WIRE)
 
 
 def held(prefix, node, volts, ac=False):
@@ -108,50 +144,43 @@ def admittance_prints(prefix, ports, driven, points):
 
 
 def admittances(paths, folder, op, temp, tag):
-    """Port admittances of the core, coupling network, Lg, pads and detector input, the core's noise currents and its branch currents."""
+    """Port admittances of the core, coupling network, inductors, pads and detector input, the core's noise currents and its branch currents."""
     header_path, netlist_path = paths
-    v = {node: op[f"v_{node}"] for node in NODES}
-    v["vss"] = 0.0
+    v = {node: op[f"v_{node}"] for node in probed_nodes()}
     points = (0, SWEEP_POINTS - 1)
     deck = header(header_path, netlist_path, "lna block admittances for the model", temp)
 
     # core, extracted
-    core_nodes = ("vdd", "vss", "in", "ng", "inv", "bg", "out", "nbias", "nsink")
-    deck += "\n* core\n"
-    deck += "xcore " + " ".join("0" if n == "vss" else f"c_{n}" for n in core_nodes) + " lna_core\n"
-    for node in core_nodes[2:] + ("vdd",):
+    deck += "\n* core\n" + block("c", "xcore")
+    for node in nets("xcore"):
         if node in NOISE_PORTS:
             deck += f"vc_{node} c_{node}_held 0 dc {v[node]:.9g} ac 0\n"
             deck += f"vsense_{node} c_{node} c_{node}_held 0\n"
             deck += f"hc_{node} c_{node}_noise 0 vsense_{node} 1\n"
         else:
-            deck += held("c", node, v[node], node in CORE_PORTS) + "\n"
+            deck += held("c", node, v[node], True) + "\n"
 
     # coupling network
-    coupling_dc = dict(v, rfin=0.0, rfout=0.0, lgo=v["in"])
-    coupling_nodes = ("vdd", "vss", "rfin", "in", "lgo", "ng", "nbias", "inv", "bg", "out", "rfout")
-    deck += "\n* coupling\n"
-    deck += "xcoupling " + " ".join("0" if n == "vss" else f"p_{n}" for n in coupling_nodes) + " lna_coupling\n"
-    for node in coupling_nodes[2:] + ("vdd",):
-        deck += held("p", node, coupling_dc[node], node in COUPLING_PORTS) + "\n"
+    deck += "\n* coupling\n" + block("p", "xcoupling")
+    for node in nets("xcoupling"):
+        deck += held("p", node, v[node], node not in HELD_NETS) + "\n"
 
-    # gate inductor
-    deck += "\n* lg\nxlg l_a l_b lna_ind\n"
-    deck += held("l", "a", v["in"], True) + "\n" + held("l", "b", v["in"], True) + "\n"
+    # inductors, each with its own instance parameters
+    for name, prefix in INDUCTORS.items():
+        deck += f"\n* {name}\n" + block(prefix, name)
+        for node in nets(name):
+            deck += held(prefix, node, v[node], True) + "\n"
 
     # pads, from the top level
     deck += "\n* pads\n"
     for pad, node in (("xpadin", "rfin"), ("xpadout", "rfout")):
-        _, model, parameters = instance("circuits/lna.spice", pad)
+        _, model, parameters = instance(TOP, pad)
         deck += f"{pad} q_{node} 0 {model} {parameters}\n" + held("q", node, 0.0, True) + "\n"
 
     # detector input in normal mode
-    detector_nodes = ("vdd", "vss", "rfout", "detb", "detp", "detn")
-    detector_dc = dict(v, rfout=0.0)
-    deck += "\n* detector\n"
-    deck += "xdetector " + " ".join("0" if n == "vss" else f"d_{n}" for n in detector_nodes) + " lna_detector\n"
-    for node in detector_nodes[2:] + ("vdd",):
-        deck += held("d", node, detector_dc[node], node == "rfout") + "\n"
+    deck += "\n* detector\n" + block("d", "xdetector")
+    for node in nets("xdetector"):
+        deck += held("d", node, v[node], node == "rfout") + "\n"
 
     # device probes at the core's node voltages, for the branch currents
     deck += "\n* device probes\n"
@@ -173,17 +202,18 @@ def admittances(paths, folder, op, temp, tag):
         for quantity in ("gm", "gds", "ids"):
             control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance('circuits/lna_core.spice', device)[1]}[{quantity}]")
             control.append(f'print m_{probe}_{quantity}')
-    ports = {"c": CORE_PORTS, "p": COUPLING_PORTS, "l": ("a", "b"), "d": ("rfout",)}
+    groups = {"c": nets("xcore"), "p": coupling_ports(), "d": ("rfout",)}
+    groups.update({prefix: nets(name) for name, prefix in INDUCTORS.items()})
     expect = [f"{probe}_ids" for probe in probes] + [f"noise_{node}" for node in NOISE_PORTS]
-    for index in range(max(len(group) for group in ports.values())):
-        driven = {prefix: group[index] for prefix, group in ports.items() if index < len(group)}
+    for index in range(max(len(group) for group in groups.values())):
+        driven = {prefix: group[index] for prefix, group in groups.items() if index < len(group)}
         if index < 2:
             driven.update({"q": ("rfin", "rfout")[index]})
         for prefix, port in driven.items():
             control.append(f"alter @v{prefix}_{port}[acmag] = 1")
         control.append(f"ac lin {SWEEP_POINTS} {LOW_FREQUENCY:g} {FREQUENCY:g}")
         for prefix, port in driven.items():
-            group = ports.get(prefix, (port,))
+            group = groups.get(prefix, (port,))
             control += admittance_prints(prefix, group, port, points)
             expect += [f"{prefix}_{row}_{port}_{index}_{part}" for row in group for index in range(len(points)) for part in ("re", "im")]
             control.append(f"alter @v{prefix}_{port}[acmag] = 0")
@@ -205,24 +235,23 @@ def transfer_sweeps(paths, folder, op, temp, tag, boost, inverter_load, follower
     follower_load the same way.
     """
     header_path, netlist_path = paths
-    v = {node: op[f"v_{node}"] for node in NODES}
-    core_nodes = ("vdd", "vss", "in", "ng", "inv", "bg", "out", "nbias", "nsink")
+    v = {node: op[f"v_{node}"] for node in probed_nodes()}
     deck = header(header_path, netlist_path, "lna stage transfers for the model", temp)
     deck += "vsweep sweep 0 0\n"
 
     # inverter
-    deck += "xinverter " + " ".join("0" if n == "vss" else f"i_{n}" for n in core_nodes) + " lna_core\n"
+    deck += block("i", "xcore", "xinverter")
     deck += f"ei_in i_in i_in0 sweep 0 1\nvi_in0 i_in0 0 dc {v['in']:.9g}\n"
     deck += f"ei_ng i_ng i_ng0 sweep 0 {boost:.9g}\nvi_ng0 i_ng0 0 dc {v['ng']:.9g}\n"
     deck += f"ri_load i_inv i_inv0 {inverter_load:.9g}\nvi_inv0 i_inv0 0 dc {v['inv']:.9g}\n"
-    for node in ("vdd", "bg", "out", "nbias", "nsink"):
+    for node in [node for node in nets("xcore") if node not in ("in", "ng", "inv")]:
         deck += held("i", node, v[node]) + "\n"
 
     # follower
-    deck += "xfollower " + " ".join("0" if n == "vss" else f"f_{n}" for n in core_nodes) + " lna_core\n"
+    deck += block("f", "xcore", "xfollower")
     deck += f"ef_bg f_bg f_bg0 sweep 0 1\nvf_bg0 f_bg0 0 dc {v['bg']:.9g}\n"
     deck += f"rf_load f_out f_out0 {follower_load:.9g}\nvf_out0 f_out0 0 dc {v['out']:.9g}\n"
-    for node in ("vdd", "in", "ng", "inv", "nbias", "nsink"):
+    for node in [node for node in nets("xcore") if node not in ("bg", "out")]:
         deck += held("f", node, v[node]) + "\n"
 
     deck += f"""

@@ -2,14 +2,18 @@ from lna_model import ModelError
 from lna_model.spice import ROOT
 
 
-def instance(schematic, name):
-    """Nodes, model and parameter text of one instance line in a project schematic."""
+def lines(schematic):
     path = ROOT / schematic
     try:
-        lines = path.read_text().splitlines()
+        return path, [line.split() for line in path.read_text().splitlines()]
     except OSError as error:
         raise ModelError(f"{path}: {error}") from None
-    found = [line.split() for line in lines if line.split()[:1] == [name]]
+
+
+def instance(schematic, name):
+    """Nodes, model and parameter text of one instance line in a project schematic."""
+    path, fields = lines(schematic)
+    found = [line for line in fields if line[:1] == [name]]
     if len(found) != 1:
         raise ModelError(f"{path}: {len(found)} instances named {name}, one expected")
     fields = found[0]
@@ -18,3 +22,12 @@ def instance(schematic, name):
     if len(positional) < 2:
         raise ModelError(f"{path}: instance {name} has no model")
     return positional[:-1], positional[-1], " ".join(parameters)
+
+
+def ports(schematic, cell):
+    """Ports of a subcircuit, in the order of its .subckt line."""
+    path, fields = lines(schematic)
+    found = [line for line in fields if len(line) > 1 and line[0].lower() == ".subckt" and line[1] == cell]
+    if len(found) != 1:
+        raise ModelError(f"{path}: {len(found)} definitions of {cell}, one expected")
+    return [field for field in found[0][2:] if "=" not in field]

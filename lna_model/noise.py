@@ -8,13 +8,30 @@ from lna_model.parameters import BOLTZMANN
 REFERENCE = 290.0
 
 
+def gate_path_sources(z_cb, y_loi, z_peaking, y_gate, in_cb=0, in_peaking=0, into_loi=0):
+    """Current into the inverter output and voltage at the follower gate, the output held at zero.
+
+    in_cb and in_peaking are voltages in series with Cb and with the damped
+    Lo, into_loi a current into loi.
+    """
+    to_gate = 1 / (1 + z_peaking * y_gate)
+    y_peaking = y_gate * to_gate
+    v_loi = (in_cb - z_cb * y_peaking * in_peaking + z_cb * into_loi) / (1 + z_cb * (y_loi + y_peaking))
+    from_output = (y_loi + y_peaking) * v_loi + y_peaking * in_peaking - into_loi
+    return -from_output, to_gate * (v_loi + in_peaking)
+
+
 def noise_figure(p, response, frequency=4e9, breakdown=None):
-    """Noise figure in dB from Rf, the inverter's channel noise, Lg's loss and the buffer.
+    """Noise figure in dB from the resistors, the inverter's channel noise and the buffer.
 
     Noise injected at the inverter output returns to the NMOS gate through cgd,
     so the input, the NMOS gate and the inverter output are solved as three
     nodes for each source in turn, and each output power is set against that of
-    the 50 ohm source at 290 K. The DC blocks, pads and bias resistors add no
+    the 50 ohm source at 290 K. The resistors counted are Rf, Lg's loss, the
+    shunts at the input (the level shift) and the NMOS gate (its bias
+    resistor), and Cb's loss, Lo's loss with its damping resistor and the
+    shunt at loi, each as 4kT times its real part. The DC blocks, Cc, the
+    pads, the bias resistor at the follower gate and the bias block add no
     noise here.
     """
     omega = 2 * math.pi * frequency
@@ -51,15 +68,33 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     channel = abs(output(0, 0, 1)) ** 2 * p["i2_inverter"]
     gate_loss = abs(output(-y_lg, y_lg, 0)) ** 2 * kt4 * p["r_g"]
 
+    # shunts at the input and the nmos gate
+    shunts = (
+        abs(output(1, 0, 0)) ** 2 * kt4 * p["g_in_shunt"]
+        + abs(output(0, 1, 0)) ** 2 * kt4 * p["g_ng_shunt"]
+    )
+
+    # gate path, with the output held and then free, referred back to the inverter output
+    path = (response.nodes["z_cb"], shunt(p, "loi", omega), response.nodes["z_peaking"], response.nodes["y_bg"])
+    gate_path = 0.0
+    for source, density in (
+        ({"in_cb": 1}, kt4 * p["r_cb"]),
+        ({"in_peaking": 1}, kt4 * response.nodes["z_peaking"].real),
+        ({"into_loi": 1}, kt4 * p["g_loi_shunt"]),
+    ):
+        into_output, at_gate = gate_path_sources(*path, **source)
+        gate_path += abs(output(0, 0, into_output) + at_gate / response.gate_divider) ** 2 * density
+
     # buffer noise at the output, referred back to the inverter output
     y_out_node = p["g_out"] + 1j * omega * p["c_out"] + response.nodes["y_load"]
-    to_inverter = abs(response.cb_divider * response.follower) ** 2
+    to_inverter = abs(response.gate_divider * response.follower) ** 2
     buffer = p["i2_buffer"] / abs(y_out_node) ** 2 / to_inverter
 
-    factor = 1 + (feedback + channel + gate_loss + buffer) / signal
+    sources = {
+        "feedback": feedback, "channel": channel, "gate_loss": gate_loss,
+        "shunts": shunts, "gate_path": gate_path, "buffer": buffer,
+    }
+    factor = 1 + sum(sources.values()) / signal
     if breakdown is not None:
-        breakdown.update(
-            feedback=feedback / signal, channel=channel / signal,
-            gate_loss=gate_loss / signal, buffer=buffer / signal,
-        )
+        breakdown.update({name: float(power / signal) for name, power in sources.items()})
     return float(10 * math.log10(factor))

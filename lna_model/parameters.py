@@ -2,11 +2,20 @@ import json
 import math
 from pathlib import Path
 
-from lna_model import ModelError
+from lna_model import ModelError, blocks
 from lna_model.blocks import FREQUENCY
 
 BOLTZMANN = 1.380649e-23
 CHARGE = 1.602176634e-19
+# below this a node pair of a block run has no element between them
+MIN_ADMITTANCE = 1e-9
+
+# lna_coupling: series elements with the nodes they join, and the signal nodes
+SERIES = {"cin": ("rfin", "in"), "cc": ("lgo", "ng"), "cb": ("inv", "loi"), "co": ("out", "rfout")}
+SHUNT_NODES = ("rfin", "in", "lgo", "ng", "inv", "loi", "bg", "out", "rfout", "vdd")
+DAMPING = ("loi", "bg")
+# inductor instances of the top level and the suffix of their parameters
+INDUCTORS = {"xlg": "g", "xlo": "o"}
 
 # name: (unit, block run that gives it)
 PARAMETERS = {
@@ -33,8 +42,12 @@ PARAMETERS = {
     "c_nsink": ("F", "core, Y(nsink, nsink) at 4 GHz"),
     "l_bond": ("H", "bench supply, the bond wire every bench feeds VDD through"),
     "r_bond": ("ohm", "bench supply, the pad resistance in series with the bond wire"),
-    "l_g": ("H", "lna_ind, Y(a, b) at 4 GHz"),
-    "r_g": ("ohm", "lna_ind, Y(a, b) at 4 GHz"),
+    "l_g": ("H", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
+    "r_g": ("ohm", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
+    "l_o": ("H", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
+    "r_o": ("ohm", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
+    "g_rlo": ("S", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
+    "c_rlo": ("F", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
     "c_pad_in": ("F", "pad at RFIN, 4 GHz"),
     "c_pad_out": ("F", "pad at RFOUT, 4 GHz"),
     "g_det": ("S", "lna_detector at RFOUT in normal mode, 4 GHz"),
@@ -47,10 +60,10 @@ PARAMETERS = {
     "i_stack": ("A", "inverter NMOS probe, drain current"),
     "i_follower": ("A", "follower probe, drain current"),
 }
-for series in ("cin", "cc", "cb", "co"):
-    PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series} at 4 GHz")
-    PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series} at 4 GHz")
-for node in ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd"):
+for series, (a, b) in SERIES.items():
+    PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
+    PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
+for node in SHUNT_NODES:
     PARAMETERS[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz")
     PARAMETERS[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz")
 
@@ -59,13 +72,23 @@ def thermal_voltage(temp):
     return BOLTZMANN * (temp + 273.15) / CHARGE
 
 
-def fit(whole, blocks, vdd, temp):
+def fit(whole, figures, vdd, temp):
     """Named model parameters from the figures of the whole-circuit and block runs."""
     omega = 2 * math.pi * FREQUENCY
 
     def y(prefix, row, column, point):
         key = f"{prefix}_{row}_{column}_{point}"
-        return complex(blocks[f"{key}_re"], blocks[f"{key}_im"])
+        try:
+            return complex(figures[f"{key}_re"], figures[f"{key}_im"])
+        except KeyError:
+            raise ModelError(f"block runs: no admittance {key}") from None
+
+    def element(prefix, a, b, what, point=1):
+        """Admittance of the element between two nodes, read as -Y(a, b)."""
+        admittance = -y(prefix, a, b, point)
+        if not abs(admittance) > MIN_ADMITTANCE:
+            raise ModelError(f"block runs: {what} reads {abs(admittance):.3g} S between {a} and {b}, no element")
+        return admittance
 
     def core(row, column, point):
         return y("c", row, column, point)
@@ -77,7 +100,10 @@ def fit(whole, blocks, vdd, temp):
     p = {"temp": temp, "vdd": vdd}
 
     # inverter and follower
-    p["rf"] = -1 / core("in", "inv", 0).real
+    feedback = element("c", "in", "inv", "rf", 0).real
+    if not feedback > MIN_ADMITTANCE:
+        raise ModelError(f"block runs: rf reads {feedback:.3g} S at 100 MHz")
+    p["rf"] = 1 / feedback
     p["gm_n"] = core("inv", "ng", 0).real
     p["gm_p"] = core("inv", "in", 0).real + 1 / p["rf"]
     p["g_inv"] = core("inv", "inv", 0).real - 1 / p["rf"]
@@ -97,12 +123,19 @@ def fit(whole, blocks, vdd, temp):
     p["g_nsink"] = core("nsink", "nsink", 0).real
     p["c_nsink"] = core("nsink", "nsink", 1).imag / omega
 
-    # series elements as r + 1/(j omega c), shunts as g + j omega c
-    for series, (a, b) in {"cin": ("rfin", "in"), "cc": ("lgo", "ng"), "cb": ("inv", "bg"), "co": ("out", "rfout")}.items():
-        impedance = -1 / coupling(a, b)
+    # series elements as r + 1/(j omega c), shunts and the damping as g + j omega c
+    ports = blocks.coupling_ports()
+    if sorted(ports) != sorted(SHUNT_NODES):
+        raise ModelError(f"lna_coupling's signal ports {', '.join(ports)} are not the model's {', '.join(SHUNT_NODES)}")
+    for series, (a, b) in SERIES.items():
+        impedance = 1 / element("p", a, b, f"series element {series}")
+        if not impedance.imag < 0:
+            raise ModelError(f"block runs: series element {series} is not capacitive ({impedance:.4g} ohm)")
         p[f"r_{series}"] = impedance.real
         p[f"c_{series}"] = -1 / (omega * impedance.imag)
-    ports = ("rfin", "in", "lgo", "ng", "inv", "bg", "out", "rfout", "vdd")
+    damping = element("p", *DAMPING, "the damping across Lo")
+    p["g_rlo"] = damping.real
+    p["c_rlo"] = damping.imag / omega
     for node in ports:
         shunt = sum(coupling(node, other) for other in ports)
         p[f"g_{node}_shunt"] = shunt.real
@@ -110,19 +143,23 @@ def fit(whole, blocks, vdd, temp):
 
     p["l_bond"] = whole["l_bond"]
     p["r_bond"] = whole["r_bond"]
-    impedance = -1 / y("l", "a", "b", 1)
-    p["r_g"] = impedance.real
-    p["l_g"] = impedance.imag / omega
+    for name, suffix in INDUCTORS.items():
+        a, b = blocks.nets(name)
+        impedance = 1 / element(blocks.INDUCTORS[name], a, b, name)
+        if not impedance.imag > 0:
+            raise ModelError(f"block runs: {name} is not inductive ({impedance:.4g} ohm)")
+        p[f"r_{suffix}"] = impedance.real
+        p[f"l_{suffix}"] = impedance.imag / omega
     p["c_pad_in"] = y("q", "rfin", "rfin", 1).imag / omega
     p["c_pad_out"] = y("q", "rfout", "rfout", 1).imag / omega
     p["g_det"] = y("d", "rfout", "rfout", 1).real
     p["c_det"] = y("d", "rfout", "rfout", 1).imag / omega
 
     # noise and currents
-    p["i2_inverter"] = blocks["noise_inv"] - kt4 / p["rf"]
-    p["i2_buffer"] = blocks["noise_out"]
-    p["i_stack"] = blocks["inverter_n_ids"]
-    p["i_follower"] = blocks["follower_ids"]
+    p["i2_inverter"] = figures["noise_inv"] - kt4 / p["rf"]
+    p["i2_buffer"] = figures["noise_out"]
+    p["i_stack"] = figures["inverter_n_ids"]
+    p["i_follower"] = figures["follower_ids"]
     p["iref"] = whole["iref"]
 
     # squarer

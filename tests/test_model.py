@@ -4,7 +4,7 @@ import math
 import numpy as np
 import pytest
 
-from lna_model import ModelError, amplifier, compression, detector, noise, parameters
+from lna_model import ModelError, amplifier, blocks, compression, detector, netlist, noise, parameters
 
 OMEGA = 2 * math.pi * 4e9
 
@@ -49,6 +49,74 @@ def test_follower_gain_into_50_ohm():
 def test_supply_bounce():
     # 20 mS of pmos, a follower pulling 10 mS worth of drive, 1 S of supply
     assert amplifier.supply_bounce(20e-3, 10e-3, 1.0) == pytest.approx(10e-3 / 1.02, rel=1e-9)
+
+
+def test_gate_path_without_lo_is_the_cb_divider():
+    z_cb = amplifier.series_rc(0.7, 3e-12, OMEGA)
+    y_gate = 1e-4 + 1j * OMEGA * 150e-15
+    z_peaking = amplifier.peaking_impedance(0.0, 0.0, 0.0, 0.0, OMEGA)
+    divider, branch = amplifier.gate_path(z_cb, 0.0, z_peaking, y_gate)
+    assert divider == pytest.approx((1 / y_gate) / (z_cb + 1 / y_gate), rel=1e-12)
+    assert branch == pytest.approx(1 / (z_cb + 1 / y_gate), rel=1e-12)
+
+
+def test_gate_path_series_lc_into_a_capacitor():
+    l_o, c_series, c_gate = 2.1e-9, 3e-12, 150e-15
+    z_peaking = amplifier.peaking_impedance(l_o, 0.0, 0.0, 0.0, OMEGA)
+    divider, _ = amplifier.gate_path(amplifier.series_rc(0.0, c_series, OMEGA), 0.0, z_peaking, 1j * OMEGA * c_gate)
+    assert divider == pytest.approx(1 / (1 - OMEGA**2 * l_o * c_gate + c_gate / c_series), rel=1e-12)
+
+
+def test_gate_path_follows_lo():
+    c_series, c_gate = 3e-12, 150e-15
+
+    def divider(l_o):
+        z_peaking = amplifier.peaking_impedance(l_o, 0.0, 0.0, 0.0, OMEGA)
+        return amplifier.gate_path(amplifier.series_rc(0.0, c_series, OMEGA), 0.0, z_peaking, 1j * OMEGA * c_gate)[0]
+
+    # 4.2 nH and 150 fF resonate near 6.3 GHz, so the peaking grows
+    assert divider(4.2e-9) == pytest.approx(1 / (1 - OMEGA**2 * 4.2e-9 * c_gate + c_gate / c_series), rel=1e-12)
+    assert abs(divider(4.2e-9)) > 1.25 * abs(divider(2.1e-9))
+
+
+def test_peaking_impedance_damped():
+    # omega L equal to R: j R R / (R + j R) = R (1 + j) / 2
+    r = 100.0
+    z = amplifier.peaking_impedance(r / OMEGA, 0.0, 1 / r, 0.0, OMEGA)
+    assert z == pytest.approx(r * (1 + 1j) / 2, rel=1e-12)
+    # the damping and lo's own loss
+    z = amplifier.peaking_impedance(2.1e-9, 6.6, 1 / r, 0.0, OMEGA)
+    z_inductor = 6.6 + 1j * OMEGA * 2.1e-9
+    assert z == pytest.approx(z_inductor * r / (z_inductor + r), rel=1e-12)
+
+
+def test_gate_path_shunt_at_loi():
+    # cb into loi with a shunt there, lo shorted: the gate and the shunt in parallel
+    z_cb = amplifier.series_rc(0.0, 3e-12, OMEGA)
+    y_loi, y_gate = 1j * OMEGA * 20e-15, 1j * OMEGA * 150e-15
+    divider, branch = amplifier.gate_path(z_cb, y_loi, 0.0, y_gate)
+    assert divider == pytest.approx(1 / (1 + z_cb * (y_loi + y_gate)), rel=1e-12)
+    assert branch == pytest.approx(1 / (z_cb + 1 / (y_loi + y_gate)), rel=1e-12)
+
+
+def test_gate_path_noise_in_series_with_cb_acts_as_the_output():
+    z_cb = amplifier.series_rc(0.7, 3e-12, OMEGA)
+    z_peaking = amplifier.peaking_impedance(2.1e-9, 6.6, 1e-2, 0.0, OMEGA)
+    y_loi, y_gate = 1e-5 + 1j * OMEGA * 20e-15, 1e-4 + 1j * OMEGA * 150e-15
+    divider, branch = amplifier.gate_path(z_cb, y_loi, z_peaking, y_gate)
+    into_output, at_gate = noise.gate_path_sources(z_cb, y_loi, z_peaking, y_gate, in_cb=1)
+    assert at_gate == pytest.approx(divider, rel=1e-12)
+    assert into_output == pytest.approx(-branch, rel=1e-12)
+
+
+def test_gate_path_noise_in_series_with_lo():
+    # lo's source with the output held: loi sees the gate through lo, the gate the rest
+    z_cb = amplifier.series_rc(0.0, 3e-12, OMEGA)
+    z_peaking = amplifier.peaking_impedance(2.1e-9, 0.0, 0.0, 0.0, OMEGA)
+    y_gate = 1j * OMEGA * 150e-15
+    _, at_gate = noise.gate_path_sources(z_cb, 0.0, z_peaking, y_gate, in_peaking=1)
+    z_gate = 1 / y_gate
+    assert at_gate == pytest.approx(z_gate / (z_cb + z_peaking + z_gate), rel=1e-12)
 
 
 def test_squarer_rise_small_tone():
@@ -143,6 +211,17 @@ def test_feedback_noise_figure_channel_noise():
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(1 + feedback + channel), abs=1e-4)
 
 
+def test_feedback_noise_figure_input_shunt():
+    # a shunt g at the input: Rf's term grows with (1/Rs + G + g)^2 and the shunt adds g Rs
+    p = feedback_amplifier()
+    p["g_in_shunt"] = 1 / 1600
+    response = amplifier.solve(p)
+    rs, rf, g, shunt = 50.0, 500.0, 0.1, 1 / 1600
+    feedback = rf * rs * (1 / rs + g + shunt) ** 2 / (g * rf - 1) ** 2
+    expected = 1 + feedback + shunt * rs
+    assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
+
+
 def test_feedback_amplifier_match_and_gain():
     # open output, so A = -(G - 1/Rf) Rf and the input is Rf/(1 - A)
     p = feedback_amplifier()
@@ -150,6 +229,99 @@ def test_feedback_amplifier_match_and_gain():
     assert response.inverter == pytest.approx(-49.0, abs=1e-2)
     z_in = 1 / response.nodes["y_in"]
     assert z_in.real == pytest.approx(500 / 50, rel=1e-6)
+
+
+def test_solve_carries_lo_to_the_follower_gate():
+    p = feedback_amplifier()
+    p.update(c_cb=3e-12, c_bg=150e-15, g_bg_shunt=0.0, r_o=0.0, g_rlo=0.0, c_rlo=0.0)
+    y_gate = 1j * OMEGA * 150e-15
+    results = {}
+    for l_o in (2.1e-9, 4.2e-9):
+        response = amplifier.solve(dict(p, l_o=l_o))
+        expected = 1 / (1 + (amplifier.series_rc(0.0, 3e-12, OMEGA) + 1j * OMEGA * l_o) * y_gate)
+        assert response.gate_divider == pytest.approx(expected, rel=1e-9)
+        results[l_o] = response.s21
+    assert abs(amplifier.db(results[4.2e-9]) - amplifier.db(results[2.1e-9])) > 1.0
+
+
+class BlockFigures(dict):
+    """Block-run admittances that read zero wherever a test sets nothing, except those taken away."""
+
+    absent = ()
+
+    def __missing__(self, key):
+        if key in self.absent or not key.endswith(("_re", "_im")):
+            raise KeyError(key)
+        return 0.0
+
+
+def block_figures():
+    figures = BlockFigures(noise_inv=1e-22, noise_out=1e-22, inverter_n_ids=5.8e-3, follower_ids=7e-3)
+
+    def element(prefix, a, b, admittance):
+        figures[f"{prefix}_{a}_{b}_1_re"] = -admittance.real
+        figures[f"{prefix}_{a}_{b}_1_im"] = -admittance.imag
+
+    figures["c_in_inv_0_re"] = -1 / 800
+    for series, (a, b) in parameters.SERIES.items():
+        element("p", a, b, 1j * OMEGA * 3e-12)
+    element("p", "loi", "bg", 1 / 100 + 0j)
+    element("lg", "in", "lgo", 1 / (7.7 + 1j * OMEGA * 2.45e-9))
+    element("lo", "loi", "bg", 1 / (6.6 + 1j * OMEGA * 2.1e-9))
+    return figures
+
+
+WHOLE = {"l_bond": 1e-9, "r_bond": 0.3, "iref": 96e-6, "squarer_ids": 1.4e-6, "squarer_gm": 3.5e-5, "tap_ratio": 0.47}
+
+
+def test_fit_reads_each_inductor_and_the_damping():
+    p = parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
+    assert p["l_g"] == pytest.approx(2.45e-9, rel=1e-9)
+    assert p["r_g"] == pytest.approx(7.7, rel=1e-9)
+    assert p["l_o"] == pytest.approx(2.1e-9, rel=1e-9)
+    assert p["r_o"] == pytest.approx(6.6, rel=1e-9)
+    assert p["g_rlo"] == pytest.approx(0.01, rel=1e-9)
+    assert p["c_cb"] == pytest.approx(3e-12, rel=1e-9)
+    assert p["rf"] == pytest.approx(800, rel=1e-9)
+
+
+def test_fit_refuses_a_zero_admittance():
+    figures = block_figures()
+    figures["p_inv_loi_1_im"] = 0.0
+    with pytest.raises(ModelError, match="cb"):
+        parameters.fit(WHOLE, figures, 1.2, 27.0)
+
+
+def test_fit_refuses_a_missing_admittance():
+    figures = block_figures()
+    figures.absent = ("lo_loi_bg_1_re",)
+    del figures["lo_loi_bg_1_re"]
+    with pytest.raises(ModelError, match="no admittance"):
+        parameters.fit(WHOLE, figures, 1.2, 27.0)
+
+
+def test_fit_refuses_a_capacitor_for_lo():
+    figures = block_figures()
+    figures["lo_loi_bg_1_re"] = 0.0
+    figures["lo_loi_bg_1_im"] = -OMEGA * 1e-12
+    with pytest.raises(ModelError, match="xlo"):
+        parameters.fit(WHOLE, figures, 1.2, 27.0)
+
+
+def test_model_nodes_are_the_schematic_ports():
+    assert sorted(blocks.coupling_ports()) == sorted(parameters.SHUNT_NODES)
+    for name in ("xcore", "xcoupling", "xlg", "xlo"):
+        nodes, model, _ = netlist.instance(blocks.TOP, name)
+        assert len(nodes) == len(netlist.ports(f"circuits/{model}.spice", model))
+
+
+def test_each_inductor_block_carries_its_own_inductance():
+    for name, prefix in blocks.INDUCTORS.items():
+        _, _, instance_parameters = netlist.instance(blocks.TOP, name)
+        line = blocks.block(prefix, name)
+        assert "l=" in instance_parameters
+        assert line.split()[-1] == instance_parameters.split()[-1]
+        assert line.split()[1].startswith(f"{prefix}_")
 
 
 def parameter_file(tmp_path, change=None):
