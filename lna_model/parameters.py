@@ -64,8 +64,8 @@ for series, (a, b) in SERIES.items():
     PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
     PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
 for node in SHUNT_NODES:
-    PARAMETERS[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz")
-    PARAMETERS[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz")
+    PARAMETERS[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz, elements to vdd included")
+    PARAMETERS[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz, elements to vdd included")
 
 
 def thermal_voltage(temp):
@@ -136,8 +136,11 @@ def fit(whole, figures, vdd, temp):
     damping = element("p", *DAMPING, "the damping across Lo")
     p["g_rlo"] = damping.real
     p["c_rlo"] = damping.imag / omega
+
+    # an element from a signal node to VDD (xiso at out, rbg at bg) is a shunt
+    # there, because the decoupling bank holds VDD; the row sum alone would drop it
     for node in ports:
-        shunt = sum(coupling(node, other) for other in ports)
+        shunt = sum(coupling(node, other) for other in ports if other != "vdd" or node == "vdd")
         p[f"g_{node}_shunt"] = shunt.real
         p[f"c_{node}_shunt"] = shunt.imag / omega
 
