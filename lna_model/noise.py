@@ -27,12 +27,14 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     Noise injected at the inverter output returns to the NMOS gate through cgd,
     so the input, the NMOS gate and the inverter output are solved as three
     nodes for each source in turn, and each output power is set against that of
-    the 50 ohm source at 290 K. The resistors counted are Rf, Lg's loss, the
-    shunts at the input (the level shift) and the NMOS gate (its bias
-    resistor), and Cb's loss, Lo's loss with its damping resistor and the
-    shunt at loi, each as 4kT times its real part. The DC blocks, Cc, the
-    pads, the bias resistor at the follower gate and the bias block add no
-    noise here.
+    the 50 ohm source at 290 K. Every resistor and loss of the signal path up
+    to the follower gate counts, each as 4kT times its real part: Rf, the loss
+    of Cin and the shunt at rfin, Lg's and Cc's loss, the shunts at the input
+    (the level shift) and the NMOS gate (its bias resistor), and Cb's loss,
+    Lo's loss with its damping resistor and the shunt at loi. The shunt at the
+    follower gate (its bias resistor), everything after the follower but its
+    own noise, the pads, which are lossless here, and the bias block add no
+    noise.
     """
     omega = 2 * math.pi * frequency
     kt4 = 4 * BOLTZMANN * (p["temp"] + 273.15)
@@ -66,9 +68,13 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     signal = abs(output(source_current, 0, 0)) ** 2 * 4 * BOLTZMANN * REFERENCE * Z0
     feedback = abs(output(1, 0, -1)) ** 2 * kt4 / p["rf"]
     channel = abs(output(0, 0, 1)) ** 2 * p["i2_inverter"]
-    gate_loss = abs(output(-y_lg, y_lg, 0)) ** 2 * kt4 * p["r_g"]
+    gate_loss = abs(output(-y_lg, y_lg, 0)) ** 2 * kt4 * (p["r_g"] + p["r_cc"])
 
-    # shunts at the input and the nmos gate
+    # cin's loss and the shunt at rfin, then the shunts at the input and the nmos gate
+    source_side = (
+        abs(output(1 / z_source, 0, 0)) ** 2 * kt4 * p["r_cin"]
+        + abs(output(z_parallel / z_source, 0, 0)) ** 2 * kt4 * p["g_rfin_shunt"]
+    )
     shunts = (
         abs(output(1, 0, 0)) ** 2 * kt4 * p["g_in_shunt"]
         + abs(output(0, 1, 0)) ** 2 * kt4 * p["g_ng_shunt"]
@@ -91,7 +97,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     buffer = p["i2_buffer"] / abs(y_out_node) ** 2 / to_inverter
 
     sources = {
-        "feedback": feedback, "channel": channel, "gate_loss": gate_loss,
+        "feedback": feedback, "channel": channel, "gate_loss": gate_loss, "source_side": source_side,
         "shunts": shunts, "gate_path": gate_path, "buffer": buffer,
     }
     factor = 1 + sum(sources.values()) / signal

@@ -222,6 +222,16 @@ def test_feedback_noise_figure_input_shunt():
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
 
 
+def test_feedback_noise_figure_dc_block_loss():
+    # r in series with the source adds r/Rs, and Rf's term sees Rs + r
+    p = feedback_amplifier()
+    p["r_cin"] = 2.0
+    response = amplifier.solve(p)
+    rs, rf, g, r = 50.0, 500.0, 0.1, 2.0
+    expected = 1 + r / rs + rf * (1 + g * (rs + r)) ** 2 / ((g * rf - 1) ** 2 * rs)
+    assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
+
+
 def test_feedback_amplifier_match_and_gain():
     # open output, so A = -(G - 1/Rf) Rf and the input is Rf/(1 - A)
     p = feedback_amplifier()
