@@ -358,34 +358,45 @@ each corner. It simulates the whole circuit for its operating point and its
 S21, then the blocks at that operating point, fits the parameters, writes
 them with the run that gives each (parameters_*.json in the run folder) and
 prints s21_error_db. The block runs are the port admittances of the
-extracted core at 100 MHz and 4 GHz, those of lna_coupling, Lg, the pads and
-the detector input at 4 GHz, the core's short-circuit noise currents at the
+extracted core at 100 MHz and 4 GHz, those of lna_coupling, of each
+lna_ind instance at its own inductance (Lg and Lo), of the pads and of the
+detector input at 4 GHz, the core's short-circuit noise currents at the
 inverter output and the follower output, DC sweeps of the inverter and the
 follower about their operating points, and the squarer's current and gm in
-test mode.
+test mode. The block decks take every instance's nets and parameters from
+circuits/lna.spice, and a port of lna_coupling that the model does not know
+stops the bench.
 
-The equations follow the signal. The Lg branch is a series circuit of Lg, its
-loss, Cc and the NMOS gate, so the gate sees k/(1 - (f/f0)^2 + j (f/f0)/Q)
-when its admittance is a plain capacitance. The inverter gain is the sum of
-gm_p and the boosted gm_n into every admittance at its output, with Rf and
-both gate-drain capacitances. The input admittance is Rf times (1 - A) in
-parallel with the PMOS gate and the Lg branch, and it sets S11 and the share
-of the source reaching the input. The follower's gain into 50 ohm, Co and
-the detector tap closes S21. Two loops are solved by iteration: the Miller
-term at the NMOS gate, and the supply bounce, because the PMOS and the
-follower drain draw their signal current through the decoupling bank and
-the bond wire. The noise figure solves the input, the NMOS gate and the
-inverter output as three nodes for Rf, the inverter's channel noise, Lg's
-loss and the buffer's noise referred back. Compression cascades the
-third-order terms of the two swept stages. The squarer's source rises by
-Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over gm Ut.
+The equations follow the signal. The Lg branch is a series circuit of Lg,
+its loss, Cc and the NMOS gate, so the gate sees k/(1 - (f/f0)^2 +
+j (f/f0)/Q) when its admittance is a plain capacitance. The inverter gain is
+the sum of gm_p and the boosted gm_n into every admittance at its output,
+with Rf and both gate-drain capacitances. The input admittance is Rf times
+(1 - A) in parallel with the PMOS gate, the Lg branch and the shunt at the
+input, which holds the level-shift resistor, and it sets S11 and the share
+of the source reaching the input. Cb runs from the inverter output to loi,
+which has its own shunt, and Lo with its loss and its damping resistor in
+parallel runs on to the follower gate. This divider loads the inverter
+output, and the follower's gain into 50 ohm, Co and the detector tap closes
+S21. An element from a signal node to VDD, such as the isolated well's
+junctions at out (139 fF), is a shunt at that node, because the decoupling
+bank holds VDD. Two loops are solved by iteration: the Miller term at the
+NMOS gate, and the supply bounce, because the PMOS and the follower drain
+draw their signal current through the decoupling bank and the bond wire. The
+noise figure solves the input, the NMOS gate and the inverter output as
+three nodes for the inverter's channel noise, the buffer's noise referred
+back through the divider to the follower gate, and every resistor and loss
+up to that gate (Rf, Cin, Lg, Cc, the shunts at the input and the NMOS gate,
+Cb, Lo and its damping resistor). Compression cascades the third-order terms
+of the two swept stages with that divider between them. The squarer's source
+rises by Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over
+gm Ut.
 
-``signoff run signoff/lna.toml`` gives a model S21 error of 0.077 dB at tt,
-0.127 dB at ss_hot, 0.116 dB at ss_hot_lowres, 0.087 dB at ss_cold and
-0.052 dB at ff_cold, against the 0.7 dB of the row model_s21. ``make
-model-sweep`` runs the bench at 1.08, 1.2 and 1.32 V at every corner, and the
-model stays within 0.13 dB of the transistors' S21 at all 75 points
-(doc/model_sweep.txt).
+``signoff sim signoff/lna.toml model`` gives a model S21 error of 0.007 dB
+at tt, 0.007 dB at ss_hot, 0.007 dB at ss_hot_lowres, 0.005 dB at ss_cold and
+0.016 dB at ff_cold, against the 0.7 dB of the row model_s21. Without the
+elements to VDD the model was 0.04 to 0.11 dB high, and without Lo it would
+be 1.0 dB low at tt.
 
 The other figures were compared at tt, 1.2 V and 27 C:
 
@@ -397,44 +408,44 @@ The other figures were compared at tt, 1.2 V and 27 C:
      - Transistors
      - Transistor run
    * - S21 at 4 GHz (dB)
-     - 12.41
-     - 12.33
+     - 13.79
+     - 13.78
      - model bench, whole circuit
    * - Noise figure at 4 GHz (dB)
      - 2.59
-     - 2.86
-     - noise bench of signoff run
+     - 2.80
+     - noise bench
    * - Input 1 dB compression (dBm)
-     - -16.07
-     - -15.58
-     - ``make compression``
+     - -16.86
+     - -15.98
+     - compression bench, -30 and -18 to -14 dBm
    * - IIP3 (dBm)
-     - -6.44
-     - -5.26
-     - iip3 bench of signoff run
+     - -7.22
+     - -6.19
+     - iip3 bench
    * - Detector-read gain error, 27 C (dB)
-     - -0.37
-     - 0.16 (magnitude)
-     - detector bench of signoff run
+     - -0.34
+     - -0.28
+     - detector bench
    * - Detector-read gain error, -40 C (dB)
-     - +0.60
-     - +0.96
-     - ``make detector-spot``
+     - +0.61
+     - +1.00
+     - detector bench at -40 C
    * - Detector-read gain error, 105 C (dB)
-     - -1.27
-     - -1.17
-     - ``make detector-spot``
+     - -1.23
+     - -1.21
+     - detector bench at 105 C
 
-The noise figure leaves out the DC blocks' substrate loss, the bias
-resistors and the bias block, and falls 0.27 dB short of the transistors.
-The squarer runs at about 90 mV of drain-source voltage and near
-moderate inversion, where Id over gm Ut overstates the slope factor, so the
-model's rise is 6% low and its read 0.37 dB low at the point where the curve
-was taken. The spread of the read over temperature is modelled to within
-0.4 dB, and the model's stretch row detector_gain_temperature (at most
-1.5 dB over -40 to 105 C) is missed at ff_cold with 1.99 dB, of which the
-0.37 dB offset is part. The transistors at tt read 0.96 dB high at -40 C and
-1.17 dB low at 105 C, so the read is only to be used near 27 C, as the
+The noise figure leaves out the follower's bias resistor, the bias block and
+the core's noise at its input and NMOS gate, and falls 0.21 dB short of the
+transistors. The squarer runs at about 90 mV of drain-source voltage and
+near moderate inversion, where Id over gm Ut overstates the slope factor, so
+the model's rise is 6% low and its read 0.34 dB low at the point where the
+curve was taken. The spread of the read over temperature is modelled to
+within 0.4 dB, and the model's stretch row detector_gain_temperature (at
+most 1.5 dB over -40 to 105 C) is missed at ff_cold with 1.97 dB, of which
+the 0.34 dB offset is part. The transistors at tt read 1.00 dB high at -40 C
+and 1.21 dB low at 105 C, so the read is only to be used near 27 C, as the
 specification holds it.
 
 **Planted model fault.** tests/faults/reference_resistor_long.patch types the
@@ -442,11 +453,11 @@ bias reference resistor at twice its length in lna_bias, a block that stays
 schematic. The model bench (``signoff sim signoff/lna.toml model --corner
 tt``, core extracted), run once by hand on a patched copy of the project and
 not kept, fitted a reference current
-of 41.9 uA against 96.2 uA, a stack current of 1.85 mA against 3.98 mA and a
-model S21 at 4 GHz of 8.73 dB against 12.41 dB, while still agreeing with the
-transistors within 0.14 dB. The fault is caught by s21_typical (6.97 dB on the
-transistors), and ``signoff run signoff/lna.toml`` reports both planted
-faults caught.
+of 41.9 uA against 96.1 uA, a stack current of 2.82 mA against 5.85 mA and a
+model S21 at 4 GHz of 10.61 dB against 13.79 dB, while still agreeing with the
+transistors within 0.003 dB. On the changed circuit the fault leaves 9.42 dB
+of S21 over the band at tt (sp bench, patched copy), so s21_typical (at least
+9 dB) no longer catches it.
 
 Runs outside CI
 ---------------
@@ -656,6 +667,14 @@ cgd. Fix: three nodes, checked against the same scratch nodal solution,
 2.59 dB against 2.86 dB on the transistors (noise bench at tt, core
 extracted).
 
+**Model S21 0.1 dB high after the peaking inductor.** With Cb, loi and the
+damped Lo in the model, S21 was 0.04 to 0.11 dB above the transistors at every
+corner and temperature. The shunts of lna_coupling were the sums of its
+admittance rows over the signal ports, VDD among them, so an element from a
+node to VDD cancelled, and the 139 fF of the isolated well's junctions at out
+was dropped. Fix: such elements count as shunts at their node (0.016 dB or
+better at every corner, model bench, core extracted).
+
 **Squarer slope from gms.** Taking the squarer's thermal voltage as Id over
 gms and n as gms over gm made the rise 28% high against the conversion curve
 (model bench at tt, core extracted), because at 90 mV of drain-source
@@ -730,3 +749,14 @@ longer change anything simulated. The circuit fault is now the sink mirror
 output in lna_bias typed ten times too wide, caught by sink_headroom, and the
 layout fault is the inverter NMOS drawn one finger short in the layout
 script, caught by LVS.
+
+**Model deck on the peaking inductor.** When Lo and the level shift were
+added, the model's block deck still typed the ports of lna_coupling by hand
+and instanced lna_ind with no inductance, and ngspice stopped. The block decks
+now take every instance's nets and parameters from circuits/lna.spice.
+
+**Test-mode operating point at 65 C.** On the changed circuit the whole
+circuit's test-mode operating point at tt and 65 C did not converge from
+scratch (gmin and source stepping and the transient start failed at xiso's
+diode), and the model bench failed. Its test-mode deck now starts the
+amplifier's nets at their normal-mode voltages with .nodeset.
