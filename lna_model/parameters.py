@@ -166,6 +166,8 @@ def fit(whole, figures, vdd, temp):
     p["iref"] = whole["iref"]
 
     # squarer
+    if not whole["squarer_gm"] > 0:
+        raise ModelError(f"whole circuit in test mode: squarer gm reads {whole['squarer_gm']:.3g} S")
     p["n_squarer"] = whole["squarer_ids"] / (whole["squarer_gm"] * thermal_voltage(temp))
     p["tap"] = whole["tap_ratio"]
     check(p, "block runs")

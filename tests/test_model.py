@@ -318,6 +318,11 @@ def test_fit_refuses_a_capacitor_for_lo():
         parameters.fit(WHOLE, figures, 1.2, 27.0)
 
 
+def test_fit_refuses_a_squarer_without_gm():
+    with pytest.raises(ModelError, match="squarer gm"):
+        parameters.fit(dict(WHOLE, squarer_gm=0.0), block_figures(), 1.2, 27.0)
+
+
 def test_model_nodes_are_the_schematic_ports():
     assert sorted(blocks.coupling_ports()) == sorted(parameters.SHUNT_NODES)
     for name in ("xcore", "xcoupling", "xlg", "xlo"):
