@@ -1,9 +1,11 @@
 Design notes
 ============
 
-These notes keep the operating points, the supply decoupling, the headroom
-design, the extracted core against the schematic's wire loads, the runs
-outside CI and every design failure met so far, with its cause and fix.
+These notes keep the operating points, the level shift and the buffer-gate
+peaking that hold S21 at every corner, the gain budget by stage, the supply
+and ground, the headroom design, the extracted core against the schematic's
+wire loads, its gates and current density, the model, the runs outside CI
+and every design failure met so far, with its cause and fix.
 Unless a paragraph says otherwise, figures come from
 ``signoff run signoff/lna.toml`` of this revision, in which lna_core is the
 extracted layout (capacitance only) and every other block is the schematic
@@ -14,7 +16,8 @@ Operating points
 ----------------
 
 Run: the op bench of ``signoff run signoff/lna.toml`` at each corner
-(extracted core). The margins are the drain voltage less the saturation
+(extracted core). The PMOS gate is the chip's VDD, after the bond wire and
+its pad, less the PMOS source-gate voltage. The margins are the drain voltage less the saturation
 voltage of a probe device of the same size held at the core's node voltages.
 The stack and follower currents are those of the probes.
 
@@ -40,80 +43,316 @@ The stack and follower currents are those of the probes.
      - high
      - low
    * - Reference branch (uA)
-     - 96.2
+     - 96.1
      - 61.6
-     - 65.1
-     - 67.1
-     - 115.7
+     - 65.0
+     - 67.0
+     - 115.6
    * - Inverter stack (mA)
-     - 3.98
-     - 2.47
-     - 2.63
-     - 2.48
-     - 5.05
+     - 5.85
+     - 3.59
+     - 3.78
+     - 3.64
+     - 7.53
    * - Source follower (mA)
-     - 7.09
-     - 4.59
-     - 4.92
+     - 7.08
+     - 4.58
+     - 4.91
      - 4.66
-     - 8.68
+     - 8.67
    * - Supply current (mA)
-     - 11.59
-     - 7.40
-     - 7.91
-     - 7.50
-     - 14.34
+     - 13.73
+     - 8.71
+     - 9.27
+     - 8.83
+     - 17.21
+   * - Inverter input, PMOS gate (V)
+     - 0.365
+     - 0.289
+     - 0.279
+     - 0.258
+     - 0.491
    * - Inverter output (V)
-     - 0.457
-     - 0.368
-     - 0.358
-     - 0.325
-     - 0.591
+     - 0.544
+     - 0.430
+     - 0.414
+     - 0.385
+     - 0.732
    * - Follower output (V)
      - 0.551
-     - 0.460
+     - 0.459
      - 0.452
      - 0.395
-     - 0.672
+     - 0.671
    * - PMOS source-gate voltage (V)
-     - 0.740
-     - 0.710
-     - 0.720
-     - 0.753
-     - 0.725
+     - 0.831
+     - 0.789
+     - 0.799
+     - 0.819
+     - 0.824
    * - NMOS gate-source voltage (V)
-     - 0.735
-     - 0.706
-     - 0.716
-     - 0.762
-     - 0.729
+     - 0.792
+     - 0.757
+     - 0.766
+     - 0.806
+     - 0.787
    * - Inverter NMOS margin (mV)
-     - 197
-     - 126
-     - 111
-     - 113
-     - 324
+     - 253
+     - 163
+     - 142
+     - 147
+     - 427
    * - Buffer sink margin (mV)
      - 235
      - 127
      - 110
      - 167
-     - 392
+     - 391
 
 The reference is a beta multiplier whose NMOS pair is 2 um long and runs
 near strong inversion. Its current is nearly flat over temperature at the
 slow corners (ss_hot, ss_hot_lowres and ss_cold lie within 9% of each
 other), but it follows the process, at 0.64 times the typical current with
-slow devices. Headroom, not current, limits the slow corners: ss_hot_lowres
-and ss_cold keep 110 to 113 mV of margin, so no more current can be given to
-them without widening the devices.
+slow devices. The level shift puts the inverter output 0.13 to 0.24 V above
+the PMOS gate (the input node), so the inverter NMOS keeps at least 142 mV
+at 46% more stack current than before. The buffer sink, whose margin the
+shift does not reach, sets the headroom at ss_hot_lowres with 110 mV.
+
+Level shift and buffer-gate peaking
+-----------------------------------
+
+At ss_hot the design before this change peaked near 2 GHz and lost 2.9 dB
+from 3.1 to 5 GHz (10.7 to 7.8 dB). Headroom capped the inverter's current
+density, and the inverter output node, half of it the follower's gate and
+wiring, set a pole near the band edge. Two changes close the row together.
+
+A 1.6 kohm rppd (xrsh, 1 um by 6 um) runs from the input node to VSS through
+an NMOS switch (xmsh, 20 um by 0.13 um) whose gate is the PD decode pdb. The
+PMOS gate has no other DC path, so the shunt draws its current through Rf,
+and the inverter output sits that drop (about 0.18 V at tt) above the PMOS
+gate. The NMOS gains that much margin at the same current, and the margin is
+spent on 46% more stack current (inverter mirror source xmpi from 13 um to
+19 um, 5.85 mA at tt). The switch sits at the VSS end, where its source is
+at ground and its gate sees the full supply. Its on-resistance is 95 ohm for
+10 um at ss_hot, so 20 um keeps it under 3% of the shunt. In power-down the
+switch opens the path from VDD through the PMOS, Rf and the shunt, and
+pd_current stays below 7 uA.
+
+Lo (2.1 nH, the lna_ind model with Q = 10 at 5 GHz) sits between Cb and the
+follower gate, with a 100 ohm rppd (xrlo, 4 um by 1.3 um) across it. With the
+follower's input it forms a series peaking network that lifts the gate
+voltage towards 5 GHz by about 2 dB at ss_hot. A follower with a capacitive
+load shows a negative resistance to an inductive gate source, so the damping
+is chosen for stability, with inductance in the ground as well as in the
+supply. Lo lies outside the drawn core, like Lg.
+
+The candidates were compared on sp and ground runs of a scratch copy of the
+project whose sizes were deck parameters (``signoff sim ... --at``), with
+the core extracted, and not kept. K is taken with 100 pH in VSS.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lo (nH)
+     - Damping (ohm)
+     - S21, ss_hot_lowres (dB)
+     - S21, ss_hot (dB)
+     - K, ff_cold, 100 pH
+     - K, tt, 100 pH
+   * - 1.2
+     - 100
+     - 9.47
+     - 9.57
+     - 1.19
+     - 1.31
+   * - 1.5
+     - 100
+     - 9.58
+     - 9.71
+     - 1.17
+     - 1.29
+   * - 1.5
+     - 150
+     - 9.79
+     - 9.89
+     - 0.91
+     - 0.98
+   * - 1.5
+     - 245
+     - 9.96
+     - 10.03
+     - 0.53
+     - 0.55
+   * - 1.8
+     - 150
+     - 9.93
+     - 10.07
+     - 0.88
+     - 0.94
+   * - 2.1
+     - 100
+     - 9.64
+     - 9.85
+     - 1.20
+     - 1.35
+   * - 2.1
+     - 150
+     - 10.03
+     - 10.22
+     - 0.88
+     - 0.95
+   * - 2.1
+     - 245
+     - 10.40
+     - 10.53
+     - 0.34
+     - 0.31
+
+From 100 to 150 ohm the damping buys 0.2 to 0.4 dB at the slow corners and
+costs about 0.3 of K with 100 pH in the ground. 2.1 nH with 100 ohm gives the
+most gain for the most ground inductance, and damping below 100 ohm would
+only trade gain for margin the ground row does not need.
+
+The stack current and the shunt were then set on the op and sp benches of
+the same copy, with Lo at 2.1 nH and 100 ohm. The sink margin (110 mV at
+ss_hot_lowres) does not move with either, so the inverter margin and the
+supply power bound the search.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Shunt (kohm)
+     - Mirror source (um)
+     - S21, ss_hot_lowres (dB)
+     - Inverter margin, ss_hot_lowres (mV)
+     - Inverter margin, ss_cold (mV)
+     - Supply power, tt (mW)
+   * - 2.4
+     - 18
+     - 9.64
+     - 123
+     - 128
+     - 15.98
+   * - 1.6
+     - 18
+     - 9.69
+     - 155
+     - 160
+     - 16.18
+   * - 1.6
+     - 19
+     - 9.76
+     - 142
+     - 147
+     - 16.47
+   * - 1.6
+     - 20
+     - 9.82
+     - 129
+     - 135
+     - 16.76
+   * - 2.4
+     - 20
+     - 9.75
+     - 99
+     - 105
+     - 16.56
+
+1.6 kohm and 19 um keep the supply power under 16.5 mW at tt and both
+margins above 140 mV. Two later changes moved the worst corner: the output DC
+block grew from 5 pF to 7.4 pF (+0.07 dB at ss_hot_lowres, below), and the
+core was redrawn for current density (-0.17 dB at every slow corner, in
+"Gates and current density").
+
+The attempts at this change, each on the five corners with the core
+extracted (sp and ground benches):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Worst S21 (dB)
+     - Where
+     - Lowest K, 50 pH in VSS
+     - From
+   * - 4a. Shunt 2.4 kohm, mirror 18 um, Lo 1.5 nH with 150 ohm
+     - 9.79
+     - ss_hot_lowres
+     - 1.66, ff_cold
+     - first layout
+   * - 4b. Shunt 1.6 kohm, mirror 19 um, Lo 2.1 nH with 100 ohm
+     - 9.76
+     - ss_hot_lowres
+     - 2.08, ff_cold
+     - first layout
+   * - 4c. 4b with Co 7.4 pF and the core redrawn for current density
+     - RESULT_S21
+     - RESULT_S21_WHERE
+     - RESULT_GROUND_K
+     - ``signoff run signoff/lna.toml``, extracted
+
+Attempt 4a holds K above 1 only up to about 90 pH in VSS. 4b and 4c hold it
+to 120 pH (see "Ground inductance").
+
+Gain budget by stage
+--------------------
+
+The stages bench drives RFIN from 2 V behind 50 ohm, so the input node reads
+1 when matched, and prints each stage's gain at 5 GHz, where the band is
+narrowest. At ss_hot, with the core extracted (``signoff sim
+signoff/lna.toml stages --corner ss_hot``), before the change (the design of
+the drawn core's first sign-off, the same deck with bg in place of loi) and
+now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage at 5 GHz, ss_hot
+     - Before (dB)
+     - Now (dB)
+   * - Input match, input node over the matched source voltage
+     - 1.64
+     - 1.23
+   * - Inverter, inv over the input node
+     - 11.62
+     - 11.83
+   * - Cb, loi over inv
+     - -0.42
+     - -0.54
+   * - Buffer gate network, bg over loi (Lo and its damping)
+     - 0
+     - 2.36
+   * - Follower, out over bg
+     - -4.62
+     - -4.70
+   * - Output, RFOUT over out (Co, pad, detector tap)
+     - -0.45
+     - -0.31
+   * - S21
+     - 7.77
+     - 9.87
+
+The NMOS gate sees 2.58 dB (before) and 2.83 dB (now) more than the input
+node through the Lg branch, which is part of the inverter's figure. At 5 GHz
+and ss_hot the larger stack current gives the inverter 0.2 dB, the peaking
+2.4 dB less 0.1 dB more loss in Cb, and the larger Co 0.14 dB, while the
+input node loses 0.4 dB. At tt the same stages give -0.27, 15.55, -0.56, 2.12, -3.57
+and -0.32 dB, 12.94 dB in all.
 
 Inverter output capacitance
 ---------------------------
 
+The table is the node as the core was first drawn, with Cb feeding the
+follower gate directly. Lo now stands between Cb and the follower's gate, so
+the follower's parts and Cb's bottom plate reach inv through the peaking
+network instead of loading it as plain capacitance (see "Gain budget by
+stage"). On this revision ``make budget`` gives the same device parts within
+1 fF, the redrawn core puts 39.0 fF of wiring on inv and 13.4 fF on bg, and
+the inverter's gm is 60.1 mS at tt.
+
 Run: ``make budget`` (benches/op_budget.sp at tt on the schematic) for the
 device parts, and ``signoff extract signoff/lna_core.toml lna_core`` for the
-core's wiring. The follower's gate-source part is bootstrapped by the
+core's wiring, both on the first drawn core. The follower's gate-source part is bootstrapped by the
 follower's gain into 50 ohm, 0.632 at 5 GHz (``signoff sim signoff/lna.toml
 stages --corner tt``, extracted core), so 37% of it is counted. Cb's bottom
 plate is the kit's cap_rfcmim figure for a 45 um plate, and the Rf body is
@@ -205,9 +444,53 @@ the first circuit with its bottom plates in place (schematic):
      - 3.27
      - 8.41
 
-On this revision at tt (sp, extracted core), S21 has no bump near the bank resonance (12.57 dB at
-1.0 GHz, 12.69 dB at 1.1 GHz) and K has its minimum over 10 MHz to 20 GHz,
-2.79, at 1.31 GHz.
+On this revision at tt (sp, extracted core), S21 has no bump near the bank
+resonance (12.87 dB at 1.0 GHz, 12.99 dB at 1.1 GHz) and K has its minimum
+over 10 MHz to 20 GHz, 2.88, at 1.44 GHz.
+
+Ground inductance
+-----------------
+
+The output current returns through VSS, which also references the inverter
+NMOS source and, through the decoupling bank, the PMOS source, so inductance
+in VSS couples the output back to the input. The ground bench
+(benches/ground.sp) is the sp bench with an inductor lvss between the IP's
+VSS and the ground that the ports, the supply and the mode pins share. The
+own rows ground_k and ground_delta hold K above 1 and |delta| below 1 from
+10 MHz to 20 GHz with 50 pH at every corner. K is lowest at ff_cold, 2.16
+with 50 pH (``signoff run signoff/lna.toml``), against 2.40 with an ideal
+ground.
+
+``make ground`` sweeps lvss from 50 to 200 pH in steps of 10 pH at the five
+corners and records doc/ground.txt:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Largest VSS inductance with K above 1 (pH)
+   * - tt
+     - 120
+   * - ss_hot
+     - 150
+   * - ss_hot_lowres
+     - 170
+   * - ss_cold
+     - 130
+   * - ff_cold
+     - 120
+
+The IP therefore needs at most 120 pH between its VSS and the board ground,
+which takes several parallel down-bonds or a bumped ground. |delta| stays
+below 1 throughout. K is lowest between 8.5 and 9.5 GHz, above the band,
+where the peaking still holds S21 near 10 dB and the ground lifts S12 to
+-20 dB (ff_cold, 120 pH, K 1.02). On the first layout, attempt 4a of the
+level shift and peaking (1.5 nH and 150 ohm) held K above 1 only to about
+90 pH at ff_cold and 100 pH at tt.
+
+With 50 pH in VSS, S21 falls by 0.29 dB at ss_hot_lowres and by up to
+0.60 dB at ff_cold (ground bench against sp bench, same run), and its worst
+is 9.37 dB at ss_hot_lowres.
 
 Bottom plates
 -------------
@@ -221,11 +504,68 @@ divider, whose two cap_cmim must match for the MIM corner to cancel. Cd1's
 bottom plate is a 4 fF load on RFOUT. On the first circuit the bottom plates
 cost 0.4 dB of S21 at every corner (sp, schematic).
 
+Output network
+--------------
+
+From the follower output (out) to RFOUT the signal kept 0.93 to 0.95 of its
+voltage across the band at tt with the 5 pF Co, while 5 pF in series with
+50 ohm alone keeps 0.987 at 4 GHz. The rest was placed by removing one load
+at a time in a scratch copy of the blocks (ac at 3.1, 4.05 and 5 GHz, tt,
+first layout, not kept):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Case
+     - v(RFOUT)/v(out), 3.1 GHz
+     - 4.05 GHz
+     - 5 GHz
+   * - As designed, Co 5 pF
+     - 0.932
+     - 0.941
+     - 0.947
+   * - No pad capacitance (80 fF)
+     - 0.945
+     - 0.954
+     - 0.959
+   * - No detector tap (Cd1 and its bottom plate)
+     - 0.949
+     - 0.958
+     - 0.963
+   * - Co without its bottom plate
+     - 0.943
+     - 0.951
+     - 0.954
+   * - No isolated-well junctions
+     - 0.932
+     - 0.941
+     - 0.947
+   * - Co ideal, no pad, no tap (Cin plain as well)
+     - 0.977
+     - 0.986
+     - 0.990
+   * - Co 7.4 pF (70 um)
+     - 0.953
+     - 0.959
+     - 0.963
+
+At 4 GHz the pad costs 0.12 dB, the detector tap 0.15 dB, Co's bottom plate
+0.09 dB and Co's reactance 0.11 dB. The isolated well's junctions load out
+itself, so they cost the follower's gain (0.674 against 0.681 at 4 GHz)
+and not this ratio. The pad is an estimate and the tap is held by the
+detector rows, so the cheap part was Co: at 7.4 pF its reactance falls to
+5.4 ohm and its larger bottom plate still sits on the pad side, for 0.07 dB
+at ss_hot_lowres and 0.06 dB at ss_hot (sp, core extracted, first layout)
+and 1650 um2 more MIM area. Moving Co's bottom plate to out gained another
+0.01 dB and was left.
+
 Headroom
 --------
 
-The inverter output sits one PMOS source-gate voltage below VDD, because the
-PMOS gate is the input node and Rf carries no DC current. At 1.08 V the PMOS
+Before the level shift the inverter output sat one PMOS source-gate voltage
+below VDD, because the PMOS gate is the input node and Rf carried no DC
+current. This section keeps how the headroom was closed on that design, and
+"Level shift and buffer-gate peaking" how the shift now lifts the output. At 1.08 V the PMOS
 source-gate voltage, the NMOS saturation voltage and 100 mV must fit
 together, and the follower's gate-source voltage, the sink's saturation
 voltage and 100 mV likewise, since the follower gate is biased at VDD. The
@@ -238,8 +578,10 @@ through ``signoff sim`` and not kept in the project.
 
 The changes that closed both rows:
 
-- The inverter stack runs at 25 uA/um in the PMOS (105 um) and 40 uA/um in
-  the NMOS (66.5 um) at ss_hot_lowres, and at 38 and 60 uA/um at tt.
+- The inverter stack ran at 25 uA/um in the PMOS (105 um) and 40 uA/um in
+  the NMOS (66.5 um) at ss_hot_lowres, and at 38 and 60 uA/um at tt. With the
+  level shift it runs at 57 uA/um in the NMOS at ss_hot_lowres and 88 uA/um
+  at tt, and the PMOS carries the shunt's current as well.
 - The reference of 2 um devices replaced the weak-inversion pair of 1 um
   devices, whose current went as the square of temperature, 0.61 times the
   typical at ss_cold. The new one gives the slow corners nearly the same
@@ -300,53 +642,402 @@ The 9.8 dB that the schematic was to hold before the core was drawn was not
 reached. With Lg at 2.53 nH and no wire loads in the core, the schematic
 gives 9.00 dB at ss_hot, and the extracted core 7.81 dB, 1.2 dB less. Two
 smaller levers were measured and left: the detector tap costs 0.14 dB at tt, and an Rf 10%
-longer gains 0.06 to 0.08 dB for 0.4 dB of S11. The row stays in
-signoff/pending with its best figure.
+longer gains 0.06 to 0.08 dB for 0.4 dB of S11. After these three
+attempts the row stayed open, and the change of design in "Level shift and
+buffer-gate peaking" (attempts 4a to 4c) closed it.
 
 Extracted core against the schematic
 ------------------------------------
 
-``signoff run signoff/lna_core.toml`` gives lna_core.wiring_fF = 130.8 fF,
+``signoff run signoff/lna_core.toml`` gives lna_core.wiring_fF = 157.9 fF,
 against the 45 fF that the schematic carried as cparasitic wire loads
 (15 fF each on in, inv and out). By net, from ``signoff extract
-signoff/lna_core.toml lna_core``:
+signoff/lna_core.toml lna_core``, for this core and for the one drawn before
+it was redrawn for current density:
 
 .. list-table::
    :header-rows: 1
 
    * - Net
      - Extracted (fF)
+     - Before the redraw (fF)
      - Schematic estimate (fF)
    * - inv
+     - 39.0
      - 28.2
      - 15
    * - out
+     - 56.3
      - 48.9
      - 15
    * - in
+     - 8.0
      - 7.7
      - 15
    * - bg
+     - 13.4
      - 13.0
      - none in the core
    * - ng
+     - 7.8
      - 7.6
      - none in the core
 
 About 17 fF of inv and 25 fF of out is Metal1 coupling between the source
 and drain strips inside the kit's PCells, which no routing removes. The
-first layout, with Metal2 plates over the rails, had 153.4 fF. On it the
+first layout, with Metal2 plates over the rails, had 153.4 fF, and the
+second, with Metal3 straps, 130.8 fF. On it the
 wiring capacitors cost 0.87 dB of S21 at tt and the finger-by-finger devices
 another 0.2 dB (sp, the extracted netlist simulated with and without its
 capacitors). The core is 75.11 um by 18.18 um.
 
+Gates and current density
+-------------------------
+
+Gate resistance
+~~~~~~~~~~~~~~~
+
+Every finger of the core devices is contacted at one end only, through one
+contact on a poly bar beyond the end of the finger, and the contacts of a
+device are joined by a Metal1 strap. A finger contacted at one end has an
+effective gate resistance of Rsh W / (3 L). The poly from the edge of the
+active to the bar (0.18 um), the contact and the salicide edge are added in
+series, and the fingers are in parallel. The figures are the target values of
+the process specification: salicided GatPoly 7.0 ohm/sq (RSNRSIL, at most
+7.8) with a TC1 of 3100 ppm/K, 15 ohm for a Metal1 to silicide contact on
+GatPoly (RCM1NPLY, at most 20) and 4.5 ohm um at the salicide edge (RCRSIL).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - Finger (um)
+     - Fingers
+     - Distributed (ohm)
+     - Stub, contact, edge (ohm)
+     - Total at 27 C (ohm)
+   * - xmp1
+     - 5.0 x 0.13
+     - 21
+     - 4.27
+     - 1.22
+     - 5.49
+   * - xmn1
+     - 1.9 x 0.13
+     - 35
+     - 0.97
+     - 0.77
+     - 1.75
+   * - xmsf
+     - 4.0 x 0.13
+     - 47
+     - 1.53
+     - 0.55
+     - 2.08
+   * - xmsk
+     - 5.0 x 0.6
+     - 37
+     - 0.53
+     - 0.49
+     - 1.01
+
+``make gate-resistance`` (scripts/gate_resistance.py) puts these resistors in
+series with the gates of xmp1, xmn1 and xmsf in a copy of the schematic, and
+runs sp and noise at tt and ss_hot with ``--schematic`` on the copy and on the
+unchanged schematic. The sink's gate is a mirror node and is left out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 without (dB)
+     - S21 with (dB)
+     - NF without (dB)
+     - NF with (dB)
+   * - tt
+     - 13.655
+     - 13.520
+     - 2.824
+     - 2.927
+   * - ss_hot
+     - 10.924
+     - 10.778
+     - 4.058
+     - 4.194
+
+xmp1 alone accounts for about 60% of either change, xmn1 for 30% and xmsf for
+the rest. At the specification's maxima (7.8 ohm/sq and 20 ohm a contact) the
+noise figure rises by 0.12 dB at tt and 0.16 dB at ss_hot. Both stay under
+0.2 dB, so the gates keep their contacts at one end. Contacts at both ends
+would bring the totals to 1.68, 0.63 and 0.66 ohm.
+
+The kit's RF card (rfmode=1) gives these devices far more gate resistance than
+the drawn gates have. The real part of the gate impedance at 100 MHz, from an
+AC run of single devices of the drawn size at the tt operating point, is
+25.1 ohm for xmp1, 42.7 ohm for xmn1 and 41.4 ohm for xmsf. Most of it is the
+card's offset rgo (22 ohm in the PMOS, 40 ohm in the NMOS), which is added to
+the device as a whole and not divided among its fingers. The RF device model
+row of the design notes therefore overstates the gate resistance of a layout
+that contacts every finger.
+
+Gate capacitance against the RF model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The RF card widens the charge width of each finger by dwq (0.481 um in the
+NMOS, 0.476 um in the PMOS), which is 10.0 um on xmp1 (9.5%), 16.8 um on
+xmn1 (25%) and 22.6 um on xmsf (12%). It also changes the charge length and
+the fringe term, so its net effect on the gate capacitance was taken from the
+same AC runs, with drain and source held (cgg). The wiring is from
+``signoff extract signoff/lna_core.toml lna_core`` of this layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Extracted wiring (fF)
+     - Device
+     - cgg, rfmode=0 (fF)
+     - cgg, rfmode=1 at 100 MHz (fF)
+     - cgg, rfmode=1 at 4 GHz (fF)
+   * - in
+     - 8.0
+     - xmp1
+     - 134.3
+     - 130.6
+     - 129.7
+   * - ng
+     - 7.8
+     - xmn1
+     - 90.0
+     - 101.5
+     - 100.3
+   * - bg
+     - 13.4
+     - xmsf
+     - 235.9
+     - 241.0
+     - 226.7
+
+Only at ng does the RF card add more capacitance (about 11 fF) than the
+extraction puts on the net. At in the card lowers the gate capacitance. At
+4 GHz the card's gate resistance hides part of the capacitance behind it,
+6% of it at bg, which is why xmsf reads less there than at 100 MHz.
+
+Current density
+~~~~~~~~~~~~~~~
+
+The limits are those of the process specification for 11 years at 105 C.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Layer
+     - Limit
+   * - Metal1, 0.16 to 0.36 um wide
+     - 0.36 mA
+   * - Metal1, wider
+     - 1 mA/um
+   * - Metal2 to Metal5, 0.2 to 0.3 um wide
+     - 0.6 mA
+   * - Metal2 to Metal5, wider
+     - 2 mA/um
+   * - TopMetal1
+     - 15 mA/um
+   * - Contact
+     - 0.3 mA
+   * - Via1 to Via4
+     - 0.4 mA
+   * - TopVia1
+     - 1.4 mA
+
+The largest currents at 105 C are those of fast devices at 1.32 V, a crossing
+that no locked corner holds (``signoff sim signoff/lna.toml op --corner
+ff_cold --at temp=105 --at vdd=1.32``): 8.43 mA in the inverter stack,
+9.61 mA in the follower and 19.13 mA from the supply. At ss_hot they are
+3.59 mA and 4.59 mA. layout/lna_core.py sizes its power wiring from the
+first two with 10% margin.
+
+Each rail is Metal1 1.8 um wide under TopMetal1 3.5 um wide, joined by a via
+stack (three Via1 to Via4 and one TopVia1) at every source or drain strip that
+lands on it, except under a link, where the strip lands on Metal1 alone. The
+TopMetal1 rails are moved apart by 0.32 um each to keep TM1.b. The supply is
+to be brought to the TopMetal1 rails. A Metal2 strip with a row of Via1 runs
+over each source strip to a rail, from the rail to where the strip's Metal1
+alone carries 0.36 mA. inv crosses the rails twice, at both ends of the PMOS,
+where no strip lands on the VDD rail. The inv and out straps are Metal3,
+stepped in width to the current between strips, and they widen away from the
+gate straps of in, ng and nsink, while the follower's strap widens towards bg,
+whose coupling the follower bootstraps.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Path
+     - Current (mA)
+     - Drawn
+     - Limit (mA)
+     - Before
+   * - VDD and VSS rails
+     - 18.0 and 18.5
+     - TopMetal1 3.5 um, Metal1 at most 1.63 mA
+     - 52.5 and 1.8
+     - 1.8 on Metal1 alone
+   * - Rail via stacks
+     - at most 0.73
+     - 3 Via1 to Via4, 1 TopVia1
+     - 1.2 and 1.4
+     - none
+   * - PMOS source strip
+     - 0.80
+     - Metal1 0.31, Metal2 0.2 um 0.49
+     - 0.36 and 0.6
+     - Metal1 alone
+   * - PMOS drain strip
+     - 0.80
+     - Metal1 to the stack 0.34, 3 Via1 and Via2
+     - 0.36 and 1.2
+     - passed
+   * - inv NMOS source strip
+     - 0.48
+     - Metal1 0.19, Metal2 0.29
+     - 0.36 and 0.6
+     - Metal1 alone
+   * - Sink source strip
+     - 0.52
+     - Metal1 0.20, Metal2 0.32
+     - 0.36 and 0.6
+     - Metal1 alone
+   * - Follower drain strip
+     - 0.41
+     - Metal1 0.16, Metal2 0.25
+     - 0.36 and 0.6
+     - Metal1 alone
+   * - Contacts, worst strip
+     - 0.06
+     - 14 a PMOS strip
+     - 0.3
+     - passed
+   * - inv links
+     - 4.13 and 4.30
+     - Metal3 2.5 um each
+     - 5.0
+     - one link, 8.43 on 1.5 um
+   * - inv PMOS strap
+     - 3.32
+     - Metal3 1.8 um at that point
+     - 3.6
+     - 4.2 on 1.5 um
+   * - inv NMOS strap
+     - 2.62
+     - Metal3 1.5 um
+     - 3.0
+     - 4.3 on 1.5 um
+   * - out link
+     - 9.61
+     - Metal3 5.3 um
+     - 10.6
+     - 2.0 um
+   * - Follower strap
+     - 4.70
+     - Metal3 2.6 um at that point
+     - 5.2
+     - 4.8 on 2.0 um
+   * - Sink strap
+     - 5.45
+     - Metal3 3.0 um at that point
+     - 6.0
+     - 6.4 on 2.0 um
+
+The strap and link currents of inv come from a resistive network of the
+straps and both links, and the rail currents from one of Metal1, the via
+stacks and TopMetal1 with the supply entering at either end, both solved once
+in a scratch script that was not kept. The Metal1 and Metal2 shares of a strip follow their
+conductance per length.
+
+The power wiring adds 27.1 fF to the core (lna_core.wiring_fF 157.9 fF against
+130.8 fF), 10.8 fF of it on inv and 7.4 fF on out, of which the Metal2 over
+the source strips is about 6 fF on inv and 3 fF on out.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Now (fF)
+   * - inv
+     - 28.2
+     - 39.0
+   * - out
+     - 48.9
+     - 56.3
+   * - in
+     - 7.7
+     - 8.0
+   * - ng
+     - 7.6
+     - 7.8
+   * - bg
+     - 13.0
+     - 13.4
+
+From ``signoff sim signoff/lna.toml sp noise op --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0`` with the core
+extracted, before and after the redraw, both with the 5 pF Co of that time:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - S11 (dB)
+     - NF (dB)
+     - K
+     - Inverter margin (mV)
+     - Sink margin (mV)
+   * - tt
+     - 13.00 / 12.86
+     - -9.68 / -9.78
+     - 2.81 / 2.81
+     - 2.85 / 2.87
+     - 253 / 253
+     - 235 / 235
+   * - ss_hot
+     - 9.99 / 9.81
+     - -8.67 / -8.47
+     - 4.06 / 4.07
+     - 3.87 / 3.89
+     - 163 / 163
+     - 127 / 127
+   * - ss_hot_lowres
+     - 9.76 / 9.59
+     - -9.41 / -9.35
+     - 4.24 / 4.25
+     - 4.36 / 4.37
+     - 142 / 142
+     - 110 / 110
+   * - ss_cold
+     - 11.78 / 11.62
+     - -10.14 / -10.10
+     - 2.50 / 2.51
+     - 3.07 / 3.09
+     - 147 / 147
+     - 167 / 167
+   * - ff_cold
+     - 14.19 / 14.08
+     - -8.98 / -9.14
+     - 2.08 / 2.08
+     - 2.38 / 2.39
+     - 427 / 427
+     - 391 / 391
+
 Gain outside the band
 ---------------------
 
-From the sp bench at tt (extracted core), S21 is 12.6 dB at 1 GHz, 14.0 dB
-at 2.4 GHz and 8.9 dB at 7 GHz, with its peak of 14.1 dB at 2.13 GHz, 3 dB
-above its value at 5 GHz. Interferers below the band therefore gain more
-than the signal. No row holds this.
+From the sp bench at tt (extracted core), S21 is 12.9 dB at 1 GHz, 14.6 dB
+at 2.4 GHz, 11.4 dB at 7 GHz and 6.9 dB at 10 GHz, with its peak of
+14.6 dB at 2.41 GHz, 1.7 dB above its value at 5 GHz (3 dB before the
+peaking). Interferers below the band therefore still gain more than the
+signal. No row holds this.
 
 Model
 -----
@@ -451,13 +1142,15 @@ specification holds it.
 **Planted model fault.** tests/faults/reference_resistor_long.patch types the
 bias reference resistor at twice its length in lna_bias, a block that stays
 schematic. The model bench (``signoff sim signoff/lna.toml model --corner
-tt``, core extracted), run once by hand on a patched copy of the project and
-not kept, fitted a reference current
-of 41.9 uA against 96.1 uA, a stack current of 2.82 mA against 5.85 mA and a
-model S21 at 4 GHz of 10.61 dB against 13.79 dB, while still agreeing with the
-transistors within 0.003 dB. On the changed circuit the fault leaves 9.42 dB
-of S21 over the band at tt (sp bench, patched copy), so s21_typical (at least
-9 dB) no longer catches it.
+tt``, core extracted), run once outside CI on a patched copy of the project
+and not kept, fitted a reference current of 41.9 uA against 96.1 uA, a stack
+current of 2.82 mA against 5.85 mA and a model S21 at 4 GHz of 10.61 dB
+against 13.79 dB, while still agreeing with the transistors within 0.003 dB.
+With the level shift the fault leaves 9.30 dB of S21 over the band at tt, so
+s21_typical (at least 9 dB) no longer catches it, but it leaves 7.97 dB at
+ss_hot (sp bench on a patched copy, final layout). The fault is therefore
+aimed at s21, and ``signoff run signoff/lna.toml`` reports both planted
+circuit faults caught.
 
 Runs outside CI
 ---------------
@@ -475,7 +1168,7 @@ supplies at every corner (doc/model_sweep.txt), and ``make datasheet`` plots
 it.
 
 **Crossings.** ``make crossings`` runs sp, noise and op at the crossings of
-the ranges that no locked corner holds (extracted core):
+the ranges that no locked corner holds (extracted core, build/crossings.txt):
 
 .. list-table::
    :header-rows: 1
@@ -490,39 +1183,39 @@ the ranges that no locked corner holds (extracted core):
      - Sink margin (mV)
    * - fast, 105 C, 1.08 V
      - ff_cold temp=105 vdd=1.08
-     - 9.588
-     - -9.593
-     - 3.779
-     - 3.52
-     - 173
-     - 162
+     - 11.28
+     - -9.197
+     - 3.710
+     - 3.767
+     - 226
+     - 161
    * - slow, -40 C, 1.32 V
      - ss_cold vdd=1.32
-     - 11.31
-     - -11.02
-     - 2.322
-     - 2.447
-     - 291
+     - 13.39
+     - -10.75
+     - 2.218
+     - 2.455
+     - 384
      - 361
    * - typical, 27 C, 1.08 V
      - tt vdd=1.08
-     - 9.743
-     - -9.625
-     - 3.167
-     - 3.272
-     - 138
+     - 11.74
+     - -9.839
+     - 3.029
+     - 3.346
+     - 179
      - 167
    * - typical, 27 C, 1.32 V
      - tt vdd=1.32
-     - 12.04
-     - -10.42
-     - 2.682
-     - 2.449
-     - 264
+     - 13.74
+     - -9.415
+     - 2.676
+     - 2.558
+     - 337
      - 309
 
-Every figure meets its limit at every crossing, the magnitude of delta included (at most
-0.9989). Slow devices at 105 C and 1.08 V with low resistors are not a
+Every figure meets its limit at every crossing, the magnitude of delta
+included (at most 0.9987). Slow devices at 105 C and 1.08 V with low resistors are not a
 crossing here, because they are the locked corner ss_hot_lowres.
 
 **RF device model.** ``make rfmode`` runs sp and noise at tt on the
@@ -680,10 +1373,33 @@ gms and n as gms over gm made the rise 28% high against the conversion curve
 (model bench at tt, core extracted), because at 90 mV of drain-source
 voltage gds is most of gms. Fix: back to n as Id over gm Ut (6% low).
 
-**Still open.** S21 misses 9 dB at ss_hot and ss_hot_lowres on the
-extracted core, and sits in signoff/pending with its best figure. S22, a
-stretch row, is -3.97 dB at ff_cold, because the 7 mA isolated follower's
-output resistance is well below 50 ohm.
+**S21 under 9 dB at the hot slow corners.** With headroom capping the
+inverter's current density and the inverter output node setting a pole near
+5 GHz, S21 stayed at 7.77 dB at ss_hot after three recorded attempts at
+sizes and currents ("S21 at the slow corners"). Fix: a change of design, the
+switched level-shift shunt with 46% more stack current and the damped
+peaking inductor Lo, 9.66 dB at ss_hot_lowres and 9.87 dB at ss_hot (whole
+sign-off run, core extracted).
+
+**Peaking damped for the ideal ground only.** Lo at 1.5 nH with 150 ohm
+across it held K at 2.3 with an ideal ground, but K fell below 1 with 90 pH
+in VSS at ff_cold (ground bench, first layout). Fix: 2.1 nH with 100 ohm,
+which holds K above 1 up to 120 pH at every corner for 0.15 dB less S21 at
+ss_hot_lowres.
+
+**Drawn core over the current-density limits.** The VDD and VSS rails were
+Metal1 1.8 um wide and carried the whole supply current, 18 mA with fast
+devices at 105 C and 1.32 V against 1.8 mA for Metal1 of that width, and the
+inv and out straps and links were up to 1.7 times over the Metal3 limit. The
+first two layouts had this as well, at 4 and 7 mA. Fix: TopMetal1 over the
+rails with a via stack at every landing strip, Metal2 over the source
+strips, two inv links and straps stepped to their current, for 27 fF more
+wiring and 0.11 to 0.17 dB of S21 ("Gates and current density").
+
+**Still open.** S22, a stretch row, is -3.97 dB at ff_cold, because the
+7 mA isolated follower's output resistance is well below 50 ohm. The
+model's own stretch row detector_gain_temperature is missed at ff_cold
+(2.01 dB against 1.5 dB).
 
 Testbench and fault failures
 ----------------------------
@@ -751,7 +1467,7 @@ layout fault is the inverter NMOS drawn one finger short in the layout
 script, caught by LVS.
 
 **Model deck on the peaking inductor.** When Lo and the level shift were
-added, the model's block deck still typed the ports of lna_coupling by hand
+added, the model's block deck still listed the ports of lna_coupling in its code
 and instanced lna_ind with no inductance, and ngspice stopped. The block decks
 now take every instance's nets and parameters from circuits/lna.spice.
 
@@ -760,3 +1476,32 @@ circuit's test-mode operating point at tt and 65 C did not converge from
 scratch (gmin and source stepping and the transient start failed at xiso's
 diode), and the model bench failed. Its test-mode deck now starts the
 amplifier's nets at their normal-mode voltages with .nodeset.
+
+**pi in a subcircuit expression.** The first lna_ind with an inductance
+parameter wrote its loss as pi times 1e9 times l, and every run stopped with
+"Undefined parameter [pi]", because the sign-off's ngspice runs in no
+compatibility mode. The resistance is written with the constant
+3.14159265e9.
+
+**Detector drift from a broken operating point.** ``make curve`` on the
+changed circuit read a negative rise at the lowest tones (-0.17 mV at
+-28 dBm out), and the detector's output wandered by 1 mV over the first
+300 ns with no tone. ngspice's gmin stepping had left the node between Lg
+and Cc at -6 V while the inverter's nodes were right, so every transient
+started with a kick that took a microsecond to settle through the follower
+gate's 49 kohm and 3 pF. The same circuit converged correctly with small
+changes elsewhere, so it was numerical. Fix: rshunt=1e12 in the sign-off
+options (1 Tohm from every node to ground), after which the output is flat
+to 0.1 uV before the tone, and an own row detector_settled that fails any
+detector run drifting by more than 10 uV in the tone-off window.
+
+**Core gain bench on the new ports.** benches/core_gain.sp typed the top
+level's wiring, so once lna_coupling gained the ports loi and pdb, the bench
+stopped with an ngspice error. It now includes circuits/lna.spice.
+
+**Planted reference fault no longer caught at tt.** With the level shift
+the reference resistor typed at twice its length leaves 9.30 dB at tt, which
+meets s21_typical. The fault is aimed at s21, which it fails at ss_hot
+(7.97 dB), and both circuit fault patches were made again from the changed
+lna_bias.
+

@@ -5,8 +5,11 @@ The plan was reviewed before design work by reviewers who had no part in it
 and who worked failing cases through it by hand. A second reading of the plan
 against the specification added cases S1 to S3, and a device-by-device
 reading of the first circuit, each finding shown by one simulation, added
-cases C1 to C7. The table keeps each case that held, its severity, the fix
-and the run or test that covers it. Runs are named as
+cases C1 to C7. A reading of the drawn core and the model added cases D1 to
+D6, each shown by one simulation on copies of the blocks, and a reading of
+the planned change from the circuits, with no simulation, added D7 to D12. The table
+keeps each case that held, its severity, the fix and the run or test that
+covers it. Runs are named as
 ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or as the whole
 ``signoff run signoff/lna.toml``, in which lna_core is the extracted layout
 and every other block is the schematic.
@@ -41,9 +44,9 @@ and every other block is the schematic.
      - The Lg resonance with the NMOS gate placed near the band shorts the
        input through the inductor loss.
      - serious
-     - Lg is 2.77 nH, which with the NMOS gate and its Miller term resonates
-       at 8.44 GHz at ff_cold and higher at the other corners (schematic,
-       whole sign-off run). The resonance is measured, not assumed.
+     - Lg is 2.45 nH, which with the NMOS gate and its Miller term resonates
+       at 8.16 GHz at ff_cold and higher at the other corners (extracted
+       core, whole sign-off run). The resonance is measured, not assumed.
      - own row lg_resonance (sp bench, peak of the NMOS gate boost, at
        least 8 GHz); s11; rollett_k around the resonance at ff_cold
    * - R4
@@ -89,7 +92,7 @@ and every other block is the schematic.
    * - R10
      - A series resistance for Q = 10 at 4 GHz gives Q = 12.5 at 5 GHz.
      - minor
-     - The resistance gives Q = 10 at 5 GHz (8.70 ohm for 2.77 nH).
+     - The resistance gives Q = 10 at 5 GHz (7.70 ohm for 2.45 nH, and 6.60 ohm for Lo's 2.1 nH).
      - circuits/lna_ind.spice
    * - S1
      - The settle error compares the current 1 us after the ramp with the
@@ -114,7 +117,7 @@ and every other block is the schematic.
      - The startup bench measures the supply current with PD high, for TE
        low and high, at every corner and once with fast devices at 105 C.
      - own rows pd_current and pd_current_fast_hot (at most 20 uA); the
-       worst is 6.7 uA with fast devices at 105 C (whole sign-off run)
+       worst is 6.8 uA with fast devices at 105 C (whole sign-off run)
    * - C1
      - No supply decoupling in the IP and an ideal supply in every bench.
        With 1 nH and 0.3 ohm in VDD, S21 fell from 10.80 to 6.54 dB at tt
@@ -133,8 +136,8 @@ and every other block is the schematic.
        The 9.8 dB target on the schematic was not reached (9.0 dB at ss_hot
        without the core's wiring), and the extracted core loses another
        1.2 dB there, most of it to Metal1 coupling inside the devices.
-     - s21 at every corner on the extracted core, pending with its best
-       figure
+     - s21 at every corner on the extracted core, met since the change of
+       D1
    * - C3
      - Headroom cannot be closed by sizing at 1.08 V.
      - serious
@@ -147,8 +150,8 @@ and every other block is the schematic.
    * - C4
      - Slow devices hot at 1.08 V with low resistors were not a corner.
      - serious
-     - ss_hot_lowres is a locked corner. It sets the headroom, with 111 and
-       110 mV of margin.
+     - ss_hot_lowres is a locked corner. It sets the headroom, with 142 mV
+       on the inverter NMOS and 110 mV on the sink.
      - every row at ss_hot_lowres
    * - C5
      - The headroom figures read device internals that extraction renames.
@@ -173,6 +176,107 @@ and every other block is the schematic.
      - No row holds it. The gain at 1, 2.4 and 7 GHz at every corner is
        given in the datasheet.
      - ``make datasheet`` (doc/datasheet_out_of_band.txt), design notes
+   * - D1
+     - S21 missed 9 dB at ss_hot (7.77 dB) and ss_hot_lowres (7.84 dB) on
+       the extracted core, because the response fell 2.9 dB across the band
+       and headroom capped the stack current. Sizes and currents alone moved
+       it by tenths of a dB and broke a headroom row first.
+     - serious
+     - A switched 1.6 kohm shunt from the input node to VSS shifts the
+       inverter output 0.18 V above the PMOS gate, which carries 46% more
+       stack current. A 2.1 nH Lo with 100 ohm across it peaks the follower
+       gate. S21 is at least 9.66 dB (ss_hot_lowres) with the core redrawn.
+     - s21 at every corner on the extracted core; pd_current and
+       pd_current_fast_hot; rollett_k; ground_k
+   * - D2
+     - The drawn core is simulated with rfmode=0 and a capacitance-only
+       extraction, so its gate resistance is nowhere.
+     - serious
+     - Each device's gate resistance was estimated from its drawn fingers,
+       contacts and the kit's GatPoly sheet resistance (5.49 ohm for xmp1,
+       1.75 for xmn1, 2.08 for xmsf). In series at the gates it costs 0.14 dB
+       of S21 and 0.10 to 0.14 dB of NF at tt and ss_hot, under the 0.2 dB
+       that would call for contacts at both ends.
+     - ``make gate-resistance``; design notes, "Gates and current density"
+   * - D3
+     - No bench put inductance in the ground, and the peaking inductor lowers
+       the ground inductance the amplifier tolerates.
+     - serious
+     - The ground bench puts 50 pH between VSS and the ports' ground, and
+       the damping of Lo was chosen for it (100 ohm, not 150). ``make
+       ground`` finds the largest ground inductance with K above 1 at every
+       corner, which the datasheet states.
+     - own rows ground_k and ground_delta at every corner; ``make ground``
+       (doc/ground.txt)
+   * - D4
+     - The op bench's probe devices repeated the sizes of xmn1 and xmsk by
+       hand, and nothing caught a drift.
+     - minor
+     - A test reads both files and fails on any difference.
+     - tests/test_probe_sizes.py, with a drifted case in tests/cases
+   * - D5
+     - The documents blamed the miss on headroom alone and gave no gain
+       budget by stage.
+     - minor
+     - The stages bench prints the gain of each stage at 5 GHz, and the
+       design notes and datasheet carry the budget at ss_hot before and
+       after the change.
+     - stages bench; design notes, "Gain budget by stage"
+   * - D6
+     - From the follower output to RFOUT the signal kept 0.93 to 0.95, where
+       Co alone explains 0.987, and nobody had placed the rest.
+     - minor
+     - The loss was placed among the pad (0.12 dB), the detector tap
+       (0.15 dB), Co's bottom plate (0.09 dB) and Co's reactance (0.11 dB).
+       Co grew to 7.4 pF for 0.07 dB at the slow corners.
+     - design notes, "Output network"; s21 at every corner
+   * - D7
+     - The power-down switch can eat the level shift when it is small or
+       sits at the input end of the shunt.
+     - serious
+     - The switch is at the VSS end and 20 um wide, under 3% of the shunt
+       at ss_hot. The shunt is rppd, whose spread over temperature is
+       small.
+     - inverter_headroom at every corner (at least 142 mV);
+       pd_current_fast_hot
+   * - D8
+     - lna_ind fixed 2.45 nH, so an instance for Lo would have been Lg.
+     - minor
+     - lna_ind takes l on each instance, with its series resistance derived
+       for Q = 10 at 5 GHz. Its default of 0 stops ngspice, so an instance
+       that forgets l cannot run.
+     - circuits/lna_ind.spice; every bench
+   * - D9
+     - The model fed the follower gate straight through Cb and typed the
+       block ports by hand, so Lo would have been a division by zero.
+     - minor
+     - Cb, loi's shunt and the damped Lo are a series term of the model,
+       carried into the noise and compression paths, and fitted from block
+       runs of each inductor instance. The block decks read their ports
+       from the schematics, and a missing or zero admittance stops the
+       bench.
+     - model_s21 at every corner; tests/test_model.py
+   * - D10
+     - The planted circuit faults used lna_bias lines as context that the
+       change moves.
+     - minor
+     - Both patches were made again from the changed lna_bias. The
+       reference fault now leaves 9.30 dB at tt, so it is aimed at s21,
+       which it fails at the slow hot corners.
+     - faults check of ``signoff run signoff/lna.toml``
+   * - D11
+     - benches/core_gain.sp typed the top-level wiring again.
+     - minor
+     - The bench includes circuits/lna.spice and probes the core through
+       the top level.
+     - core_gain in ``signoff run signoff/lna_core.toml``
+   * - D12
+     - ``make`` labelled every figure "schematic" and ran its benches one
+       after another.
+     - minor
+     - The table labels each figure by the netlist that made it, read from
+       each run's cells.spice, and the benches run side by side.
+     - ``make``; tests/test_typical.py
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful
