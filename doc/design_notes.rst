@@ -741,7 +741,7 @@ GatPoly (RCM1NPLY, at most 20) and 4.5 ohm um at the salicide edge (RCRSIL).
      - 0.49
      - 1.01
 
-``make gate-resistance`` (scripts/gate_resistance.py) puts these resistors in
+``make gate-resistance`` (scripts/gate_resistance.py, build/gate_resistance.txt) puts these resistors in
 series with the gates of xmp1, xmn1 and xmsf in a copy of the schematic, and
 runs sp and noise at tt and ss_hot with ``--schematic`` on the copy and on the
 unchanged schematic. The sink's gate is a mirror node and is left out.
@@ -755,15 +755,15 @@ unchanged schematic. The sink's gate is a mirror node and is left out.
      - NF without (dB)
      - NF with (dB)
    * - tt
-     - 13.655
-     - 13.520
-     - 2.824
+     - 13.728
+     - 13.593
+     - 2.825
      - 2.927
    * - ss_hot
-     - 10.924
-     - 10.778
-     - 4.058
-     - 4.194
+     - 10.975
+     - 10.829
+     - 4.059
+     - 4.195
 
 xmp1 alone accounts for about 60% of either change, xmn1 for 30% and xmsf for
 the rest. At the specification's maxima (7.8 ohm/sq and 20 ohm a contact) the
@@ -1083,13 +1083,18 @@ of the two swept stages with that divider between them. The squarer's source
 rises by Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over
 gm Ut.
 
-``signoff sim signoff/lna.toml model`` gives a model S21 error of 0.007 dB
-at tt, 0.007 dB at ss_hot, 0.007 dB at ss_hot_lowres, 0.005 dB at ss_cold and
-0.016 dB at ff_cold, against the 0.7 dB of the row model_s21. Without the
-elements to VDD the model was 0.04 to 0.11 dB high, and without Lo it would
-be 1.0 dB low at tt.
+``signoff run signoff/lna.toml`` gives a model S21 error of 0.007 dB at tt,
+0.007 dB at ss_hot, 0.006 dB at ss_hot_lowres, 0.005 dB at ss_cold and
+0.017 dB at ff_cold, against the 0.7 dB of the row model_s21. ``make
+model-sweep`` runs the bench at 1.08, 1.2 and 1.32 V at every corner, and the
+model stays within 0.03 dB of the transistors' S21 at all 75 points
+(doc/model_sweep.txt). Without the elements to VDD the model was 0.04 to
+0.11 dB high (model bench at each corner, first version of the change), and
+without Lo it would be 1.0 dB low at tt.
 
-The other figures were compared at tt, 1.2 V and 27 C:
+The other figures were compared at tt, 1.2 V and 27 C, the model's from the
+model bench of ``signoff run signoff/lna.toml`` and the transistors' from the
+run named in each row (core extracted):
 
 .. list-table::
    :header-rows: 1
@@ -1099,45 +1104,45 @@ The other figures were compared at tt, 1.2 V and 27 C:
      - Transistors
      - Transistor run
    * - S21 at 4 GHz (dB)
-     - 13.79
-     - 13.78
+     - 13.77
+     - 13.76
      - model bench, whole circuit
    * - Noise figure at 4 GHz (dB)
      - 2.59
      - 2.80
      - noise bench
    * - Input 1 dB compression (dBm)
-     - -16.86
-     - -15.98
-     - compression bench, -30 and -18 to -14 dBm
+     - -16.85
+     - -16.00
+     - ``make compression``
    * - IIP3 (dBm)
-     - -7.22
-     - -6.19
+     - -7.21
+     - -6.09
      - iip3 bench
    * - Detector-read gain error, 27 C (dB)
-     - -0.34
-     - -0.28
+     - -0.36
+     - -0.12
      - detector bench
    * - Detector-read gain error, -40 C (dB)
-     - +0.61
-     - +1.00
-     - detector bench at -40 C
+     - +0.58
+     - +0.97
+     - ``make detector-spot``
    * - Detector-read gain error, 105 C (dB)
-     - -1.23
-     - -1.21
-     - detector bench at 105 C
+     - -1.27
+     - -1.18
+     - ``make detector-spot``
 
 The noise figure leaves out the follower's bias resistor, the bias block and
 the core's noise at its input and NMOS gate, and falls 0.21 dB short of the
 transistors. The squarer runs at about 90 mV of drain-source voltage and
 near moderate inversion, where Id over gm Ut overstates the slope factor, so
-the model's rise is 6% low and its read 0.34 dB low at the point where the
-curve was taken. The spread of the read over temperature is modelled to
-within 0.4 dB, and the model's stretch row detector_gain_temperature (at
-most 1.5 dB over -40 to 105 C) is missed at ff_cold with 1.97 dB, of which
-the 0.34 dB offset is part. The transistors at tt read 1.00 dB high at -40 C
-and 1.21 dB low at 105 C, so the read is only to be used near 27 C, as the
-specification holds it.
+the model's rise is about 6% low and its read 0.36 dB low at tt and 27 C,
+where the transistors read 0.12 dB low. The spread of the read over
+temperature is modelled to within 0.4 dB, and the model's stretch row
+detector_gain_temperature (at most 1.5 dB over -40 to 105 C) is missed at
+ff_cold with 2.01 dB, of which the model's offset is part. The transistors at
+tt read 0.97 dB high at -40 C and 1.18 dB low at 105 C, so the read is only
+to be used near 27 C, as the specification holds it.
 
 **Planted model fault.** tests/faults/reference_resistor_long.patch types the
 bias reference resistor at twice its length in lna_bias, a block that stays
@@ -1157,7 +1162,7 @@ Runs outside CI
 
 **Compression.** ``make compression`` sweeps one 4 GHz tone from -40 to
 -2 dBm at tt on the extracted core and records doc/compression_tt.txt: a
-small-signal gain of 12.32 dB and an input 1 dB compression of -15.58 dBm.
+small-signal gain of 13.75 dB and an input 1 dB compression of -16.00 dBm.
 
 **Detector read over temperature.** ``make detector-spot`` runs the detector
 bench at tt at -40 and 105 C and records doc/detector_temperature_tt.txt,
@@ -1166,6 +1171,17 @@ set beside the model above.
 **Model sweep.** ``make model-sweep`` runs the model bench at the three
 supplies at every corner (doc/model_sweep.txt), and ``make datasheet`` plots
 it.
+
+**Ground.** ``make ground`` sweeps the inductance between VSS and the board
+ground at the five corners and records doc/ground.txt ("Ground
+inductance").
+
+**Gate resistance.** ``make gate-resistance`` runs sp and noise at tt and
+ss_hot on the schematic with and without the drawn gates' resistance
+(build/gate_resistance.txt, "Gates and current density").
+
+**Touchstone.** ``make touchstone`` writes the S-parameters of the five
+corners to build/touchstone. They are not committed.
 
 **Crossings.** ``make crossings`` runs sp, noise and op at the crossings of
 the ranges that no locked corner holds (extracted core, build/crossings.txt):
@@ -1229,18 +1245,23 @@ schematic, as drawn and with rfmode=1 on xmp1, xmn1 and xmsf in a copy:
      - rfmode=1
      - Change
    * - S21, worst in band (dB)
-     - 12.05
-     - 8.92
-     - -3.13
+     - 13.73
+     - 10.43
+     - -3.30
    * - Noise figure, worst in band (dB)
-     - 2.89
-     - 4.69
-     - +1.81
+     - 2.83
+     - 4.76
+     - +1.94
 
 The RF model card adds gate resistance, a non-quasi-static channel and larger
-charge dimensions. The drawn devices are
-plain PCells, which the extraction simulates with the default card, so every
-signed-off figure carries this difference as a model uncertainty.
+charge dimensions. The drawn devices are plain PCells, which the extraction
+simulates with the default card. Most of the card's gate resistance is its
+offset rgo (22 ohm in the PMOS, 40 ohm in the NMOS), added to the device as
+a whole, while the drawn gates, contacted on every finger, have 1.8 to
+5.5 ohm ("Gates and current density"), which costs 0.14 dB of S21 and 0.10
+to 0.14 dB of NF. The rest of the difference is the non-quasi-static channel
+and the charge dimensions, which no run here separates, and every
+signed-off figure carries it as a model uncertainty.
 
 Design failures
 ---------------

@@ -1,28 +1,38 @@
 # LNA for the 3.1 to 5 GHz UWB receive path
 
+Both sign-off configurations end in SIGNOFF PASS on this revision:
+`signoff run signoff/lna.toml` (the whole circuit with lna_core extracted)
+and `signoff run signoff/lna_core.toml` (the drawn core), with
+signoff/pending empty.
+
 A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
 on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
 -40 to 105 C. One resistive-feedback current-reuse inverter gives the gain and
 the broadband 50 ohm input match, with the gate inductor Lg in series with the
 NMOS gate alone, so the two input capacitances are split and the band extends
-to 5 GHz. A common-drain buffer in an isolated p-well drives the 50 ohm
-output. A constant-gm bias with start-up feeds every branch, and a damped
-MIM bank decouples the supply on chip. In test mode a squaring detector with a
-replica turns the output amplitude into a differential DC voltage, so wafer
-sort can read the gain without a network analyser.
+to 5 GHz. A switched shunt from the input node to VSS draws a DC current
+through the feedback resistor, which lifts the inverter output above the PMOS
+gate and gives the NMOS the headroom for a larger stack current at 1.08 V. A
+common-drain buffer in an isolated p-well drives the 50 ohm output, and a
+damped peaking inductor Lo at its gate holds the gain up to 5 GHz. A
+constant-gm bias with start-up feeds every branch, and a damped MIM bank
+decouples the supply on chip. In test mode a squaring detector with a replica
+turns the output amplitude into a differential DC voltage, so wafer sort can
+read the gain without a network analyser.
 
 ```
             Cin                  Rf (rppd)
  RFIN ──┤├──●────────────────/\/\/\──────────────┐
  (pad)      │ PMOS gate (self-biased through Rf) │
-            │                                    │   Cb          buffer gate        Co
-            └── Lg (Q = 10) ──┤├── NMOS gate     ●───┤├───●──── SF (NMOS) ──────●──┤├──●── RFOUT (pad, 50 ohm)
-                              Cc      │       inverter    rhigh to VDD  isolated  │        │
-                                    rhigh     output                   p-well   sink   Cd1, Cd2
-                                      │                                           │        │
-                                 bias mirror ◄──────── constant-gm bias ──────────┘     squarer ─► DETP
-                                                       with start-up ──────────────────► replica ─► DETN
-                 TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off)
+            ├── Rsh 1.6 k ── PD switch ── VSS    │   Cb         Lo 2.1 nH     buffer gate        Co
+            │   (level shift of the output)      ●───┤├───●───/\/\/\──●──── SF (NMOS) ──────●──┤├──●── RFOUT (pad, 50 ohm)
+            └── Lg (Q = 10) ──┤├── NMOS gate  inverter    loi   100 ohm   rhigh to VDD  isolated  │        │
+                              Cc      │       output            across Lo               p-well  sink   Cd1, Cd2
+                                    rhigh                                                        │        │
+                                      │                                                          │        │
+                                 bias mirror ◄──────── constant-gm bias ─────────────────────────┘     squarer ─► DETP
+                                                       with start-up ─────────────────────────────────► replica ─► DETN
+                 TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off, shunt open)
 
  VDD ──●─────────●      supply decoupling beside the inverter and follower:
        │         │      20 pF holds VDD at RF, and 60 pF behind 7.7 ohm
@@ -32,6 +42,17 @@ sort can read the gain without a network analyser.
        │         │
  VSS ──●─────────●
 ```
+
+## Blocks
+
+| Block | Contents | Drawn |
+|---|---|---|
+| lna_core | inverter NMOS and PMOS, feedback resistor Rf, bias mirror of the NMOS, source follower and its sink | yes, layout/lna_core.py |
+| lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias and supply decoupling | no |
+| lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg (2.45 nH) and Lo (2.1 nH) | no |
+| lna_bias | constant-gm reference on rppd with start-up and power-down, mirror outputs for the inverter, the sink and the detector | no |
+| lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | no |
+| lna_switch | decode of TE and PD and the mode switches | no |
 
 ## Pins
 
@@ -58,66 +79,82 @@ labels them "core extracted, rest schematic".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 11.08 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 7.77 dB | ss_hot | missed, pending |
-| Noise figure, referred to 290 K | at most 5.0 dB | 4.40 dB | ss_hot_lowres | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -7.92 dB | ss_hot | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 2.32 | ff_cold | met |
-| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9992 | ff_cold | met |
-| Current error 1 us after a 10 us ramp | at most 5% | 0.0055% | ss_cold | met |
-| Supply power, normal mode | at most 17 mW | 13.91 mW | tt | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.84 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.35 dB | tt | met |
-| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.13 dB | ss_hot | met |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.26 dBm | tt | met |
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.94 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 9.66 dB | ss_hot_lowres | met |
+| Noise figure, referred to 290 K | at most 5.0 dB | 4.25 dB | ss_hot_lowres | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -8.45 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 2.40 | ff_cold | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9990 | ff_cold | met |
+| Current error 1 us after a 10 us ramp | at most 5% | 0.0019% | ss_cold | met |
+| Supply power, normal mode | at most 17 mW | 16.47 mW | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.75 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.20 dB | tt | met |
+| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.017 dB | ff_cold | met |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -6.09 dBm | tt | met |
 | S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -3.97 dB | ff_cold | missed |
-| Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 1.99 dB | ff_cold, 105 C | missed |
+| Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 2.01 dB | ff_cold, 105 C | missed |
 
-S21 by corner is 11.08 dB at tt, 7.77 dB at ss_hot, 7.84 dB at ss_hot_lowres,
-9.49 dB at ss_cold and 12.54 dB at ff_cold. At the hot slow corners the
-100 mV headroom at 1.08 V caps the inverter's current density, and the design
-notes keep the attempts made to close the row.
+S21 by corner is 12.94 dB at tt, 9.87 dB at ss_hot, 9.66 dB at ss_hot_lowres,
+11.69 dB at ss_cold and 14.17 dB at ff_cold. The level shift and the
+peaking at the buffer gate closed the hot slow corners, which the design
+before them left at 7.77 dB. The design notes keep every attempt and the gain
+budget by stage.
 
-The project's own rows in signoff/lna.toml are all met: S21 over 30 mismatch
-samples at tt (at least 10.88 dB), the inverter NMOS and buffer sink headroom
-(at least 111 and 110 mV, both at ss_hot_lowres), the squarer gate's share of
-the detector tap (at most 7.1%), the Lg resonance (at least 8.16 GHz, at
-ff_cold), the release of the start-up circuit, the supply current late in the
-ramp, the recovery after PD release and the supply current with PD high (at
-most 6.7 uA, fast devices at 105 C).
+The project's own rows in signoff/lna.toml are all met:
+
+| Own row | Limit | Worst | Where |
+|---|---|---|---|
+| S21, 30 mismatch samples at tt | at least 9 dB | 12.76 dB | sample 21 |
+| Inverter NMOS headroom | at least 100 mV | 142 mV | ss_hot_lowres |
+| Buffer sink headroom | at least 100 mV | 110 mV | ss_hot_lowres |
+| Rollett K with 50 pH in VSS | at least 1 | 2.16 | ff_cold |
+| \|delta\| with 50 pH in VSS | at most 1 | 0.9990 | ff_cold |
+| Squarer gate's share of the detector tap | at most 8% | 7.1% | ff_cold |
+| Detector drift before the tone | at most 10 uV | 0.0001 uV | tt |
+| Lg resonance with the NMOS gate | at least 8 GHz | 8.16 GHz | ff_cold |
+| Start-up branch current after settling | at most 1% of a branch | 0.23% | ff_cold |
+| Supply current late in the ramp run | within 1% | 0.00002% | ff_cold |
+| Supply current 1 us after PD release | within 5% | 0.75% | ss_cold |
+| Supply current with PD high | at most 20 uA | 0.69 uA | ss_hot |
+| Supply current with PD high, fast devices at 105 C | at most 20 uA | 6.81 uA | ff_cold, 105 C |
+
+The IP is stable with up to 120 pH between its VSS and the board ground at
+every corner (`make ground`, doc/ground.txt), which the datasheet states as
+its ground requirement.
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
 the gain from the inverter input to the follower output at 4 GHz in the
-whole top level, detector included (at least 7.85 dB at ss_hot against a
-limit of 6.7 dB). The core is 75.11 um by 18.18 um, with 130.8 fF of
-extracted wiring.
+whole top level, detector included (at least 9.77 dB at ss_hot_lowres
+against a limit of 8.7 dB). The core is 75.11 um by 18.18 um, with 157.9 fF
+of extracted wiring. Its rails carry the supply on TopMetal1 and its straps
+are sized for the currents of fast devices at 105 C and 1.32 V.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
 The model (lna_model, fitted at each corner to block runs of the extracted
 core) gives at tt, in the model bench of that run, an S21 at 4 GHz of
-12.41 dB against 12.33 dB on the transistors with the core extracted, a
-noise figure of 2.59 dB at 4 GHz against 2.86 dB (noise bench, extracted), an
-input 1 dB compression of -16.07 dBm against -15.58 dBm (`make compression`,
-extracted) and an IIP3 of -6.44 dBm against -5.26 dBm (iip3 bench,
-extracted). Its S21 stays within 0.13 dB of the transistors from 1.08 to
-1.32 V and -40 to 105 C at every corner
-(`make model-sweep`, doc/model_sweep.txt). Its predicted detector-read error
-over temperature includes a 0.37 dB offset of its own at tt and 27 C, and the
-transistors at tt read 0.96 dB high at -40 C and 1.17 dB low at 105 C
-(`make detector-spot`, extracted). The design notes compare the two.
+13.77 dB against 13.76 dB on the transistors with the core extracted, a
+noise figure of 2.59 dB at 4 GHz against 2.80 dB (noise bench, extracted), an
+input 1 dB compression of -16.85 dBm against -16.00 dBm (`make compression`,
+extracted) and an IIP3 of -7.21 dBm against -6.09 dBm (iip3 bench,
+extracted). Its S21 stays within 0.03 dB of the transistors from 1.08 to
+1.32 V and -40 to 105 C at every corner (`make model-sweep`,
+doc/model_sweep.txt). Its predicted detector-read error over temperature
+includes a 0.36 dB offset of its own at tt and 27 C, and the transistors at
+tt read 0.97 dB high at -40 C and 1.18 dB low at 105 C (`make detector-spot`,
+extracted). The design notes compare the two.
 
-Both planted faults are caught in that run: the sink mirror typed ten times
-too wide (sink_headroom) and the bias reference resistor typed at twice its
-length, which the model follows to 8.73 dB of S21 at tt (model bench on a
-patched copy, run once by hand) and which s21_typical catches. The layout fault is caught by LVS in
+Both planted circuit faults are caught in that run: the sink mirror typed ten
+times too wide (sink_headroom) and the bias reference resistor typed at twice
+its length, which the model follows to 10.61 dB of S21 at 4 GHz and tt
+(model bench on a patched copy, run once outside CI) and which s21 catches at
+ss_hot (7.97 dB). The layout fault is caught by LVS in
 `signoff run signoff/lna_core.toml`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
-The open items, each with its best figure and reason, are listed in
-signoff/pending.
+signoff/pending is empty: every binding row is met.
 
 ## Use
 
@@ -155,6 +192,8 @@ The design targets below only run testbenches and tabulate their figures.
 | `make detector-spot` | the detector bench at tt at -40 and 105 C, read through the curve taken at 27 C | doc/detector_temperature_tt.txt |
 | `make touchstone` | sp at the five corners | build/touchstone/lna_CORNER.s2p |
 | `make model-sweep` | the model bench at 1.08, 1.2 and 1.32 V at every corner, each run fitting the model from -40 to 105 C | build/model/sweep.csv, doc/model_sweep.txt |
+| `make ground` | the ground bench at the five corners with 50 to 200 pH in VSS, and the largest inductance for which K stays above 1 and \|delta\| below 1 | build/ground.txt, doc/ground.txt |
+| `make gate-resistance` | sp and noise at tt and ss_hot on the schematic, as drawn and with the estimated gate resistance of xmp1, xmn1 and xmsf in series with their gates in a copy under build | build/gate_resistance.txt |
 
 The crossings are ff_cold at 105 C and 1.08 V, ss_cold at 1.32 V, and tt at
 1.08 V and at 1.32 V. Slow devices at 105 C and 1.08 V with low resistors is
@@ -175,9 +214,13 @@ runs listed benches alone. No row uses it, and it works on the schematic only.
 layout/lna_core.py, and `make layout-png` redraws its picture,
 doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
 The RF nets inv and out run on Metal3 straps across the drains of their
-devices, 1.5 um and 2 um wide for 4 mA and 7 mA at 105 C. Most of what
-remains of their extracted wiring capacitance is the coupling between the
-PCells' own Metal1 source and drain strips.
+devices, stepped in width to the current they carry, inv crossing the rails
+twice and out once. The VDD and VSS rails are Metal1 under TopMetal1, and
+the supply must be brought to the TopMetal1 rails. Every path is sized for
+fast devices at 105 C and 1.32 V (8.4 mA in the stack, 9.6 mA in the
+follower) against the process specification's limits for 11 years at
+105 C. Most of the extracted wiring capacitance of inv and out is the
+coupling between the PCells' own Metal1 source and drain strips.
 
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy, scikit-rf, matplotlib and Pillow (installed by `make` into
@@ -194,7 +237,7 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 | lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression, and the netlist reader |
 | lna_model/ | the Python model: its block runs, the fit of its parameters, its equations and the model bench |
 | layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
-| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
+| scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the gate-resistance runs, the ground sweep, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
 | signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model and the probe sizes of benches/op.sp, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
 | doc/ | the datasheet and its plots, design review, design notes, the picture of the core's layout and the records of the runs outside CI |
