@@ -496,7 +496,8 @@ Bottom plates
 -------------
 
 Cin, Cb and Co are cap_rfcmim, whose model carries the bottom plate and its
-substrate network (31 fF for a 57 um plate, 21 fF for 45 um). Each bottom
+substrate network (31 fF for Cin's 57 um plate, 21 fF for Cb's 45 um, and
+more for Co's 70 um). Each bottom
 plate sits on the side where it costs least: the pads for Cin and Co, the
 follower gate for Cb. Cc stays cap_cmim, as the specification names it, with
 its bottom plate as a 16 fF cparasitic load, and so does the detector
@@ -598,8 +599,10 @@ The changes that closed both rows:
 S21 at the slow corners
 -----------------------
 
-S21 at the hot slow corners is the row still missed: 7.77 dB at ss_hot and
-7.84 dB at ss_hot_lowres, while ss_cold holds 9.49 dB and tt 11.08 dB. With
+Before the level shift and the peaking, S21 at the hot slow corners missed
+the row: 7.77 dB at ss_hot and 7.84 dB at ss_hot_lowres on the extracted
+core, while ss_cold held 9.49 dB and tt 11.08 dB. This section keeps the
+three attempts at sizes and currents made on that design. With
 headroom binding at ss_hot_lowres and ss_cold, the inverter's current
 density, and with it its gm per fF, is fixed there, so the gain at 5 GHz comes down to the
 capacitance outside the devices and to the follower. Each attempt below was
@@ -1281,7 +1284,8 @@ current (below).
 the NMOS gate fell at 5.6 GHz (sp, tt), because the gate's Miller term is several times
 its gate-source capacitance. Fix: the resonance is measured in the sp bench
 as the peak of the NMOS gate boost and held by the own row lg_resonance
-(at least 8 GHz). Lg is 2.77 nH, with 8.4 GHz at ff_cold.
+(at least 8 GHz). Lg was 2.77 nH, with 8.4 GHz at ff_cold, and is now
+2.45 nH ("Lg resonance below 8 GHz after the reroute").
 
 **Bias 60% above target.** The first reference resistor gave 80 uA a branch (sp operating point, tt).
 Fix: rppd 2 um by 14.5 um, 49 uA at tt.
