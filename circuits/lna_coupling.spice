@@ -33,8 +33,8 @@ xrsh in shl vss rppd w=1u l=6u
 xmsh shl pdb vss vss sg13_lv_nmos w=20u l=0.13u ng=4
 
 * output dc block, 7.4 pF, bottom plate on the pad side
-* 5 pF kept 0.987 of the follower's output at 4 GHz; 7.4 pF keeps 0.994, and
-* with it 0.1 to 0.2 dB of s21 across the band
+* 5 pF kept 0.987 of the follower's output at 4 GHz against 0.994 now, and
+* cost 0.07 dB of s21 at the slow corners
 xco out rfout vss cap_rfcmim w=70u l=70u
 
 * junctions of the follower's isolated p-well (pwell to buried layer, buried

@@ -456,7 +456,7 @@ NMOS source and, through the decoupling bank, the PMOS source, so inductance
 in VSS couples the output back to the input. The ground bench
 (benches/ground.sp) is the sp bench with an inductor lvss between the IP's
 VSS and the ground that the ports, the supply and the mode pins share. The
-own rows ground_k and ground_delta hold K above 1 and |delta| below 1 from
+own rows ground_k and ground_delta hold K above 1 and \|delta\| below 1 from
 10 MHz to 20 GHz with 50 pH at every corner. K is lowest at ff_cold, 2.16
 with 50 pH (``signoff run signoff/lna.toml``), against 2.40 with an ideal
 ground.
@@ -481,7 +481,7 @@ corners and records doc/ground.txt:
      - 120
 
 The IP therefore needs at most 120 pH between its VSS and the board ground,
-which takes several parallel down-bonds or a bumped ground. |delta| stays
+which takes several parallel down-bonds or a bumped ground. \|delta\| stays
 below 1 throughout. K is lowest between 8.5 and 9.5 GHz, above the band,
 where the peaking still holds S21 near 10 dB and the ground lifts S12 to
 -20 dB (ff_cold, 120 pH, K 1.02). On the first layout, attempt 4a of the
