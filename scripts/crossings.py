@@ -4,6 +4,7 @@ import glob
 import math
 import os
 import re
+import shutil
 import subprocess
 import sys
 
@@ -128,6 +129,19 @@ def read_run(out, bench, names):
         with open(post, errors="replace") as stream:
             text += "\n" + stream.read()
     return read_figures(text, names, folder)
+
+
+def copy_project(destination):
+    """A copy of the project's sources at destination, for runs on a changed circuit."""
+    if os.path.exists(destination):
+        shutil.rmtree(destination)
+
+    def skipped(folder, names):
+        if os.path.abspath(folder) == ROOT:
+            return [name for name in names if name in ("build", ".venv", ".git")]
+        return [name for name in names if name == "__pycache__"]
+
+    shutil.copytree(ROOT, destination, ignore=skipped)
 
 
 def simulate(command, root="."):

@@ -1,11 +1,10 @@
 #!/usr/bin/env python3
 """S21 and noise figure at tt and ss_hot with the drawn gate resistance of the inverter and follower."""
 import os
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import FigureError, read_run, simulate  # noqa: E402
+from crossings import FigureError, copy_project, read_run, simulate  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY = os.path.join(ROOT, "build", "gate_resistance")
@@ -30,17 +29,6 @@ STUB = 0.18
 ENDS = {"xmp1": 1, "xmn1": 1, "xmsf": 1, "xmsk": 1}
 SIMULATED = ["xmp1", "xmn1", "xmsf"]
 
-
-def copy_project():
-    if os.path.exists(COPY):
-        shutil.rmtree(COPY)
-
-    def skipped(folder, names):
-        if os.path.abspath(folder) == ROOT:
-            return [name for name in names if name in ("build", ".venv", ".git")]
-        return [name for name in names if name == "__pycache__"]
-
-    shutil.copytree(ROOT, COPY, ignore=skipped)
 
 
 def instances(lines):
@@ -94,7 +82,7 @@ def measure(root, corner):
 
 def main():
     try:
-        copy_project()
+        copy_project(COPY)
         path = os.path.join(COPY, CORE)
         with open(path) as stream:
             lines = stream.read().splitlines()

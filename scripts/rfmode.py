@@ -2,11 +2,10 @@
 """S21 and noise figure at tt with the inverter and follower devices in the kit's rfmode=1."""
 import os
 import re
-import shutil
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import FigureError, read_run, simulate  # noqa: E402
+from crossings import FigureError, copy_project, read_run, simulate  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY = os.path.join(ROOT, "build", "rfmode")
@@ -16,17 +15,6 @@ DEVICES = ["xmp1", "xmn1", "xmsf"]
 BENCHES = {"sp": "s21_min_db", "noise": "nf_max_db"}
 RUNS = "build/rfmode_runs"
 
-
-def copy_project():
-    if os.path.exists(COPY):
-        shutil.rmtree(COPY)
-
-    def skipped(folder, names):
-        if os.path.abspath(folder) == ROOT:
-            return [name for name in names if name in ("build", ".venv", ".git")]
-        return [name for name in names if name == "__pycache__"]
-
-    shutil.copytree(ROOT, COPY, ignore=skipped)
 
 
 def set_rfmode(lines, devices):
@@ -68,7 +56,7 @@ def measure(root):
 
 def main():
     try:
-        copy_project()
+        copy_project(COPY)
         path = os.path.join(COPY, CORE)
         with open(path) as stream:
             lines = stream.read().splitlines()
