@@ -286,9 +286,9 @@ extracted (sp and ground benches):
      - 2.08, ff_cold
      - first layout
    * - 4c. 4b with Co 7.4 pF and the core redrawn for current density
-     - RESULT_S21
-     - RESULT_S21_WHERE
-     - RESULT_GROUND_K
+     - 9.66
+     - ss_hot_lowres
+     - 2.16, ff_cold
      - ``signoff run signoff/lna.toml``, extracted
 
 Attempt 4a holds K above 1 only up to about 90 pH in VSS. 4b and 4c hold it
