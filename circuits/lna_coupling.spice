@@ -18,15 +18,16 @@ xcb inv loi vss cap_rfcmim w=45u l=45u
 xrbg vdd bg vss rhigh w=0.5u l=18u
 
 * damping across lo, 100 ohm
-* lo with the follower's input peaks near 10 GHz, where a follower with a
-* capacitive load shows a negative resistance to an inductive gate source.
+* lo with the follower's input lifts the gain above the band too, where a
+* follower with a capacitive load shows a negative resistance to an inductive
+* gate source.
 * 100 ohm keeps k above 1 with up to about 120 pH in vss; 150 ohm gave
 * 0.15 dB more s21 and only about 90 pH.
 xrlo loi bg vss rppd w=4u l=1.3u
 
 * level shift of the inverter output, 1.6 k to vss
-* the shunt draws about 0.3 mA through rf, so inv sits that drop above the
-* pmos gate and the nmos gains margin. The switch opens it in power-down,
+* the shunt draws about 0.2 mA through rf, so inv sits that drop (0.18 V at
+* tt) above the pmos gate and the nmos gains margin. The switch opens it in power-down,
 * where it would carry current from vdd through the pmos and rf; at the vss
 * end and 20 um wide its on-resistance stays under 3% of the shunt.
 xrsh in shl vss rppd w=1u l=6u
