@@ -140,8 +140,8 @@ pd_current stays below 7 uA.
 
 Lo (2.1 nH, the lna_ind model with Q = 10 at 5 GHz) sits between Cb and the
 follower gate, with a 100 ohm rppd (xrlo, 4 um by 1.3 um) across it. With the
-follower's input it forms a series peaking network that lifts the gate
-voltage towards 5 GHz by about 2 dB at ss_hot. A follower with a capacitive
+follower's input it forms a series peaking network that lifts the
+follower's gate by 2.4 dB over loi at 5 GHz and ss_hot. A follower with a capacitive
 load shows a negative resistance to an inductive gate source, so the damping
 is chosen for stability, with inductance in the ground as well as in the
 supply. Lo lies outside the drawn core, like Lg.
@@ -279,12 +279,12 @@ extracted (sp and ground benches):
      - 9.79
      - ss_hot_lowres
      - 1.66, ff_cold
-     - first layout
+     - core before its redraw
    * - 4b. Shunt 1.6 kohm, mirror 19 um, Lo 2.1 nH with 100 ohm
      - 9.76
      - ss_hot_lowres
      - 2.08, ff_cold
-     - first layout
+     - core before its redraw
    * - 4c. 4b with Co 7.4 pF and the core redrawn for current density
      - 9.66
      - ss_hot_lowres
@@ -484,7 +484,7 @@ The IP therefore needs at most 120 pH between its VSS and the board ground,
 which takes several parallel down-bonds or a bumped ground. \|delta\| stays
 below 1 throughout. K is lowest between 8.5 and 9.5 GHz, above the band,
 where the peaking still holds S21 near 10 dB and the ground lifts S12 to
--20 dB (ff_cold, 120 pH, K 1.02). On the first layout, attempt 4a of the
+-20 dB (ff_cold, 120 pH, K 1.02). On the core before its redraw, attempt 4a of the
 level shift and peaking (1.5 nH and 150 ohm) held K above 1 only to about
 90 pH at ff_cold and 100 pH at tt.
 
@@ -512,7 +512,7 @@ From the follower output (out) to RFOUT the signal kept 0.93 to 0.95 of its
 voltage across the band at tt with the 5 pF Co, while 5 pF in series with
 50 ohm alone keeps 0.987 at 4 GHz. The rest was placed by removing one load
 at a time in a scratch copy of the blocks (ac at 3.1, 4.05 and 5 GHz, tt,
-first layout, not kept):
+the core before its redraw, not kept):
 
 .. list-table::
    :header-rows: 1
@@ -556,7 +556,8 @@ itself, so they cost the follower's gain (0.674 against 0.681 at 4 GHz)
 and not this ratio. The pad is an estimate and the tap is held by the
 detector rows, so the cheap part was Co: at 7.4 pF its reactance falls to
 5.4 ohm and its larger bottom plate still sits on the pad side, for 0.07 dB
-at ss_hot_lowres and 0.06 dB at ss_hot (sp, core extracted, first layout)
+at ss_hot_lowres and 0.06 dB at ss_hot (sp, the core before its redraw
+extracted)
 and 1650 um2 more MIM area. Moving Co's bottom plate to out gained another
 0.01 dB and was left.
 
@@ -1408,7 +1409,8 @@ sign-off run, core extracted).
 
 **Peaking damped for the ideal ground only.** Lo at 1.5 nH with 150 ohm
 across it held K at 2.3 with an ideal ground, but K fell below 1 with 90 pH
-in VSS at ff_cold (ground bench, first layout). Fix: 2.1 nH with 100 ohm,
+in VSS at ff_cold (ground bench, the core before its redraw). Fix: 2.1 nH
+with 100 ohm,
 which holds K above 1 up to 120 pH at every corner for 0.15 dB less S21 at
 ss_hot_lowres.
 
