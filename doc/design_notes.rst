@@ -856,7 +856,7 @@ The limits are those of the process specification for 11 years at 105 C.
 
 The largest currents at 105 C are those of fast devices at 1.32 V, a crossing
 that no locked corner holds (``signoff sim signoff/lna.toml op --corner
-ff_cold --at temp=105 --at vdd=1.32``): 8.43 mA in the inverter stack,
+ff_cold --at temp=105 --at vdd=1.32``, core extracted): 8.43 mA in the inverter stack,
 9.61 mA in the follower and 19.13 mA from the supply. At ss_hot they are
 3.59 mA and 4.59 mA. layout/lna_core.py sizes its power wiring from the
 first two with 10% margin.
@@ -1531,4 +1531,9 @@ the reference resistor typed at twice its length leaves 9.30 dB at tt, which
 meets s21_typical. The fault is aimed at s21, which it fails at ss_hot
 (7.97 dB), and both circuit fault patches were made again from the changed
 lna_bias.
+
+**Script runs into an older folder.** Once the rfmode and gate-resistance
+scripts shared one run helper, ``make rfmode`` stopped with signoff's
+refusal of build/rfmode_runs, which an earlier version of the script had
+filled. The helper removes its run folder under build before each run.
 

@@ -131,8 +131,8 @@ def read_run(out, bench, names):
     return read_figures(text, names, folder)
 
 
-def copy_project(destination):
-    """A copy of the project's sources at destination, for runs on a changed circuit."""
+def copy_project(destination, schematic, edit):
+    """A copy of the project's sources at destination with one schematic's lines passed through edit."""
     if os.path.exists(destination):
         shutil.rmtree(destination)
 
@@ -142,6 +142,24 @@ def copy_project(destination):
         return [name for name in names if name == "__pycache__"]
 
     shutil.copytree(ROOT, destination, ignore=skipped)
+    path = os.path.join(destination, schematic)
+    with open(path) as stream:
+        lines = stream.read().splitlines()
+    with open(path, "w") as stream:
+        stream.write("\n".join(edit(lines)) + "\n")
+
+
+def schematic_figures(root, benches, corner, out):
+    """One figure of each bench at a corner on the schematic, benches mapping bench to figure."""
+    # signoff refuses a folder it did not write, such as one left by an older script
+    if os.path.exists(os.path.join(root, out)):
+        shutil.rmtree(os.path.join(root, out))
+    simulate(["signoff", "sim", CONFIG, *benches, "--corner", corner, "--samples", "0",
+              "--schematic", "-j", str(len(benches)), "--out", out], root)
+    figures = {}
+    for bench, name in benches.items():
+        figures.update(read_run(os.path.join(root, out), bench, [name]))
+    return figures
 
 
 def simulate(command, root="."):

@@ -4,7 +4,7 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import FigureError, copy_project, read_run, simulate  # noqa: E402
+from crossings import FigureError, copy_project, schematic_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY = os.path.join(ROOT, "build", "gate_resistance")
@@ -70,28 +70,18 @@ def add_resistors(lines, found, values):
     return lines
 
 
-def measure(root, corner):
-    figures = {}
-    out = f"{RUNS}/{corner}"
-    simulate(["signoff", "sim", "signoff/lna.toml", *BENCHES, "--corner", corner, "--samples", "0",
-              "--schematic", "-j", "2", "--out", out], root)
-    for bench, name in BENCHES.items():
-        figures.update(read_run(os.path.join(root, out), bench, [name]))
-    return figures
-
-
 def main():
     try:
-        copy_project(COPY)
-        path = os.path.join(COPY, CORE)
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-        found = instances(lines)
+        with open(os.path.join(ROOT, CORE)) as stream:
+            found = instances(stream.read().splitlines())
         resistance = {device: gate_resistance(*found[device][2:], ENDS[device]) for device in ENDS}
-        with open(path, "w") as stream:
-            stream.write("\n".join(add_resistors(lines, found, {d: r[0] for d, r in resistance.items()})) + "\n")
+        values = {device: value[0] for device, value in resistance.items()}
+        copy_project(COPY, CORE, lambda lines: add_resistors(lines, instances(lines), values))
 
-        results = {corner: (measure(ROOT, corner), measure(COPY, corner)) for corner in CORNERS}
+        results = {
+            corner: tuple(schematic_figures(root, BENCHES, corner, f"{RUNS}/{corner}") for root in (ROOT, COPY))
+            for corner in CORNERS
+        }
     except (FigureError, OSError) as error:
         print(f"gate_resistance: {error}", file=sys.stderr)
         return 1

@@ -5,7 +5,7 @@ import re
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from crossings import FigureError, copy_project, read_run, simulate  # noqa: E402
+from crossings import FigureError, copy_project, schematic_figures  # noqa: E402
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 COPY = os.path.join(ROOT, "build", "rfmode")
@@ -45,26 +45,10 @@ def set_rfmode(lines, devices):
     return lines
 
 
-def measure(root):
-    figures = {}
-    for bench, name in BENCHES.items():
-        out = f"{RUNS}/{bench}"
-        simulate(["signoff", "sim", "signoff/lna.toml", bench, "--corner", "tt", "--samples", "0", "--schematic", "--out", out], root)
-        figures.update(read_run(os.path.join(root, out), bench, [name]))
-    return figures
-
-
 def main():
     try:
-        copy_project(COPY)
-        path = os.path.join(COPY, CORE)
-        with open(path) as stream:
-            lines = stream.read().splitlines()
-        with open(path, "w") as stream:
-            stream.write("\n".join(set_rfmode(lines, DEVICES)) + "\n")
-
-        before = measure(ROOT)
-        after = measure(COPY)
+        copy_project(COPY, CORE, lambda lines: set_rfmode(lines, DEVICES))
+        before, after = (schematic_figures(root, BENCHES, "tt", RUNS) for root in (ROOT, COPY))
     except (FigureError, OSError) as error:
         print(f"rfmode: {error}", file=sys.stderr)
         return 1
