@@ -8,8 +8,12 @@ lna single-tone compression, 4 GHz
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * one tone from 50 ohm
 vtone src 0 sin(0 {tone_amp} 4.0g)

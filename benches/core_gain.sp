@@ -11,8 +11,12 @@ lna core gain, in to out at 4 GHz, with its neighbouring blocks
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

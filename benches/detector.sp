@@ -9,8 +9,12 @@ lna detector read of the gain, 4 GHz
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * tone from a 50 ohm port, off until ton
 vp1 rfin 0 dc 0 ac 1 sin(0 {tone_amp} 4g {ton}) portnum 1 z0 50

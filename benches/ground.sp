@@ -1,15 +1,19 @@
 lna s-parameters with inductance in the ground, 10 MHz to 20 GHz
 .include circuits/lna.spice
 
-* ground bond wire; the ports and the supply return to the board ground
-.param lvss=50p
+* a bond wire in each ground; the ports and the supplies return to the board ground
+.param lbond=50p
 
 * supply through a bond wire and its pad
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
-lvss vss 0 {lvss}
-xdut vdd vss rfin rfout te pd detp detn lna
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
+lvss vss 0 {lbond}
+lvsso vsso 0 {lbond}
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50

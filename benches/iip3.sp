@@ -5,8 +5,12 @@ lna two-tone intermodulation, 4.0 and 4.1 GHz
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * two tones of -30 dBm available each, from 50 ohm
 vtone1 tone1 0 sin(0 0.02 4.0g)

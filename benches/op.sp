@@ -10,8 +10,12 @@ lna operating point and headroom
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -31,12 +35,12 @@ einverter_s inverter_s 0 vss 0 1
 xprobe_inverter inverter_d inverter_g inverter_s inverter_s sg13_lv_nmos w={inverter_w} l={inverter_l} ng={inverter_ng}
 esink_d sink_d 0 xdut.out 0 1
 esink_g sink_g 0 xdut.nsink 0 1
-esink_s sink_s 0 vss 0 1
+esink_s sink_s 0 vsso 0 1
 xprobe_sink sink_d sink_g sink_s sink_s sg13_lv_nmos w={sink_w} l={sink_l} ng={sink_ng}
 
 .control
 op
-let idd_ma = -1000*i(vdd)
+let idd_ma = -1000*(i(vdd) + i(vddo))
 let stack_ma = 1000*@n.xprobe_inverter.nsg13_lv_nmos[ids]
 let follower_ma = 1000*@n.xprobe_sink.nsg13_lv_nmos[ids]
 let iref_ua = 1e6*@n.xdut.xbias.xmna.nsg13_lv_nmos[ids]

@@ -5,8 +5,12 @@ lna s-parameters, 10 MHz to 20 GHz
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -26,7 +30,7 @@ set wr_singlescale
 set wr_vecnames
 set numdgt=16
 op
-print i(vdd) v(xdut.inv) v(xdut.out)
+print i(vdd) i(vddo) v(xdut.inv) v(xdut.out)
 sp lin 2000 10meg 20g
 wrdata sp.dat s_1_1 s_2_1 s_1_2 s_2_2
 

@@ -5,8 +5,12 @@ lna gain by stage, 3 to 5 GHz
 vdd sup 0 {vdd}
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 {vdd}
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 * 2 V behind 50 ohm, so v(rfin) is 1 when matched
 vsrc src 0 dc 0 ac 2

@@ -6,8 +6,12 @@ lna start-up, power-down and supply current
 vdd sup 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
 lsup sup sup_r 1n
 rsup sup_r vdd 0.3
+vddo supo 0 pwl(0 {vdd*(1-ramp)} {tramp} {vdd})
+lsupo supo supo_r 1n
+rsupo supo_r vddo 0.3
 vss vss 0 0
-xdut vdd vss rfin rfout te pd detp detn lna
+vsso vsso 0 0
+xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
 
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -25,16 +29,17 @@ set wr_singlescale
 
 * live operating point at full supply, as the sp bench has it
 op
-let idd_live = -i(vdd)
+let idd_live = -i(vdd) - i(vddo)
 let vsup = v(sup)
 
 * 10 us ramp from 0 V, normal mode
 alterparam ramp=1
 reset
-save i(vdd) @n.xdut.xbias.xmna.nsg13_lv_nmos[ids] @n.xdut.xbias.xmsu2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsi.nsg13_lv_nmos[ids]
+save i(vdd) i(vddo) @n.xdut.xbias.xmna.nsg13_lv_nmos[ids] @n.xdut.xbias.xmsu2.nsg13_lv_pmos[ids] @n.xdut.xbias.xmsi.nsg13_lv_nmos[ids]
 tran 5n 40u uic
-meas tran idd_1us avg i(vdd) from=10.9u to=11u
-meas tran idd_late avg i(vdd) from=39u to=40u
+let idd = i(vdd) + i(vddo)
+meas tran idd_1us avg idd from=10.9u to=11u
+meas tran idd_late avg idd from=39u to=40u
 meas tran iref_late avg @n.xdut.xbias.xmna.nsg13_lv_nmos[ids] from=39u to=40u
 meas tran isu_late avg @n.xdut.xbias.xmsu2.nsg13_lv_pmos[ids] from=39u to=40u
 meas tran iinj_late avg @n.xdut.xbias.xmsi.nsg13_lv_nmos[ids] from=39u to=40u
@@ -53,8 +58,9 @@ echo "startup_branch_pct = $&startup_branch_pct"
 alterparam pdhold=1
 reset
 tran 5n 40u uic
-meas tran idd_pd avg i(vdd) from=11.5u to=12u
-meas tran idd_rel avg i(vdd) from=12.9u to=13u
+let idd = i(vdd) + i(vddo)
+meas tran idd_pd avg idd from=11.5u to=12u
+meas tran idd_rel avg idd from=12.9u to=13u
 let pd_current_ua = -1e6*idd_pd
 let pd_release_error_pct = 100*abs(-idd_rel - op1.idd_live)/op1.idd_live
 echo "pd_release_error_pct = $&pd_release_error_pct"
@@ -63,7 +69,8 @@ echo "pd_release_error_pct = $&pd_release_error_pct"
 alterparam tehold=1
 reset
 tran 5n 13u uic
-meas tran idd_pdte avg i(vdd) from=11.5u to=12u
+let idd = i(vdd) + i(vddo)
+meas tran idd_pdte avg idd from=11.5u to=12u
 let pd_te_current_ua = -1e6*idd_pdte
 let pd_current_max_ua = max(tran2.pd_current_ua, pd_te_current_ua)
 echo "pd_current_ua = $&pd_current_max_ua"

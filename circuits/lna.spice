@@ -1,16 +1,16 @@
-* lna top level: pins VDD VSS RFIN RFOUT TE PD DETP DETN
-.subckt lna vdd vss rfin rfout te pd detp detn
+* lna top level: pins VDD VSS VDDO VSSO RFIN RFOUT TE PD DETP DETN
+.subckt lna vdd vss vddo vsso rfin rfout te pd detp detn
 
 * pads
 xpadin rfin vss cparasitic c=80f
 xpadout rfout vss cparasitic c=80f
 
-xcoupling vdd vss rfin in lgo ng nbias inv loi bg out rfout pdb lna_coupling
+xcoupling vdd vss vddo vsso rfin in lgo ng nbias inv loi bg out rfout pdb lna_coupling
 * lg resonates with the nmos gate and its miller term at 8.1 GHz or above
 xlg in lgo lna_ind l=2.45n
 * lo peaks the follower gate at the band edge, damped in lna_coupling
 xlo loi bg lna_ind l=2.1n
-xcore vdd vss in ng inv bg out nbias nsink lna_core
+xcore vdd vss vddo vsso in ng inv bg out nbias nsink lna_core
 xbias vdd vss pdi pdb nbias nsink ndet lna_bias
 xswitch vdd vss te pd pdi pdb ndet detb nbias nsink lna_switch
 xdetector vdd vss rfout detb detp detn lna_detector

@@ -1,5 +1,5 @@
 * dc blocks, coupling capacitors, gate bias resistors, bias and supply decoupling
-.subckt lna_coupling vdd vss rfin in lgo ng nbias inv loi bg out rfout pdb
+.subckt lna_coupling vdd vss vddo vsso rfin in lgo ng nbias inv loi bg out rfout pdb
 
 * input dc block, 5 pF: 6 ohm at 5 GHz
 * bottom plate on the pad side, where 50 ohm drives it
@@ -41,12 +41,12 @@ xco out rfout vss cap_rfcmim w=70u l=70u
 * junctions of the follower's isolated p-well (pwell to buried layer, buried
 * layer to substrate), the kit's model at the drawn box's outer size, because
 * the core's extraction leaves them out
-xiso out vdd vss isolbox l=29.17u w=7.65u
+xiso out vddo vss isolbox l=29.17u w=7.65u
 
 * mirror node decoupling
 xcdn nbias vss cap_cmim w=30u l=30u
 
-* supply decoupling beside the inverter and follower
+* input domain decoupling, beside the inverter
 * 20 pF undamped holds vdd at rf (2 ohm at 4 GHz). With the 1 nH bond wire it
 * would ring near 1.1 GHz, so 60 pF behind 7.7 ohm (four 31 ohm branches), near
 * the 7 ohm of 1 nH against 20 pF, damps that resonance.
@@ -60,6 +60,20 @@ xcdec3 vdd dec3 cap_cmim w=100u l=100u
 xrdec3 dec3 vss vss rppd w=10u l=0.92u
 xcdec4 vdd dec4 cap_cmim w=100u l=100u
 xrdec4 dec4 vss vss rppd w=10u l=0.92u
+
+* output domain decoupling beside the follower, the same bank on vddo and vsso
+* the follower's current returns here and not through vss, which references
+* the inverter
+xcloco1 vddo vsso cap_cmim w=81.6u l=81.6u
+xcloco2 vddo vsso cap_cmim w=81.6u l=81.6u
+xcdeco1 vddo deco1 cap_cmim w=100u l=100u
+xrdeco1 deco1 vsso vss rppd w=10u l=0.92u
+xcdeco2 vddo deco2 cap_cmim w=100u l=100u
+xrdeco2 deco2 vsso vss rppd w=10u l=0.92u
+xcdeco3 vddo deco3 cap_cmim w=100u l=100u
+xrdeco3 deco3 vsso vss rppd w=10u l=0.92u
+xcdeco4 vddo deco4 cap_cmim w=100u l=100u
+xrdeco4 deco4 vsso vss rppd w=10u l=0.92u
 
 * wire loads
 xwng ng vss cparasitic c=10f
