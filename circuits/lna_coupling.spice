@@ -75,6 +75,14 @@ xrdeco3 deco3 vsso vss rppd w=10u l=0.92u
 xcdeco4 vddo deco4 cap_cmim w=100u l=100u
 xrdeco4 deco4 vsso vss rppd w=10u l=0.92u
 
+* damper between the grounds, 4 pF and about 40 ohm
+* the out node's capacitance to the substrate (sink drain, pad, co's bottom
+* plate, detector tap) still returns part of the output current through vss,
+* and with both bond wires it forms a ground-to-ground resonance near 8 GHz;
+* the damper keeps k above 1 to 300 pH in each bond and leaves dc apart
+xcgd vss gd cap_cmim w=52u l=52u
+xrgd gd vsso vss rppd w=10u l=1.27u
+
 * wire loads
 xwng ng vss cparasitic c=10f
 xwbg bg vss cparasitic c=10f

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Largest inductance in VSS for which the amplifier stays unconditionally stable at every corner."""
+"""Largest inductance in each ground bond (VSS and VSSO together) for which the amplifier stays unconditionally stable at every corner."""
 import os
 import re
 import sys
@@ -14,9 +14,9 @@ CONFIG = "signoff/lna.toml"
 RUNS = "build/ground"
 OUTPUT = "build/ground.txt"
 RECORD = "doc/ground.txt"
-# pH, the row ground_k holds 50
-STEPS = list(range(50, 210, 10))
-FOLDER = re.compile(r"^(?P<corner>\w+?)_lvss_(?P<value>\d+)p$")
+# pH; the rows ground_k and bonded_k hold 50 and 150
+STEPS = list(range(50, 310, 10))
+FOLDER = re.compile(r"^(?P<corner>\w+?)_lbond_(?P<value>\d+)p$")
 
 
 def corners():
@@ -33,7 +33,7 @@ def corners():
 def command_line(names):
     values = ",".join(f"{step}p" for step in STEPS)
     return ["signoff", "sim", CONFIG, "ground", "--corner", ",".join(names), "--samples", "0",
-            "--at", f"lvss={values}", "-j", str(os.cpu_count() or 1), "--out", RUNS]
+            "--at", f"lbond={values}", "-j", str(os.cpu_count() or 1), "--out", RUNS]
 
 
 def read_sweep(names):
@@ -75,7 +75,7 @@ def largest(figures, corner):
 
 
 def report(names, figures):
-    lines = ["K (|delta|) against the inductance in VSS, 1 nH and 0.3 ohm in VDD, core extracted", ""]
+    lines = ["K (|delta|) against the inductance in each ground bond, VSS and VSSO, 1 nH and 0.3 ohm in VDD and VDDO", ""]
     lines.append("pH    " + "  ".join(f"{corner:>22}" for corner in names))
     for step in STEPS:
         cells = []
@@ -93,7 +93,7 @@ def report(names, figures):
     if None in worst:
         lines.append(f"ground requirement: none found, unstable at {STEPS[0]} pH")
     else:
-        lines.append(f"ground requirement: at most {min(worst)} pH in VSS (steps of {STEPS[1] - STEPS[0]} pH)")
+        lines.append(f"ground requirement: at most {min(worst)} pH in each ground bond (steps of {STEPS[1] - STEPS[0]} pH)")
     lines += ["", "run:", "  " + " ".join(command_line(names))]
     return "\n".join(lines) + "\n", None in worst
 

@@ -13,7 +13,7 @@ from lna_meas import MeasurementError, netlist  # noqa: E402
 
 RUNS = "build/signoff/lna.sim.{bench}/spec"
 CORE = "lna_core"
-LABELS = {"schematic": "schematic", "extracted": "core extracted, rest schematic"}
+DRAWN = {"lna_core": "core", "lna_detector": "detector"}
 
 
 def netlist_label(path):
@@ -30,10 +30,11 @@ def netlist_label(path):
         except MeasurementError as error:
             raise MeasurementError(f"{path}: can't tell which netlist {name} is, {error}") from None
 
-    others = [name for name in kinds if name != CORE and kinds[name] != "schematic"]
+    others = [name for name in kinds if name not in DRAWN and kinds[name] != "schematic"]
     if others:
         raise MeasurementError(f"{path}: {', '.join(others)} extracted, which the table has no label for")
-    return LABELS[kinds[CORE]]
+    extracted = [label for name, label in DRAWN.items() if kinds.get(name) == "extracted"]
+    return " and ".join(extracted) + " extracted, rest schematic" if extracted else "schematic"
 
 
 def main(benches):
