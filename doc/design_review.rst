@@ -7,7 +7,9 @@ against the specification added cases S1 to S3, and a device-by-device
 reading of the first circuit, each finding shown by one simulation, added
 cases C1 to C7. A reading of the drawn core and the model added cases D1 to
 D6, each shown by one simulation on copies of the blocks, and a reading of
-the planned change from the circuits, with no simulation, added D7 to D12. The table
+the planned change from the circuits, with no simulation, added D7 to D12.
+A run of the signed-off revision with bonded grounds and a reading of the
+high-gain plan added E1 to E5 and H1 to H5. The table
 keeps each case that held, its severity, the fix and the run or test that
 covers it. Runs are named as
 ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or as the whole
@@ -277,6 +279,86 @@ and every other block is the schematic.
      - The table labels each figure by the netlist that made it, read from
        each run's cells.spice, and the benches run side by side.
      - ``make``; tests/test_typical.py
+   * - E1
+     - The output current returned through VSS, which also references the
+       inverter, so K fell below 1 with 130 pH in VSS at tt and 200 pH at
+       ff_cold, with or without Lo. With the output domain split, the
+       output's capacitance to the substrate (sink drain, pad, Co's bottom
+       plate, detector tap) and the two bond wires still resonated near
+       8 GHz, and K was 0.64 with 250 pH in each bond at ff_cold.
+     - serious
+     - The follower drain, the sink and its mirror and a damped bank of
+       their own move to VDDO and VSSO. A damper of 4 pF and 40 ohm joins
+       VSS to VSSO at RF and leaves them apart at DC, and K stays above 1
+       to 300 pH in each bond (schematic) at every corner.
+     - own rows bonded_k and bonded_delta (150 pH in each ground bond, 1 nH
+       and 0.3 ohm in each supply) and ground_k, ground_delta (50 pH) at
+       every corner; ``make ground`` (doc/ground.txt)
+   * - E2
+     - A second inverting stage on the single supply pin oscillates near
+       1 GHz (K -0.81 at tt).
+     - serious
+     - The output domain has its own supply pin VDDO and bank. Stage 2 and
+       both buffers will sit on it.
+     - not yet covered. The high-gain stability rows of the next stage of
+       work cover it.
+   * - E3
+     - A self-biased stage 2 has almost no current at the slow corners.
+     - serious
+     - Stage 2's current is to be held by a mirror from lna_bias.
+     - not yet covered. Stage 2's current in the op bench and the high-gain
+       S21 rows of the next stage cover it.
+   * - E4
+     - \|delta\| is 0.999 near 10 MHz at ff_cold, where both DC blocks make
+       the ports almost lossless reflections.
+     - minor
+     - None needed. It is printed by every sp and ground run.
+     - rollett_delta, ground_delta and bonded_delta
+   * - E5
+     - Normal-mode power is close to the 17 mW limit, and the high-gain
+       parts must add no normal-mode current.
+     - minor
+     - The split adds no current. The power row sums VDD and VDDO. Stage
+       2's mirror is to be shut at its PMOS output.
+     - power (startup bench, both supplies summed)
+   * - H1
+     - A series switch in the normal-mode path costs 0.8 to 0.9 dB of S21
+       at ss_hot_lowres, more than the margin.
+     - serious
+     - The mode is to be chosen by bias, with the one RF switch at stage 2's
+       input.
+     - not yet covered. Normal-mode s21 with the high-gain parts in place
+       and off covers it in the next stage.
+   * - H2
+     - The Lg resonance lies inside the high-gain band, so S11 at 10.6 GHz
+       is -4.4 to -6.9 dB.
+     - serious
+     - The input network is to be run to 10.6 GHz before stage 2 is sized.
+     - not yet covered. The high-gain S11 and noise-figure rows cover it in
+       the next stage.
+   * - H3
+     - High-gain targets written at tt miss the slow hot corner by about
+       7 dB at 10.6 GHz.
+     - serious
+     - The budget is to be written at ss_hot and 10.6 GHz, which puts the
+       design point near 16 dB at tt.
+     - not yet covered. The high-gain S21 rows cover it in the next stage.
+   * - H4
+     - The high-gain detector read leaves the conversion curve and would
+       take the locked detector figures with it.
+     - serious
+     - The read is to have its own bench and post script at tt.
+     - not yet covered. The high-gain detector row covers it in the next
+       stage.
+   * - H5
+     - The model typed its own pins, so VDDO and VSSO would be undriven in
+       its reference run, and its supply-bounce term coupled the buffer
+       drain into the PMOS supply.
+     - serious
+     - The model's decks read their pins from the schematics and feed
+       VDDO through its own bond wire, and each domain's bond and bank act
+       on its own devices.
+     - model_s21 at every corner; tests/test_model.py
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful
