@@ -451,7 +451,8 @@ over 10 MHz to 20 GHz, 2.88, at 1.44 GHz.
 Ground inductance
 -----------------
 
-The output current returns through VSS, which also references the inverter
+This section describes the revision before the supply and ground domains,
+with one supply and one ground. The output current returned through VSS, which also references the inverter
 NMOS source and, through the decoupling bank, the PMOS source, so inductance
 in VSS couples the output back to the input. The ground bench
 (benches/ground.sp) is the sp bench with an inductor lvss between the IP's
@@ -491,6 +492,150 @@ level shift and peaking (1.5 nH and 150 ohm) held K above 1 only to about
 With 50 pH in VSS, S21 falls by 0.29 dB at ss_hot_lowres and by up to
 0.60 dB at ff_cold (ground bench against sp bench, same run), and its worst
 is 9.37 dB at ss_hot_lowres.
+
+Supply and ground domains
+-------------------------
+
+The follower's drain, the sink and its mirror input, and a damped bank of
+their own sit on a second supply and ground, VDDO and VSSO. VDD and VSS keep
+the input network, the inverter, the bias, the detector and the substrate.
+VSS is the one substrate node, so the bulks of the sink and its mirror, the
+kit's third terminals, Co's bottom plate, the isolated well's junction to the
+substrate, the detector tap and both pads' capacitance stay on it. VSSO is a
+metal return only and taps no substrate in the drawn core. The output bank
+is the input bank again (20 pF, and 60 pF behind 7.7 ohm), between VDDO and
+VSSO, and the isolated well's buried layer is tied to VDDO.
+
+On one supply and one ground the IP was stable with at most 120 pH in VSS
+(earlier revision, ``make ground``), because the output current returned
+through the ground that references the inverter. With the split, the
+follower's current returns through VSSO and the output bank. The trials
+below are ground bench runs on the schematic with the same inductance in
+each ground bond and 1 nH and 0.3 ohm in each supply
+(``signoff sim signoff/lna.toml ground --corner CORNER --schematic --at
+lbond=...``). Rf was 12.2 um long in the first three and 14.5 um in the
+others.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Trial
+     - K, 150 pH, lowest corner
+     - K, 250 pH, ff_cold
+     - K, 250 pH, tt
+   * - split alone
+     - 1.91 (ff_cold)
+     - 0.64
+     - 0.76
+   * - damping across Lo 70 ohm
+     - not run
+     - 0.53
+     - not run
+   * - sink in its own isolated p-well, bulk on VSSO
+     - 1.85 (tt)
+     - 0.82
+     - 0.96
+   * - split alone, Rf 14.5 um
+     - 1.88 (ff_cold)
+     - 0.67
+     - 0.69
+   * - damping across Lo 150 ohm
+     - not run
+     - 0.61
+     - 0.92
+   * - Lo 1.5 nH
+     - not run
+     - 0.44
+     - 0.46
+   * - damper of 2 pF and 10 ohm between VSS and VSSO
+     - 1.12 (ff_cold)
+     - 0.32
+     - 0.80
+   * - damper of 4 pF and 30 ohm
+     - 1.95 (ff_cold)
+     - 1.31
+     - 1.69
+   * - damper of 4 pF and 100 ohm
+     - 2.05 (ff_cold)
+     - 1.12
+     - 1.46
+   * - damper of 8 pF and 50 ohm
+     - 2.03 (ff_cold)
+     - 1.31
+     - 1.64
+   * - damper of 4 pF and 40 ohm, chosen
+     - 1.98 (ff_cold)
+     - 1.31
+     - 1.66
+
+The split alone met the 150 pH rows by a wide margin but missed the design
+target of 250 pH at tt and ff_cold, where K was lowest near 8.4 GHz with S12
+lifted from -37 to -20 dB. Neither bond alone did it. With 250 pH in VSS
+only, K was 1.32 at ff_cold, and with 250 pH in VSSO only 2.51. The out
+node's capacitance to the substrate still returns part of the output current
+into VSS, and the two bond wires with the capacitance between the grounds
+form a resonance between VSS and VSSO near 8 GHz. A diagnostic copy with
+every capacitance of the out node moved to VSSO, which the substrate does
+not allow, gave K 3.49 at 250 pH and confirmed the path. The damping and the
+inductance of Lo and a sink in its own well moved K by less than 0.2 and
+were dropped (the isolated sink also lowered K at 150 pH at tt and
+ss_hot_lowres). A damper of cap_cmim and rppd between VSS and VSSO damps
+that resonance and leaves the grounds apart at DC. Below about 30 ohm it
+joins them into one ground again, and with 3 ohm K fell to 0.37 at 150 pH
+(ff_cold). The chosen 4 pF and 40 ohm hold K at least 1.31 with 250 pH and
+1.15 with 300 pH in each bond at every corner (schematic), and they change
+in-band S21 with ideal grounds by less than 0.01 dB.
+
+The split costs normal-mode gain. The follower's drain current used to flow
+through the shared VDD bond and bank into the PMOS source, which lifted the
+inverter's gain, and without it S21 at ss_hot_lowres fell from 10.73 to
+10.45 dB on the schematic (sp), the inverter stage losing 0.46 dB (stages)
+while S11 improved from -9.16 to -9.71 dB. Rf was lengthened to win the gain
+back within the S11 margin:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rf length (um)
+     - S21, ss_hot_lowres (dB)
+     - S11, ss_hot (dB)
+     - S11, tt (dB)
+   * - 12.2, before the split
+     - 10.73
+     - not run
+     - -8.83
+   * - 12.2
+     - 10.45
+     - -8.80
+     - -10.49
+   * - 13.2
+     - 10.54
+     - not run
+     - -10.03
+   * - 14.0
+     - 10.59
+     - not run
+     - -9.71
+   * - 14.5, chosen
+     - 10.62
+     - -8.39
+     - -9.52
+   * - 15.0
+     - 10.65
+     - -8.29
+     - not run
+
+All are sp runs on the schematic. With 14.5 um the split costs 0.11 dB of
+S21 at ss_hot_lowres on the schematic, and the inverter NMOS gains 20 mV of
+margin at ss_hot_lowres (142 to 162 mV, op), because the shunt's current lifts the output
+further. The supply power at tt is 16.60 mW on the schematic (startup).
+
+The sequence bench (benches/sequence.sp) ramps one supply over 10 us, then
+the other 5 us after the first is up, in both orders, and the own row
+sequence holds each supply current within 5% of its final value 1 us after
+the later ramp. Neither order leaves a latched or starved branch, because
+the bias and the detector run from VDD alone and the output domain only
+carries the follower, which the sink mirror on VDD sets.
 
 Bottom plates
 -------------
