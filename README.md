@@ -15,8 +15,10 @@ through the feedback resistor, which lifts the inverter output above the PMOS
 gate and gives the NMOS the headroom for a larger stack current at 1.08 V. A
 common-drain buffer in an isolated p-well drives the 50 ohm output, and a
 damped peaking inductor Lo at its gate holds the gain up to 5 GHz. A
-constant-gm bias with start-up feeds every branch, and a damped MIM bank
-decouples the supply on chip. In test mode a squaring detector with a replica
+constant-gm bias with start-up feeds every branch. The follower and its sink
+sit on an output domain of their own (VDDO and VSSO), so the output current
+does not return through the ground that references the inverter, and each
+domain has a damped MIM bank. In test mode a squaring detector with a replica
 turns the output amplitude into a differential DC voltage, so wafer sort can
 read the gain without a network analyser.
 
@@ -26,21 +28,23 @@ read the gain without a network analyser.
  (pad)      │ PMOS gate (self-biased through Rf) │
             ├── Rsh 1.6 k ── PD switch ── VSS    │   Cb         Lo 2.1 nH     buffer gate        Co
             │   (level shift of the output)      ●───┤├───●───/\/\/\──●──── SF (NMOS) ──────●──┤├──●── RFOUT (pad, 50 ohm)
-            └── Lg (Q = 10) ──┤├── NMOS gate  inverter    loi   100 ohm   rhigh to VDD  isolated  │        │
-                              Cc      │       output            across Lo               p-well  sink   Cd1, Cd2
-                                    rhigh                                                        │        │
+            └── Lg (Q = 10) ──┤├── NMOS gate  inverter    loi   100 ohm   rhigh to VDD  drain   │        │
+                              Cc      │       output            across Lo               on VDDO sink   Cd1, Cd2
+                                    rhigh                                                 on VSSO │        │
                                       │                                                          │        │
                                  bias mirror ◄──────── constant-gm bias ─────────────────────────┘     squarer ─► DETP
                                                        with start-up ─────────────────────────────────► replica ─► DETN
                  TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off, shunt open)
 
- VDD ──●─────────●      supply decoupling beside the inverter and follower:
-       │         │      20 pF holds VDD at RF, and 60 pF behind 7.7 ohm
-     20 pF     60 pF    damps the resonance of the bond wire with the 20 pF
-       │         │
-       │      7.7 ohm
-       │         │
- VSS ──●─────────●
+ input domain                     output domain
+ VDD ──●─────────●                VDDO ──●─────────●     follower drain, isolated well
+       │         │                       │         │
+     20 pF     60 pF                   20 pF     60 pF
+       │         │                       │         │
+       │      7.7 ohm                    │      7.7 ohm
+       │         │                       │         │
+ VSS ──●─────────●──── 4 pF ── 40 ohm ── VSSO ──●──●     sink and its mirror
+ (substrate)           ground damper
 ```
 
 ## Blocks
@@ -48,18 +52,20 @@ read the gain without a network analyser.
 | Block | Contents | Drawn |
 |---|---|---|
 | lna_core | inverter NMOS and PMOS, feedback resistor Rf, bias mirror of the NMOS, source follower and its sink | yes, layout/lna_core.py |
-| lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias and supply decoupling | no |
+| lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias decoupling, the damped decoupling bank of each domain and the damper between VSS and VSSO | no |
 | lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg (2.45 nH) and Lo (2.1 nH) | no |
 | lna_bias | constant-gm reference on rppd with start-up and power-down, mirror outputs for the inverter, the sink and the detector | no |
-| lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | no |
+| lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | yes, layout/lna_detector.py |
 | lna_switch | decode of TE and PD and the mode switches | no |
 
 ## Pins
 
 | Pin | Kind | Function |
 |---|---|---|
-| VDD | supply | 1.08 to 1.32 V |
-| VSS | ground | substrate and ground |
+| VDD | supply | 1.08 to 1.32 V, input domain: the input network, the inverter, the bias and the detector |
+| VSS | ground | substrate, and ground of the input domain |
+| VDDO | supply | 1.08 to 1.32 V, output domain: the follower's drain and the isolated well |
+| VSSO | ground | output domain: the sink's source, the output bank and the return of the output current. It is a metal return and taps no substrate. |
 | RFIN | RF input | 50 ohm, DC-blocked on chip |
 | RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
 | TE | digital input | high selects test mode and turns the detector on |
