@@ -1,4 +1,4 @@
-# floor plan, bottom to top: inverter nmos row and sink, vss rail, vdd rail, inverter pmos and follower
+# floor plan, bottom to top: vsso rail, inverter nmos row and sink, vss rail, vdd and vddo rails, inverter pmos and follower
 import os
 import pya
 
@@ -9,12 +9,12 @@ MN0_W, MN0_L, MN0_NG = 1.9, 0.13, 1      # its mirror input, same finger as xmn1
 MSF_W, MSF_L, MSF_NG = 188.0, 0.13, 47   # source follower
 MSK_W, MSK_L, MSK_NG = 185.0, 0.6, 37    # sink
 MSD_W, MSD_L, MSD_NG = 5.0, 0.6, 1       # sink mirror input
-RF_W, RF_L = 4.0, 12.2                   # feedback rppd, straight
+RF_W, RF_L = 4.0, 14.5                   # feedback rppd, straight
 DUMMY_NG = 2                             # dummy fingers at each end of the inverter NMOS row
 
 GAP = 2          # empty finger slots between devices of a row
 STRAP = 0.6      # gate strap width
-RAIL = 1.8       # VSS and VDD rail width
+RAIL = 1.8       # Metal1 rail width
 TIE = 1.0        # ptap1 and ntap1 width
 SPACE = 0.6      # between ties, wells, devices and wide metal
 RAIL_GAP = 1.0   # between the VSS and VDD rails
@@ -31,6 +31,8 @@ STACK_MA, FOLLOWER_MA = 8.43, 9.61
 MARGIN = 1.1
 LINE_MA = 0.36   # a Metal1 line up to 0.36 um wide
 METAL_MA = 2.0   # Metal2 to Metal5, mA/um
+TOP_MA = 15.0    # TopMetal1, mA/um
+VIA_MA = 0.4     # Via1 to Via4
 ISO_RING = 1.05  # NWell ring of the kit's isolbox
 ISO_GAP = 0.6    # ring to active inside, for nmosi.b (nBuLay 1.24 around it)
 
@@ -187,8 +189,10 @@ class Mos:
 # vertical plan, from the top of the NMOS rows (y = 0)
 ws_n1, ws_sk = MN1_W / MN1_NG, MSK_W / MSK_NG
 assert abs(MN0_W / MN0_NG - ws_n1) < 1e-6 and MN0_L == MN1_L, 'xmn0 must match the xmn1 finger'
-assert MSD_W / MSD_NG <= ws_sk, 'xmsd stands on the bottom line of xmsk'
+assert MSD_W / MSD_NG <= ws_sk, 'xmsd hangs from the top line of xmsk'
 vss_y = (0.8, 0.8 + RAIL)          # leaves room for xmn0's gate contact above its drain
+sink_top = vss_y[0] - 1.15         # the nsink strap lies between the sink and the vss rail
+vsso_y = (sink_top - ws_sk - 0.25 - RAIL, sink_top - ws_sk - 0.25)
 vdd_y = (vss_y[1] + RAIL_GAP, vss_y[1] + RAIL_GAP + RAIL)
 yp = vdd_y[1] + 0.25               # PMOS sources and drains start here
 
@@ -196,6 +200,7 @@ yp = vdd_y[1] + 0.25               # PMOS sources and drains start here
 shift = (TOP_SPACE - RAIL_GAP) / 2
 vss_top = (vss_y[1] - shift - TOP_RAIL, vss_y[1] - shift)
 vdd_top = (vdd_y[0] + shift, vdd_y[0] + shift + TOP_RAIL)
+vsso_top = (vsso_y[1] - TOP_RAIL, vsso_y[1])
 
 
 def stack_y(rail, top_rail):
@@ -205,7 +210,7 @@ def stack_y(rail, top_rail):
     return s((low + high) / 2)
 
 
-vss_c, vdd_c = stack_y(vss_y, vss_top), stack_y(vdd_y, vdd_top)
+vss_c, vdd_c, vsso_c = stack_y(vss_y, vss_top), stack_y(vdd_y, vdd_top), stack_y(vsso_y, vsso_top)
 
 # x plan: Rf, tie, inverter column, tie, follower and sink column, tie
 p1 = MN1_L + 0.38
@@ -294,23 +299,24 @@ top.shapes(M3).insert(inv)
 label(30, 'inv', links[0], (vss_y[1] + vdd_y[0]) / 2)
 links = [(x, bar / 2) for x in links]
 
-# follower and sink column
-msk = Mos('nmos', MSK_W, MSK_L, MSK_NG, col_r, -ws_sk)
-msd = Mos('nmos', MSD_W, MSD_L, MSD_NG, col_r + (MSK_NG + GAP) * (MSK_L + 0.38), -ws_sk)
-iso_y = vdd_y[1] + 0.3              # the ring's bottom contacts land on the VDD rail
+# follower and sink column: the sink's sources go down to the vsso rail, so
+# that the vss rail above it keeps the substrate ties
+msk = Mos('nmos', MSK_W, MSK_L, MSK_NG, col_r, sink_top - ws_sk)
+msd = Mos('nmos', MSD_W, MSD_L, MSD_NG, col_r + (MSK_NG + GAP) * (MSK_L + 0.38), sink_top - MSD_W / MSD_NG)
+iso_y = vdd_y[1] + 0.3              # the ring's bottom contacts land on the vddo rail
 msf = Mos('nmos', MSF_W, MSF_L, MSF_NG, col_r, iso_y + ISO_GAP)
 right = max(msk.x2, msd.x2, msf.x2)
 for m in (msk, msd):
-    m.extend(m.sources(), vss_y[0])
-vss_landings += msk.relieve(msk.sources(), FOLLOWER_MA / MSK_NG, vss_c)
-vss_landings += msd.relieve(msd.sources(), FOLLOWER_MA / MSK_NG, vss_c)
-nsink_y = msk.gates(False)
-msd.gates(False)
+    m.extend(m.sources(), vsso_y[1])
+vsso_landings = msk.relieve(msk.sources(), FOLLOWER_MA / MSK_NG, vsso_c)
+vsso_landings += msd.relieve(msd.sources(), FOLLOWER_MA / MSK_NG, vsso_c)
+nsink_y = msk.gates(True)
+msd.gates(True)
 msd.extend(msd.drains(), nsink_y[1])
 rect(M1, msk.gate(0) - 0.13, nsink_y[0], msd.strip(max(msd.drains())) + 0.08, nsink_y[1])
 label(8, 'nsink', msk.gate(0), (nsink_y[0] + nsink_y[1]) / 2)
 msf.extend(msf.drains(), vdd_y[1])
-vdd_landings += msf.relieve(msf.drains(), FOLLOWER_MA / MSF_NG, vdd_c)
+vddo_landings = msf.relieve(msf.drains(), FOLLOWER_MA / MSF_NG, vdd_c)
 bg_y = msf.gates(True)
 rect(M1, msf.gate(0) - 0.13, bg_y[0], msf.gate(msf.ng - 1) + 0.13, bg_y[1])
 label(8, 'bg', msf.gate(0), (bg_y[0] + bg_y[1]) / 2)
@@ -319,7 +325,7 @@ label(8, 'bg', msf.gate(0), (bg_y[0] + bg_y[1]) / 2)
 # rails where the larger of the two straps' currents is least. The follower
 # strap widens towards bg, whose coupling the follower bootstraps, and the sink
 # strap away from nsink.
-ys, yf = -ws_sk / 2, (msf.y + msf.y2) / 2
+ys, yf = (msk.y + msk.y2) / 2, (msf.y + msf.y2) / 2
 msk.stacks(msk.drains(), ys, 3)
 msf.stacks(msf.sources(), yf, 3)
 groups = [[(msf, msf.sources())], [(msk, msk.drains())]]
@@ -327,7 +333,7 @@ link = min((msf.gate(k) for k in range(msf.ng)),
            key=lambda x: max(ma for group in groups for *_, ma in feeds(group, [x], FOLLOWER_MA)[0]))
 bar, half = width(FOLLOWER_MA), OUT_STRAP / 2
 out = region(strap(feeds(groups[1], [link], FOLLOWER_MA)[0], msk.strip(1) - half, msk.strip(max(msk.drains())) + half,
-                   ys - half, 1, OUT_STRAP)
+                   ys + half, -1, OUT_STRAP)
              + strap(feeds(groups[0], [link], FOLLOWER_MA)[0], msf.strip(0) - half, msf.strip(msf.ng) + half,
                      yf - half, 1, OUT_STRAP)
              + [(link - bar / 2, ys, link + bar / 2, yf)])
@@ -335,15 +341,17 @@ top.shapes(M3).insert(out)
 label(30, 'out', link, (vss_y[1] + vdd_y[0]) / 2)
 links.append((link, bar / 2))
 
-# substrate ties: a row under the VSS rail, and columns flanking every NMOS row
+# substrate ties, all on vss: a row under the vss rail, and columns flanking
+# every NMOS row up to it. The sink's columns stop short of the vsso rail, which
+# must tap no substrate, or lvs merges the two grounds.
 tie_r = right + SPACE
 place('ptap1', {'w': um(tie_r - SPACE - tie_l), 'l': um(TIE)}, tie_l, vss_y[0] + 0.4)
-flanks = [(tie_l, ng_y[0], vss_y[0] - 0.4), (col_r - SPACE - TIE, nsink_y[0], vss_y[0] - 0.4),
-          (tie_r, nsink_y[0], vss_y[0] - 0.4)]
+flanks = [(tie_l, ng_y[0], vss_y[0] - 0.4), (col_r - SPACE - TIE, msk.y + 0.1, vss_y[0] - 0.4),
+          (tie_r, msk.y + 0.1, vss_y[0] - 0.4)]
 for fx, fy1, fy2 in flanks:
     place('ptap1', {'w': um(TIE), 'l': um(fy2 - fy1)}, fx, fy1)
     rect(M1, fx + 0.08, fy1 + 0.16, fx + TIE - 0.08, max(fy2 - 0.16, vss_y[0]))
-# follower in an isolated p-well: its tie on out, the ring and buried layer on vdd
+# follower in an isolated p-well: its tie on out, the ring and buried layer on vddo
 fx = col_r - SPACE - TIE
 place('ptap1', {'w': um(TIE), 'l': um(msf.ws)}, fx, msf.y)
 via(fx + TIE / 2, msf.y + msf.ws / 2, rows=int((msf.ws - 0.4) / 0.41))
@@ -356,21 +364,34 @@ print('isolbox: l = %g um, w = %g um' % (iso_l, iso_w))
 
 # rails: Metal1 and TopMetal1, joined by a via stack at every strip that lands
 # outside the links. Under a link a strip lands on Metal1 alone.
-def rail(y, top_rail, yc, x1, x2, landings):
+def rail(y, top_rail, yc, x1, x2, landings, crossing):
     rect(M1, x1, y[0], x2, y[1])
     rect(TM1, x1, top_rail[0], x2, top_rail[1])
+    total = sum(ma for _, ma in landings)
+    assert total * MARGIN <= (top_rail[1] - top_rail[0]) * TOP_MA, 'TopMetal1 rail too narrow'
+    assert max(ma for _, ma in landings) * MARGIN <= RAIL_ROWS * VIA_MA, 'too few vias a landing'
     for x, _ in landings:
-        if all(abs(x - link) >= half + 0.345 for link, half in links):
+        if all(abs(x - link) >= half + 0.345 for link, half in crossing):
             place('via_stack', {'b_layer': 'Metal1', 't_layer': 'TopMetal1',
                                 'vn_columns': 1, 'vn_rows': RAIL_ROWS}, s(x), yc)
         else:
             via(s(x), yc, rows=RAIL_ROWS)
 
 
-rail(vss_y, vss_top, vss_c, tie_l, tie_r + TIE, vss_landings)
-rail(vdd_y, vdd_top, vdd_c, pmos_x - 0.3, min(right + 0.3, tie_r - SPACE), vdd_landings)
+# vdd ends at the PMOS and vddo starts at the isolbox ring, leaving TM1.b
+# between their TopMetal1
+vdd_x = (pmos_x - 0.3, pmos_x + pmos_w + 0.3)
+vddo_x = (iso_x - ISO_RING, min(right + 0.3, tie_r - SPACE))
+vsso_x = (col_r - SPACE - TIE, tie_r + TIE)
+assert vddo_x[0] - vdd_x[1] >= TOP_SPACE, 'vdd and vddo too close'
+rail(vss_y, vss_top, vss_c, tie_l, tie_r + TIE, vss_landings, links)
+rail(vdd_y, vdd_top, vdd_c, *vdd_x, vdd_landings, links)
+rail(vdd_y, vdd_top, vdd_c, *vddo_x, vddo_landings, links)
+rail(vsso_y, vsso_top, vsso_c, *vsso_x, vsso_landings, [])
 label(8, 'vss', tie_l + 0.5, (vss_y[0] + vss_y[1]) / 2)
 label(8, 'vdd', pmos_x, (vdd_y[0] + vdd_y[1]) / 2)
+label(8, 'vddo', vddo_x[0] + 0.5, (vdd_y[0] + vdd_y[1]) / 2)
+label(8, 'vsso', vsso_x[0] + 0.5, (vsso_y[0] + vsso_y[1]) / 2)
 
 # lower left corner at the origin
 bbox = top.dbbox()
