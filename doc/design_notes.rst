@@ -1034,6 +1034,194 @@ extracted, before and after the redraw, both with the 5 pF Co of that time:
      - 427 / 427
      - 391 / 391
 
+Split supply and ground rails
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The follower and the sink have their own supply and ground pins (vddo and
+vsso), and the drawn core gives each its own rail. The upper rail row is
+split in two. The VDD rail ends 0.3 um past the PMOS, and the VDDO rail starts
+at the outer edge of the isolbox, whose ring contacts lie on it along the
+ring's lower side. The right inv link passes between them, and their
+TopMetal1 pieces are more than TM1.b apart. The sink and its mirror input
+are drawn with the nsink strap above them and their sources going down to a
+VSSO rail under the sink, with TopMetal1 3.5 um wide below it. The VSS rail
+above the sink therefore keeps the substrate tie row over the whole width of
+the core.
+
+Every ptap1 is on VSS. These are the row under the VSS rail and the columns
+flanking the inverter row and the sink, which reach the VSS rail on Metal1 and
+stop above the lower edge of the sink, clear of the VSSO rail. The tie inside
+the follower's isolated p-well stays on out. VSSO taps no substrate, because
+LVS merges two grounds that both tap it, and the bulks of the sink and of
+xmsd reach VSS through the substrate. Every N+ area outside a well lies within
+8.1 um of a tie (LU.b allows 20 um), the farthest being the top of the
+follower, and no point of the sink is more than 6.6 um from one.
+The core is 75.11 um by 21.40 um, against 18.18 um high before.
+
+The inverter current now flows on VDD and VSS alone, and the follower current
+on VDDO and VSSO. The currents below are those of the current-density
+crossing above (8.43 mA in the stack, 9.61 mA in the follower), with each
+mirror input's current added to its ground. The worst case of the supply
+entering at either end of the TopMetal1 is given, from a resistive network of
+Metal1, the via stacks and TopMetal1 with the kit's sheet and via resistances,
+solved in a scratch script that was not kept. layout/lna_core.py also checks
+every TopMetal1 rail and every landing's vias against its current with 10%
+margin. The straps and links keep their widths, and the sink's strap now
+widens downwards, away from nsink.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Rail
+     - Current (mA)
+     - Metal1, most (mA)
+     - Via stack, most (mA)
+     - Strips with a stack
+   * - VDD
+     - 8.43
+     - 0.37
+     - 0.78
+     - 11 of 11
+   * - VSS
+     - 8.67
+     - 1.16
+     - 0.65
+     - 14 of 20
+   * - VDDO
+     - 9.61
+     - 1.49
+     - 0.57
+     - 18 of 24
+   * - VSSO
+     - 9.87
+     - 0.26
+     - 0.52
+     - 20 of 20
+
+The limits are 1.8 mA on the Metal1 rail, 52.5 mA on its TopMetal1 and 1.2 mA
+a stack. The strips without a stack lie under the inv and out links and land
+on Metal1 alone.
+
+``signoff run signoff/lna_core.toml`` gives lna_core.wiring_fF = 172.7 fF,
+against 157.9 fF for the core before the split. By net, from ``signoff
+extract signoff/lna_core.toml lna_core`` of both layouts:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Net
+     - Before (fF)
+     - Now (fF)
+   * - inv
+     - 39.0
+     - 39.1
+   * - out
+     - 56.3
+     - 56.9
+   * - in
+     - 8.0
+     - 8.0
+   * - ng
+     - 7.8
+     - 7.8
+   * - bg
+     - 13.4
+     - 13.4
+   * - nsink
+     - 31.9
+     - 36.5
+   * - Rf body
+     - 6.1
+     - 7.2
+   * - Between supply and ground rails
+     - 12.9
+     - 21.4
+
+The signal nets are within 0.6 fF of the old core. Of the 14.8 fF added,
+8.5 fF lies between the rails, most of it VSSO and VDDO against VSS, 4.6 fF
+on nsink, whose strap now runs beside the VSS rail and under its TopMetal1,
+and 1.1 fF on the longer Rf body.
+
+core_gain with the core extracted (``signoff run signoff/lna_core.toml``),
+and on the schematic (``signoff sim signoff/lna_core.toml core_gain --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --schematic``), before the split
+(shared rails, Rf 12.2 um) and now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Extracted, before (dB)
+     - Extracted, now (dB)
+     - Schematic, before (dB)
+     - Schematic, now (dB)
+   * - tt
+     - 14.05
+     - 13.46
+     - 15.16
+     - 14.60
+   * - ss_hot
+     - 9.83
+     - 9.51
+     - 11.23
+     - 10.89
+   * - ss_hot_lowres
+     - 9.77
+     - 9.45
+     - 11.09
+     - 10.78
+   * - ss_cold
+     - 12.25
+     - 11.78
+     - 13.61
+     - 13.12
+   * - ff_cold
+     - 16.18
+     - 15.32
+     - 17.03
+     - 16.24
+
+The extraction costs the same as before (1.32 dB and now 1.34 dB at
+ss_hot_lowres), so the gain lost comes from the split in the schematic and
+not from the redraw. 1 dB under the new worst corner would be 8.45 dB, so the
+row keeps its 8.7 dB.
+
+From ``signoff sim signoff/lna.toml sp --corner CORNER --samples 0 -j 2`` at
+each corner and ``signoff sim signoff/lna.toml op --corner ss_hot_lowres -j
+2``, core extracted and every other block the schematic, before the split and
+now:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - S11 (dB)
+     - K
+   * - tt
+     - 12.94 / 12.69
+     - -9.75 / -10.01
+     - 2.88 / 4.44
+   * - ss_hot
+     - 9.87 / 9.75
+     - -8.45 / -7.96
+     - 3.89 / 4.63
+   * - ss_hot_lowres
+     - 9.66 / 9.55
+     - -9.33 / -8.76
+     - 4.38 / 5.24
+   * - ss_cold
+     - 11.69 / 11.50
+     - -10.09 / -9.69
+     - 3.10 / 4.28
+   * - ff_cold
+     - 14.17 / 13.79
+     - -9.10 / -10.25
+     - 2.40 / 4.48
+
+At ss_hot_lowres the inverter margin is 142 mV before and 162 mV now, and the
+sink margin 110 mV and 111 mV.
+
 Gain outside the band
 ---------------------
 
