@@ -36,9 +36,31 @@ def lg_branch_admittance(frequency, l_g, r_g, z_coupling, y_gate):
     return 1 / (r_g + 1j * omega * l_g + z_coupling + 1 / y_gate)
 
 
-def follower_gain(gm_f, c_gs_f, g_out, c_out, y_load, omega):
-    """Source follower, output over gate, into its load admittance."""
-    return (gm_f + 1j * omega * c_gs_f) / (g_out + 1j * omega * c_out + y_load)
+def supply_admittance(p, pin, omega):
+    """A supply pin's own bank, and its bond wire and pad to the bench's source."""
+    return shunt(p, pin, omega) + 1 / (p[f"r_bond_{pin}"] + 1j * omega * p[f"l_bond_{pin}"])
+
+
+def follower_gain(gm_f, c_gs_f, g_out, c_out, y_load, omega, y_drain=0.0, c_gd_f=0.0, y_supply=None):
+    """Source follower into its load admittance: output and VDDO over the gate voltage.
+
+    The drain current gm_f (v_g - v_out) + y_drain (v_vddo - v_out) +
+    j omega c_gd_f (v_vddo - v_g) returns through VDDO, which its own bank and
+    bond wire hold to y_supply. y_drain is gds, cds and the well junction from
+    VDDO to the output. With y_supply None, VDDO is held.
+    """
+    drive = gm_f + 1j * omega * c_gs_f
+    y_node = g_out + 1j * omega * c_out + y_load
+    if y_supply is None:
+        return drive / y_node, 0.0
+    y_gd = 1j * omega * c_gd_f
+
+    # kcl at the output and at vddo
+    y_vddo = y_supply + y_drain + y_gd
+    determinant = y_node * y_vddo - y_drain * (gm_f + y_drain)
+    output = (drive * y_vddo + y_drain * (y_gd - gm_f)) / determinant
+    vddo = (y_node * (y_gd - gm_f) + (gm_f + y_drain) * drive) / determinant
+    return output, vddo
 
 
 def peaking_impedance(l_o, r_o, g_damping, c_damping, omega):
@@ -60,14 +82,16 @@ def gate_path(z_cb, y_loi, z_peaking, y_gate):
     return to_loi * to_gate, y_loi_total * to_loi
 
 
-def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_gd_p, c_gd_n, y_output, omega):
+def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_gd_p, c_gd_n, y_output, omega, y_ds_p=0.0):
     """Inverter output over its input: both transconductances into the output node.
 
     y_output is every admittance at the output, rf and the gate-drain
     capacitances included. The PMOS gate is the input and its source moves by
-    bounce times the input; the NMOS gate sees the Lg boost.
+    bounce times the input, which adds gm_p and y_ds_p times the move to its
+    current; the NMOS gate sees the Lg boost.
     """
-    drive = (gm_p * (1 - bounce) - 1 / rf - 1j * omega * c_gd_p) + (gm_n - 1j * omega * c_gd_n) * boost
+    pmos = gm_p - (gm_p + y_ds_p) * bounce
+    drive = (pmos - 1 / rf - 1j * omega * c_gd_p) + (gm_n - 1j * omega * c_gd_n) * boost
     return -drive / y_output
 
 
@@ -92,11 +116,20 @@ def solve(p, frequency=4e9):
     z_co = series_rc(p["r_co"], p["c_co"], omega)
     y_load = shunt(p, "out", omega) + 1 / (z_co + 1 / y_rfout)
     y_sink_gate = sink_gate_admittance(p, omega)
-    a_follower = follower_gain(p["gm_f"], p["c_gs_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega)
+    y_drain = p["g_ds_f"] + p["g_iso"] + 1j * omega * (p["c_ds_f"] + p["c_iso"])
+    a_follower, output_bounce = follower_gain(
+        p["gm_f"], p["c_gs_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega,
+        y_drain, p["c_gd_f"], supply_admittance(p, "vddo", omega),
+    )
     out_to_rfout = (1 / y_rfout) / (z_co + 1 / y_rfout)
 
-    # buffer gate through cb and the damped lo, with the miller share of cgs
-    y_bg = shunt(p, "bg", omega) + 1j * omega * (p["c_bg"] - p["c_gs_f"]) + 1j * omega * p["c_gs_f"] * (1 - a_follower)
+    # buffer gate through cb and the damped lo, with the miller shares of cgs and cgd
+    y_bg = (
+        shunt(p, "bg", omega)
+        + 1j * omega * (p["c_bg"] - p["c_gs_f"] - p["c_gd_f"])
+        + 1j * omega * p["c_gs_f"] * (1 - a_follower)
+        + 1j * omega * p["c_gd_f"] * (1 - output_bounce)
+    )
     z_cb = series_rc(p["r_cb"], p["c_cb"], omega)
     z_peaking = peaking_impedance(p["l_o"], p["r_o"], p["g_rlo"], p["c_rlo"], omega)
     gate_divider, y_gate_path = gate_path(z_cb, shunt(p, "loi", omega), z_peaking, y_bg)
@@ -104,14 +137,17 @@ def solve(p, frequency=4e9):
     # inverter, with the miller share of cgd at the nmos gate
     y_output = p["g_inv"] + 1 / p["rf"] + 1j * omega * p["c_inv"] + shunt(p, "inv", omega) + y_gate_path
     z_cc = series_rc(p["r_cc"], p["c_cc"], omega)
-    y_supply = shunt(p, "vdd", omega) + 1 / (p["r_bond"] + 1j * omega * p["l_bond"])
+    y_supply = supply_admittance(p, "vdd", omega)
+    y_ds_p = p["g_ds_p"] + 1j * omega * p["c_ds_p"]
     gain = -(p["gm_n"] + p["gm_p"]) / y_output
     boost = 1.0
     for _ in range(MILLER_ITERATIONS):
-        bounce = supply_bounce(p["gm_p"], p["gm_f"] * gate_divider * gain * (1 - a_follower), y_supply)
+        bounce = supply_bounce(p["gm_p"], y_ds_p, gain, y_supply)
         y_gate = gate_admittance(p, gain / boost, omega)
         boost = lg_boost(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
-        gain = inverter_gain(p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_gd_p"], p["c_gd_n"], y_output, omega)
+        gain = inverter_gain(
+            p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_gd_p"], p["c_gd_n"], y_output, omega, y_ds_p
+        )
     c_gate = (y_gate / (1j * omega)).real
     f0 = lg_resonance(p["l_g"], p["c_cc"] * c_gate / (p["c_cc"] + c_gate))
 
@@ -141,6 +177,7 @@ def solve(p, frequency=4e9):
         "z_cb": z_cb, "z_peaking": z_peaking, "y_bg": y_bg,
     }
     nodes["bounce"] = bounce
+    nodes["output_bounce"] = output_bounce * gate_divider * gain
     nodes["y_lg_branch"] = y_lg_branch
     return Response(s21, s11, gain, boost, a_follower, gate_divider, f0, nodes)
 
@@ -152,14 +189,14 @@ def sink_gate_admittance(p, omega):
     return (p["gm_sink"] - 1j * omega * p["c_gd_sink"]) * lift
 
 
-def supply_bounce(gm_p, follower_drive, y_supply):
+def supply_bounce(gm_p, y_ds_p, gain, y_supply):
     """VDD over the input voltage.
 
-    The PMOS and the follower drain both draw their signal current from VDD,
-    which the decoupling bank and the bond wire hold only to y_supply;
-    follower_drive is the follower's gate-source voltage over the input.
+    The PMOS draws gm_p (v_vdd - v_in) + y_ds_p (v_vdd - v_inv) from VDD,
+    which its own bank and bond wire hold only to y_supply. The follower's
+    current returns through VDDO and does not reach VDD.
     """
-    return (gm_p - follower_drive) / (y_supply + gm_p)
+    return (gm_p + y_ds_p * gain) / (y_supply + gm_p + y_ds_p)
 
 
 def gate_admittance(p, gate_gain, omega):

@@ -11,6 +11,7 @@ SWEEP_POINTS = 40
 SWEEP_SPAN = 0.3
 SWEEP_STEP = 0.002
 TOP = "circuits/lna.spice"
+CORE = "circuits/lna_core.spice"
 # lna_coupling's bias and control nets, held at their DC level with no signal
 HELD_NETS = ("nbias", "pdb")
 # short-circuit noise current of the core at these ports, the others held
@@ -18,10 +19,28 @@ NOISE_PORTS = ("inv", "out")
 # block name in the deck for each inductor instance of the top level
 INDUCTORS = {"xlg": "lg", "xlo": "lo"}
 
+# top-level pins by role
+# a pin that is no supply, ground, rf port or meter pin is a control input,
+# driven through 1 k and low unless the mode holds it high
+RF_PORTS = ("rfin", "rfout")
+METER = ("detp", "detn")
+TEST_MODE_HIGH = ("te",)
+BOND_WIRE = {"l_bond": 1e-9, "r_bond": 0.3}
+
+
+def ground(net):
+    """VSS and every other ground pin of the top level sit on the ports' ground."""
+    return net.startswith("vss")
+
+
+def supplies():
+    """Supply pins of the top level, each fed through its own bond wire."""
+    return tuple(pin for pin in ports(TOP, "lna") if pin.startswith("vdd"))
+
 
 def nets(name):
-    """Top-level nets of one instance in lna.spice, VSS left out."""
-    return tuple(net for net in instance(TOP, name)[0] if net != "vss")
+    """Top-level nets of one instance in lna.spice, the grounds left out."""
+    return tuple(net for net in instance(TOP, name)[0] if not ground(net))
 
 
 def coupling_ports():
@@ -37,20 +56,33 @@ def probed_nodes():
 
 
 def block(prefix, name, label=None):
-    """Instance line of one top-level block, its nets prefixed and VSS on ground."""
+    """Instance line of one top-level block, its nets prefixed and the grounds on ground."""
     nodes, model, parameters = instance(TOP, name)
-    line = f"{label or name} " + " ".join("0" if net == "vss" else f"{prefix}_{net}" for net in nodes)
+    line = f"{label or name} " + " ".join("0" if ground(net) else f"{prefix}_{net}" for net in nodes)
     return f"{line} {model} {parameters}".rstrip() + "\n"
 
 
-BOND_WIRE = {"l_bond": 1e-9, "r_bond": 0.3}
-SUPPLY = """
-* supply through a bond wire and its pad
-vsupply sup 0 {vdd}
-lsup sup sup_r {l_bond:g}
-rsup sup_r vdd {r_bond:g}
-vss vss 0 0
-"""
+def pin_drives(pins, vdd, test_mode):
+    """Sources and loads on the top-level pins, as every bench has them."""
+    lines = []
+    for pin in pins:
+        if pin in supplies():
+            lines += [
+                f"* {pin} through its own bond wire and pad",
+                f"v{pin} {pin}_sup 0 {vdd}",
+                f"l{pin} {pin}_sup {pin}_bond {BOND_WIRE['l_bond']:g}",
+                f"r{pin} {pin}_bond {pin} {BOND_WIRE['r_bond']:g}",
+            ]
+        elif ground(pin):
+            lines.append(f"v{pin} {pin} 0 0")
+        elif pin in RF_PORTS:
+            number = RF_PORTS.index(pin) + 1
+            lines.append(f"vp{number} {pin} 0 dc 0 ac {1 if number == 1 else 0} portnum {number} z0 50")
+        elif pin not in METER:
+            level = vdd if test_mode and pin in TEST_MODE_HIGH else 0
+            lines += [f"v{pin} {pin}drv 0 {level}", f"r{pin} {pin}drv {pin} 1k"]
+    lines.append(f"rmeter {' '.join(METER)} 10meg")
+    return "\n".join(lines) + "\n"
 
 
 def header(header_path, netlist_path, title, temp):
@@ -69,16 +101,8 @@ def whole(paths, folder, vdd, temp, tag):
 
     def deck(title, test_mode, lines):
         text = header(header_path, netlist_path, title, temp)
-        return text + SUPPLY.format(vdd=vdd, **BOND_WIRE) + f"""
-xdut {" ".join(pins)} lna
-vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
-vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
-vte tedrv 0 {vdd if test_mode else 0}
-rte tedrv te 1k
-vpd pddrv 0 0
-rpd pddrv pd 1k
-rmeter detp detn 10meg
-""" + "\n".join(lines) + "\n.end\n"
+        text += pin_drives(pins, vdd, test_mode) + f"xdut {' '.join(pins)} lna\n"
+        return text + "\n".join(lines) + "\n.end\n"
 
     # normal mode
     control = [".control", "op"]
@@ -87,7 +111,7 @@ rmeter detp detn 10meg
     control += [
         "let m_iref = @n.xdut.xbias.xmna.nsg13_lv_nmos[ids]",
         "print m_iref",
-        "let m_idd = -i(vsupply)",
+        "let m_idd = -(" + " + ".join(f"i(v{pin})" for pin in supplies()) + ")",
         "print m_idd",
         f"sp lin 1 {FREQUENCY:g} {FREQUENCY:g}",
     ]
@@ -123,7 +147,8 @@ rmeter detp detn 10meg
     ]
     figures = ["squarer_ids", "squarer_gm", "tap_ratio", "test_out"]
     test = spice.run(deck("lna detector in test mode for the model", True, control), f"test_{tag}", folder, figures)
-    return dict(normal, **test, **BOND_WIRE)
+    bonds = {f"{name}_{pin}": value for pin in supplies() for name, value in BOND_WIRE.items()}
+    return dict(normal, **test, **bonds)
 
 
 def held(prefix, node, volts, ac=False):
@@ -184,23 +209,18 @@ def admittances(paths, folder, op, temp, tag):
 
     # device probes at the core's node voltages, for the branch currents
     deck += "\n* device probes\n"
-    probes = {
-        "inverter_n": ("xmn1", {"d": v["inv"], "g": v["ng"], "s": 0.0, "b": 0.0}),
-        "inverter_p": ("xmp1", {"d": v["inv"], "g": v["in"], "s": v["vdd"], "b": v["vdd"]}),
-        "follower": ("xmsf", {"d": v["vdd"], "g": v["bg"], "s": v["out"], "b": v["out"]}),
-        "sink": ("xmsk", {"d": v["out"], "g": v["nsink"], "s": 0.0, "b": 0.0}),
-    }
-    for probe, (device, bias) in probes.items():
-        _, model, parameters = instance("circuits/lna_core.spice", device)
+    probes = {"inverter_n": "xmn1", "inverter_p": "xmp1", "follower": "xmsf", "sink": "xmsk"}
+    for probe, device in probes.items():
+        nodes, model, parameters = instance(CORE, device)
         deck += f"x{probe} {probe}_dd {probe}_g {probe}_s {probe}_b {model} {parameters}\n"
         deck += f"v{probe}_sense {probe}_d {probe}_dd 0\n"
-        for terminal, volts in bias.items():
-            deck += f"v{probe}_{terminal} {probe}_{terminal} 0 dc {volts:.9g}\n"
+        for terminal, net in zip("dgsb", nodes):
+            deck += f"v{probe}_{terminal} {probe}_{terminal} 0 dc {0.0 if ground(net) else v[net]:.9g}\n"
 
     control = ["op"]
-    for probe, (device, _) in probes.items():
+    for probe, device in probes.items():
         for quantity in ("gm", "gds", "ids"):
-            control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance('circuits/lna_core.spice', device)[1]}[{quantity}]")
+            control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance(CORE, device)[1]}[{quantity}]")
             control.append(f'print m_{probe}_{quantity}')
     groups = {"c": nets("xcore"), "p": coupling_ports(), "d": ("rfout",)}
     groups.update({prefix: nets(name) for name, prefix in INDUCTORS.items()})

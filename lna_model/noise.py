@@ -39,6 +39,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     omega = 2 * math.pi * frequency
     kt4 = 4 * BOLTZMANN * (p["temp"] + 273.15)
     bounce = response.nodes["bounce"]
+    y_ds_p = p["g_ds_p"] + 1j * omega * p["c_ds_p"]
 
     # source seen from the input node, as a norton current
     y_pad = shunt(p, "rfin", omega) + 1j * omega * p["c_pad_in"]
@@ -59,7 +60,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     nodes = np.array([
         [input_self, -y_lg, -y_feedback],
         [-y_lg, gate_self, -y_cgd_n],
-        [p["gm_p"] * (1 - bounce) - y_feedback, p["gm_n"] - y_cgd_n, output_self],
+        [p["gm_p"] - (p["gm_p"] + y_ds_p) * bounce - y_feedback, p["gm_n"] - y_cgd_n, output_self],
     ])
 
     def output(into_input, into_gate, into_output):

@@ -10,10 +10,13 @@ CHARGE = 1.602176634e-19
 # below this a node pair of a block run has no element between them
 MIN_ADMITTANCE = 1e-9
 
-# lna_coupling: series elements with the nodes they join, and the signal nodes
+# lna_coupling: series elements with the nodes they join, and the nodes whose
+# shunts the equations read; a shunt is fitted at every port it has
 SERIES = {"cin": ("rfin", "in"), "cc": ("lgo", "ng"), "cb": ("inv", "loi"), "co": ("out", "rfout")}
-SHUNT_NODES = ("rfin", "in", "lgo", "ng", "inv", "loi", "bg", "out", "rfout", "vdd")
+MODEL_NODES = ("rfin", "in", "ng", "inv", "loi", "bg", "out", "rfout", "vdd", "vddo")
 DAMPING = ("loi", "bg")
+# the well junction from the follower's output to its own supply
+ISOLATION = ("out", "vddo")
 # inductor instances of the top level and the suffix of their parameters
 INDUCTORS = {"xlg": "g", "xlo": "o"}
 
@@ -29,9 +32,14 @@ PARAMETERS = {
     "c_in": ("F", "core, Y(in, in) at 4 GHz"),
     "c_gd_p": ("F", "core, Y(in, inv) at 4 GHz"),
     "c_gs_p": ("F", "core, Y(in, vdd) at 4 GHz"),
+    "g_ds_p": ("S", "core, Y(vdd, inv) at 100 MHz"),
+    "c_ds_p": ("F", "core, Y(vdd, inv) at 4 GHz"),
     "c_ng": ("F", "core, Y(ng, ng) at 4 GHz"),
     "c_gd_n": ("F", "core, Y(ng, inv) at 4 GHz"),
     "gm_f": ("S", "core, Y(out, bg) at 100 MHz"),
+    "g_ds_f": ("S", "core, Y(out, vddo) at 100 MHz"),
+    "c_ds_f": ("F", "core, Y(out, vddo) at 4 GHz"),
+    "c_gd_f": ("F", "core, Y(bg, vddo) at 4 GHz"),
     "g_out": ("S", "core, Y(out, out) at 100 MHz"),
     "c_out": ("F", "core, Y(out, out) at 4 GHz"),
     "c_bg": ("F", "core, Y(bg, bg) at 4 GHz"),
@@ -40,14 +48,14 @@ PARAMETERS = {
     "c_gd_sink": ("F", "core, Y(nsink, out) at 4 GHz"),
     "g_nsink": ("S", "core, Y(nsink, nsink) at 100 MHz"),
     "c_nsink": ("F", "core, Y(nsink, nsink) at 4 GHz"),
-    "l_bond": ("H", "bench supply, the bond wire every bench feeds VDD through"),
-    "r_bond": ("ohm", "bench supply, the pad resistance in series with the bond wire"),
     "l_g": ("H", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
     "r_g": ("ohm", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
     "l_o": ("H", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
     "r_o": ("ohm", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
     "g_rlo": ("S", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
     "c_rlo": ("F", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
+    "g_iso": ("S", "lna_coupling, isolated well junction, Y(out, vddo) at 4 GHz"),
+    "c_iso": ("F", "lna_coupling, isolated well junction, Y(out, vddo) at 4 GHz"),
     "c_pad_in": ("F", "pad at RFIN, 4 GHz"),
     "c_pad_out": ("F", "pad at RFOUT, 4 GHz"),
     "g_det": ("S", "lna_detector at RFOUT in normal mode, 4 GHz"),
@@ -63,9 +71,18 @@ PARAMETERS = {
 for series, (a, b) in SERIES.items():
     PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
     PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
-for node in SHUNT_NODES:
-    PARAMETERS[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz, elements to vdd included")
-    PARAMETERS[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz, elements to vdd included")
+
+
+def table():
+    """Every parameter by name, with the shunts of lna_coupling's ports and a bond wire for each supply pin."""
+    rows = dict(PARAMETERS)
+    for pin in blocks.supplies():
+        rows[f"l_bond_{pin}"] = ("H", f"bench supply, the bond wire that feeds {pin.upper()}")
+        rows[f"r_bond_{pin}"] = ("ohm", f"bench supply, the pad resistance in series with {pin.upper()}'s bond wire")
+    for node in blocks.coupling_ports():
+        rows[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz, elements to the supplies included")
+        rows[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz, elements to the supplies included")
+    return rows
 
 
 def thermal_voltage(temp):
@@ -111,9 +128,14 @@ def fit(whole, figures, vdd, temp):
     p["c_in"] = core("in", "in", 1).imag / omega
     p["c_gd_p"] = -core("in", "inv", 1).imag / omega
     p["c_gs_p"] = -core("in", "vdd", 1).imag / omega
+    p["g_ds_p"] = -core("vdd", "inv", 0).real
+    p["c_ds_p"] = -core("vdd", "inv", 1).imag / omega
     p["c_ng"] = core("ng", "ng", 1).imag / omega
     p["c_gd_n"] = -core("ng", "inv", 1).imag / omega
     p["gm_f"] = -core("out", "bg", 0).real
+    p["g_ds_f"] = -core("out", "vddo", 0).real
+    p["c_ds_f"] = -core("out", "vddo", 1).imag / omega
+    p["c_gd_f"] = -core("bg", "vddo", 1).imag / omega
     p["g_out"] = core("out", "out", 0).real
     p["c_out"] = core("out", "out", 1).imag / omega
     p["c_bg"] = core("bg", "bg", 1).imag / omega
@@ -125,8 +147,9 @@ def fit(whole, figures, vdd, temp):
 
     # series elements as r + 1/(j omega c), shunts and the damping as g + j omega c
     ports = blocks.coupling_ports()
-    if sorted(ports) != sorted(SHUNT_NODES):
-        raise ModelError(f"lna_coupling's signal ports {', '.join(ports)} are not the model's {', '.join(SHUNT_NODES)}")
+    missing = [node for node in MODEL_NODES if node not in ports]
+    if missing:
+        raise ModelError(f"lna_coupling has no port {', '.join(missing)}, which the model's equations read")
     for series, (a, b) in SERIES.items():
         impedance = 1 / element("p", a, b, f"series element {series}")
         if not impedance.imag < 0:
@@ -136,16 +159,22 @@ def fit(whole, figures, vdd, temp):
     damping = element("p", *DAMPING, "the damping across Lo")
     p["g_rlo"] = damping.real
     p["c_rlo"] = damping.imag / omega
+    isolation = -coupling(*ISOLATION)
+    p["g_iso"] = isolation.real
+    p["c_iso"] = isolation.imag / omega
 
-    # an element from a signal node to VDD (xiso at out, rbg at bg) is a shunt
-    # there, because the decoupling bank holds VDD; the row sum alone would drop it
+    # an element from a signal node to a supply (xiso at out, rbg at bg) is a
+    # shunt there, because that supply's bank holds it; the row sum alone would
+    # drop it
+    supplies = [node for node in ports if node in blocks.supplies()]
     for node in ports:
-        shunt = sum(coupling(node, other) for other in ports if other != "vdd" or node == "vdd")
+        shunt = sum(coupling(node, other) for other in ports if node in supplies or other not in supplies)
         p[f"g_{node}_shunt"] = shunt.real
         p[f"c_{node}_shunt"] = shunt.imag / omega
 
-    p["l_bond"] = whole["l_bond"]
-    p["r_bond"] = whole["r_bond"]
+    for pin in blocks.supplies():
+        p[f"l_bond_{pin}"] = whole[f"l_bond_{pin}"]
+        p[f"r_bond_{pin}"] = whole[f"r_bond_{pin}"]
     for name, suffix in INDUCTORS.items():
         a, b = blocks.nets(name)
         impedance = 1 / element(blocks.INDUCTORS[name], a, b, name)
@@ -175,10 +204,11 @@ def fit(whole, figures, vdd, temp):
 
 
 def check(p, source):
-    missing = [name for name in PARAMETERS if name not in p]
+    rows = table()
+    missing = [name for name in rows if name not in p]
     if missing:
         raise ModelError(f"{source}: no {', '.join(missing)}")
-    unknown = [name for name in p if name not in PARAMETERS]
+    unknown = [name for name in p if name not in rows]
     if unknown:
         raise ModelError(f"{source}: unknown parameter {', '.join(unknown)}")
     for name, value in p.items():
@@ -188,7 +218,7 @@ def check(p, source):
 
 def write(path, p):
     check(p, path)
-    rows = {name: {"value": p[name], "unit": unit, "run": run} for name, (unit, run) in PARAMETERS.items()}
+    rows = {name: {"value": p[name], "unit": unit, "run": run} for name, (unit, run) in table().items()}
     Path(path).write_text(json.dumps(rows, indent=1) + "\n")
 
 

@@ -42,13 +42,35 @@ def test_lg_boost_at_resonance_is_q():
 
 
 def test_follower_gain_into_50_ohm():
-    gain = amplifier.follower_gain(50e-3, 0.0, 60e-3, 0.0, 1 / 50, OMEGA)
+    gain, vddo = amplifier.follower_gain(50e-3, 0.0, 60e-3, 0.0, 1 / 50, OMEGA)
     assert gain == pytest.approx(0.625, rel=1e-9)
+    assert vddo == 0.0
+
+
+def test_follower_gain_on_a_moving_supply():
+    # gds 10 mS to a 1 S supply: kcl at the output and at vddo by hand
+    gm, gds, y_supply, y_node = 50e-3, 10e-3, 1.0, 70e-3 + 1 / 50
+    gain, vddo = amplifier.follower_gain(gm, 0.0, 70e-3, 0.0, 1 / 50, OMEGA, gds, 0.0, y_supply)
+    assert y_node * gain == pytest.approx(gm + gds * vddo, rel=1e-9)
+    drain_current = gm * (1 - gain) + gds * (vddo - gain)
+    assert y_supply * vddo + drain_current == pytest.approx(0.0, abs=1e-12)
+    held, _ = amplifier.follower_gain(gm, 0.0, 70e-3, 0.0, 1 / 50, OMEGA, gds, 0.0, 1e12)
+    assert abs(gain) < abs(held)
 
 
 def test_supply_bounce():
-    # 20 mS of pmos, a follower pulling 10 mS worth of drive, 1 S of supply
-    assert amplifier.supply_bounce(20e-3, 10e-3, 1.0) == pytest.approx(10e-3 / 1.02, rel=1e-9)
+    # 20 mS of pmos and 1 S of supply
+    assert amplifier.supply_bounce(20e-3, 0.0, -10.0, 1.0) == pytest.approx(20e-3 / 1.02, rel=1e-9)
+
+
+def test_supply_bounce_pmos_drain():
+    # 4 mS of pmos gds under a gain of -5 cancels its 20 mS
+    assert amplifier.supply_bounce(20e-3, 4e-3, -5.0, 1.0) == pytest.approx(0.0, abs=1e-15)
+
+
+def test_inverter_gain_pmos_drain_on_a_moving_supply():
+    gain = amplifier.inverter_gain(10e-3, 20e-3, 1.0, 0.5, 1e15, 0.0, 0.0, 1 / 500, OMEGA, 2e-3)
+    assert gain == pytest.approx(-(5e-3 - 1e-3 + 20e-3) * 500, rel=1e-9)
 
 
 def test_gate_path_without_lo_is_the_cb_divider():
@@ -180,14 +202,15 @@ def feedback_amplifier(temp=16.85):
     Lg is left out and the NMOS gate has next to no capacitance, so the gate
     follows the input; the huge coupling capacitors pass everything.
     """
-    p = {name: 0.0 for name in parameters.PARAMETERS}
+    p = {name: 0.0 for name in parameters.table()}
     big = 1.0
     p.update(
         temp=temp, vdd=1.2, rf=500.0, gm_n=0.05, gm_p=0.05, g_inv=0.0,
         gm_f=0.05, g_out=0.06, c_cin=big, c_cb=1e-18, c_co=big, c_cc=big,
-        c_ng=1e-21, l_g=1e-15, g_bg_shunt=1e-3, g_vdd_shunt=1e12, r_bond=1.0, l_bond=0.0,
-        g_nsink=1.0, c_nsink=0.0,
+        c_ng=1e-21, l_g=1e-15, g_bg_shunt=1e-3, g_nsink=1.0, c_nsink=0.0,
     )
+    for pin in blocks.supplies():
+        p.update({f"g_{pin}_shunt": 1e12, f"r_bond_{pin}": 1.0})
     return p
 
 
@@ -281,7 +304,8 @@ def block_figures():
     return figures
 
 
-WHOLE = {"l_bond": 1e-9, "r_bond": 0.3, "iref": 96e-6, "squarer_ids": 1.4e-6, "squarer_gm": 3.5e-5, "tap_ratio": 0.47}
+WHOLE = {"iref": 96e-6, "squarer_ids": 1.4e-6, "squarer_gm": 3.5e-5, "tap_ratio": 0.47}
+WHOLE.update({f"{name}_{pin}": value for pin in blocks.supplies() for name, value in blocks.BOND_WIRE.items()})
 
 
 def test_fit_reads_each_inductor_and_the_damping():
@@ -324,7 +348,8 @@ def test_fit_refuses_a_squarer_without_gm():
 
 
 def test_model_nodes_are_the_schematic_ports():
-    assert sorted(blocks.coupling_ports()) == sorted(parameters.SHUNT_NODES)
+    assert set(parameters.MODEL_NODES) <= set(blocks.coupling_ports())
+    assert {"vdd", "vddo"} <= set(blocks.supplies())
     for name in ("xcore", "xcoupling", "xlg", "xlo"):
         nodes, model, _ = netlist.instance(blocks.TOP, name)
         assert len(nodes) == len(netlist.ports(f"circuits/{model}.spice", model))
@@ -392,3 +417,33 @@ def test_bench_needs_signoff(monkeypatch):
     monkeypatch.delenv("SIGNOFF_HEADER", raising=False)
     with pytest.raises(ModelError, match="SIGNOFF_HEADER"):
         spice.environment()
+
+
+def test_every_supply_pin_has_its_own_bond_wire():
+    text = blocks.pin_drives(netlist.ports(blocks.TOP, "lna"), 1.2, False)
+    for pin in blocks.supplies():
+        assert f"l{pin} {pin}_sup {pin}_bond 1e-09" in text
+        assert f"r{pin} {pin}_bond {pin} 0.3" in text
+    assert "vvss vss 0 0" in text
+    assert "vvsso vsso 0 0" in text
+
+
+def test_a_further_control_pin_is_driven_low():
+    text = blocks.pin_drives(("vdd", "vss", "rfin", "rfout", "te", "extra", "detp", "detn"), 1.2, True)
+    assert "vte tedrv 0 1.2" in text
+    assert "vextra extradrv 0 0" in text
+    assert "rextra extradrv extra 1k" in text
+
+
+def test_core_grounds_sit_on_ground():
+    nodes, _, _ = netlist.instance(blocks.TOP, "xcore")
+    line = blocks.block("c", "xcore").split()
+    for net, node in zip(nodes, line[1:]):
+        assert node == ("0" if net.startswith("vss") else f"c_{net}")
+
+
+def test_fit_refuses_a_coupling_without_a_model_node(monkeypatch):
+    ports = tuple(node for node in blocks.coupling_ports() if node != "vddo")
+    monkeypatch.setattr(blocks, "coupling_ports", lambda: ports)
+    with pytest.raises(ModelError, match="no port vddo"):
+        parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
