@@ -41,15 +41,16 @@ def supply_admittance(p, pin, omega):
     return shunt(p, pin, omega) + 1 / (p[f"r_bond_{pin}"] + 1j * omega * p[f"l_bond_{pin}"])
 
 
-def follower_gain(gm_f, c_gs_f, g_out, c_out, y_load, omega, y_drain=0.0, c_gd_f=0.0, y_supply=None):
+def follower_gain(gm_f, c_sg_f, g_out, c_out, y_load, omega, y_drain=0.0, c_gd_f=0.0, y_supply=None):
     """Source follower into its load admittance: output and VDDO over the gate voltage.
 
+    c_sg_f is the forward capacitance from the gate to the output.
     The drain current gm_f (v_g - v_out) + y_drain (v_vddo - v_out) +
     j omega c_gd_f (v_vddo - v_g) returns through VDDO, which its own bank and
     bond wire hold to y_supply. y_drain is gds, cds and the well junction from
     VDDO to the output. With y_supply None, VDDO is held.
     """
-    drive = gm_f + 1j * omega * c_gs_f
+    drive = gm_f + 1j * omega * c_sg_f
     y_node = g_out + 1j * omega * c_out + y_load
     if y_supply is None:
         return drive / y_node, 0.0
@@ -82,16 +83,18 @@ def gate_path(z_cb, y_loi, z_peaking, y_gate):
     return to_loi * to_gate, y_loi_total * to_loi
 
 
-def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_gd_p, c_gd_n, y_output, omega, y_ds_p=0.0):
+def inverter_gain(gm_p, gm_n, boost, bounce, rf, c_dg_p, c_dg_n, y_output, omega, y_ds_p=0.0):
     """Inverter output over its input: both transconductances into the output node.
 
     y_output is every admittance at the output, rf and the gate-drain
-    capacitances included. The PMOS gate is the input and its source moves by
-    bounce times the input, which adds gm_p and y_ds_p times the move to its
-    current; the NMOS gate sees the Lg boost.
+    capacitances included. c_dg_p and c_dg_n are the forward capacitances from
+    each gate to the output, which differ from the gate-drain capacitances by
+    the channel's transcapacitance. The PMOS gate is the input and its source
+    moves by bounce times the input, which adds gm_p and y_ds_p times the move
+    to its current; the NMOS gate sees the Lg boost.
     """
     pmos = gm_p - (gm_p + y_ds_p) * bounce
-    drive = (pmos - 1 / rf - 1j * omega * c_gd_p) + (gm_n - 1j * omega * c_gd_n) * boost
+    drive = (pmos - 1 / rf - 1j * omega * c_dg_p) + (gm_n - 1j * omega * c_dg_n) * boost
     return -drive / y_output
 
 
@@ -118,7 +121,7 @@ def solve(p, frequency=4e9):
     y_sink_gate = sink_gate_admittance(p, omega)
     y_drain = p["g_ds_f"] + p["g_iso"] + 1j * omega * (p["c_ds_f"] + p["c_iso"])
     a_follower, output_bounce = follower_gain(
-        p["gm_f"], p["c_gs_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega,
+        p["gm_f"], p["c_sg_f"], p["g_out"], p["c_out"], y_load + y_sink_gate, omega,
         y_drain, p["c_gd_f"], supply_admittance(p, "vddo", omega),
     )
     out_to_rfout = (1 / y_rfout) / (z_co + 1 / y_rfout)
@@ -146,7 +149,7 @@ def solve(p, frequency=4e9):
         y_gate = gate_admittance(p, gain / boost, omega)
         boost = lg_boost(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
         gain = inverter_gain(
-            p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_gd_p"], p["c_gd_n"], y_output, omega, y_ds_p
+            p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_dg_p"], p["c_dg_n"], y_output, omega, y_ds_p
         )
     c_gate = (y_gate / (1j * omega)).real
     f0 = lg_resonance(p["l_g"], p["c_cc"] * c_gate / (p["c_cc"] + c_gate))

@@ -50,6 +50,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     # kcl at the input, the nmos gate and the inverter output
     y_lg = 1 / (p["r_g"] + 1j * omega * p["l_g"] + series_rc(p["r_cc"], p["c_cc"], omega))
     y_feedback = 1 / p["rf"] + 1j * omega * p["c_gd_p"]
+    y_forward = 1 / p["rf"] + 1j * omega * p["c_dg_p"]
     y_cgd_n = 1j * omega * p["c_gd_n"]
     input_self = (
         1 / z_source + shunt(p, "in", omega) + 1j * omega * (p["c_in"] - p["c_gs_p"])
@@ -60,7 +61,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     nodes = np.array([
         [input_self, -y_lg, -y_feedback],
         [-y_lg, gate_self, -y_cgd_n],
-        [p["gm_p"] - (p["gm_p"] + y_ds_p) * bounce - y_feedback, p["gm_n"] - y_cgd_n, output_self],
+        [p["gm_p"] - (p["gm_p"] + y_ds_p) * bounce - y_forward, p["gm_n"] - 1j * omega * p["c_dg_n"], output_self],
     ])
 
     def output(into_input, into_gate, into_output):

@@ -31,11 +31,13 @@ PARAMETERS = {
     "c_inv": ("F", "core, Y(inv, inv) at 4 GHz"),
     "c_in": ("F", "core, Y(in, in) at 4 GHz"),
     "c_gd_p": ("F", "core, Y(in, inv) at 4 GHz"),
+    "c_dg_p": ("F", "core, Y(inv, in) at 4 GHz"),
     "c_gs_p": ("F", "core, Y(in, vdd) at 4 GHz"),
     "g_ds_p": ("S", "core, Y(vdd, inv) at 100 MHz"),
     "c_ds_p": ("F", "core, Y(vdd, inv) at 4 GHz"),
     "c_ng": ("F", "core, Y(ng, ng) at 4 GHz"),
     "c_gd_n": ("F", "core, Y(ng, inv) at 4 GHz"),
+    "c_dg_n": ("F", "core, Y(inv, ng) at 4 GHz"),
     "gm_f": ("S", "core, Y(out, bg) at 100 MHz"),
     "g_ds_f": ("S", "core, Y(out, vddo) at 100 MHz"),
     "c_ds_f": ("F", "core, Y(out, vddo) at 4 GHz"),
@@ -44,6 +46,7 @@ PARAMETERS = {
     "c_out": ("F", "core, Y(out, out) at 4 GHz"),
     "c_bg": ("F", "core, Y(bg, bg) at 4 GHz"),
     "c_gs_f": ("F", "core, Y(bg, out) at 4 GHz"),
+    "c_sg_f": ("F", "core, Y(out, bg) at 4 GHz"),
     "gm_sink": ("S", "core, Y(out, nsink) at 100 MHz"),
     "c_gd_sink": ("F", "core, Y(nsink, out) at 4 GHz"),
     "g_nsink": ("S", "core, Y(nsink, nsink) at 100 MHz"),
@@ -127,11 +130,13 @@ def fit(whole, figures, vdd, temp):
     p["c_inv"] = core("inv", "inv", 1).imag / omega
     p["c_in"] = core("in", "in", 1).imag / omega
     p["c_gd_p"] = -core("in", "inv", 1).imag / omega
+    p["c_dg_p"] = -core("inv", "in", 1).imag / omega
     p["c_gs_p"] = -core("in", "vdd", 1).imag / omega
     p["g_ds_p"] = -core("vdd", "inv", 0).real
     p["c_ds_p"] = -core("vdd", "inv", 1).imag / omega
     p["c_ng"] = core("ng", "ng", 1).imag / omega
     p["c_gd_n"] = -core("ng", "inv", 1).imag / omega
+    p["c_dg_n"] = -core("inv", "ng", 1).imag / omega
     p["gm_f"] = -core("out", "bg", 0).real
     p["g_ds_f"] = -core("out", "vddo", 0).real
     p["c_ds_f"] = -core("out", "vddo", 1).imag / omega
@@ -140,6 +145,7 @@ def fit(whole, figures, vdd, temp):
     p["c_out"] = core("out", "out", 1).imag / omega
     p["c_bg"] = core("bg", "bg", 1).imag / omega
     p["c_gs_f"] = -core("bg", "out", 1).imag / omega
+    p["c_sg_f"] = -core("out", "bg", 1).imag / omega
     p["gm_sink"] = core("out", "nsink", 0).real
     p["c_gd_sink"] = -core("nsink", "out", 1).imag / omega
     p["g_nsink"] = core("nsink", "nsink", 0).real

@@ -447,3 +447,16 @@ def test_fit_refuses_a_coupling_without_a_model_node(monkeypatch):
     monkeypatch.setattr(blocks, "coupling_ports", lambda: ports)
     with pytest.raises(ModelError, match="no port vddo"):
         parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
+
+
+def test_fit_reads_forward_capacitances_apart():
+    figures = block_figures()
+    figures["c_in_inv_1_im"] = -OMEGA * 40e-15
+    figures["c_inv_in_1_im"] = -OMEGA * 60e-15
+    figures["c_out_bg_1_im"] = -OMEGA * 120e-15
+    figures["c_bg_out_1_im"] = -OMEGA * 160e-15
+    p = parameters.fit(WHOLE, figures, 1.2, 27.0)
+    assert p["c_gd_p"] == pytest.approx(40e-15, rel=1e-9)
+    assert p["c_dg_p"] == pytest.approx(60e-15, rel=1e-9)
+    assert p["c_gs_f"] == pytest.approx(160e-15, rel=1e-9)
+    assert p["c_sg_f"] == pytest.approx(120e-15, rel=1e-9)
