@@ -1059,8 +1059,8 @@ detector input at 4 GHz, the core's short-circuit noise currents at the
 inverter output and the follower output, DC sweeps of the inverter and the
 follower about their operating points, and the squarer's current and gm in
 test mode. The block decks take every instance's nets and parameters from
-circuits/lna.spice, and a port of lna_coupling that the model does not know
-stops the bench.
+circuits/lna.spice. A shunt is fitted at every port of lna_coupling, and a
+node that the equations read but lna_coupling lacks stops the bench.
 
 The equations follow the signal. The Lg branch is a series circuit of Lg,
 its loss, Cc and the NMOS gate, so the gate sees k/(1 - (f/f0)^2 +
@@ -1073,12 +1073,11 @@ of the source reaching the input. Cb runs from the inverter output to loi,
 which has its own shunt, and Lo with its loss and its damping resistor in
 parallel runs on to the follower gate. This divider loads the inverter
 output, and the follower's gain into 50 ohm, Co and the detector tap closes
-S21. An element from a signal node to VDD, such as the isolated well's
-junctions at out (139 fF), is a shunt at that node, because the decoupling
-bank holds VDD. Two loops are solved by iteration: the Miller term at the
-NMOS gate, and the supply bounce, because the PMOS and the follower drain
-draw their signal current through the decoupling bank and the bond wire. The
-noise figure solves the input, the NMOS gate and the inverter output as
+S21. An element from a signal node to a supply, such as the isolated well's
+junctions at out (139 fF), is a shunt at that node, because that supply's
+bank holds it. Two loops are solved by iteration: the Miller term at the
+NMOS gate, and the bounce of VDD, which moves with the PMOS's signal current
+(below). The noise figure solves the input, the NMOS gate and the inverter output as
 three nodes for the inverter's channel noise, the buffer's noise referred
 back through the divider to the follower gate, and every resistor and loss
 up to that gate (Rf, Cin, Lg, Cc, the shunts at the input and the NMOS gate,
@@ -1087,11 +1086,11 @@ of the two swept stages with that divider between them. The squarer's source
 rises by Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over
 gm Ut.
 
-``signoff run signoff/lna.toml`` gives a model S21 error of 0.007 dB at tt,
+On the revision with one supply pin, ``signoff run signoff/lna.toml`` gave a model S21 error of 0.007 dB at tt,
 0.007 dB at ss_hot, 0.006 dB at ss_hot_lowres, 0.005 dB at ss_cold and
 0.017 dB at ff_cold, against the 0.7 dB of the row model_s21. ``make
-model-sweep`` runs the bench at 1.08, 1.2 and 1.32 V at every corner, and the
-model stays within 0.03 dB of the transistors' S21 at all 75 points
+model-sweep`` runs the bench at 1.08, 1.2 and 1.32 V at every corner, and on
+that revision the model stayed within 0.03 dB of the transistors' S21 at all 75 points
 (doc/model_sweep.txt). Without the elements to VDD the model was 0.04 to
 0.11 dB high (model bench at each corner, first version of the change), and
 without Lo it would be 1.0 dB low at tt.
@@ -1160,6 +1159,96 @@ s21_typical (at least 9 dB) no longer catches it, but it leaves 7.97 dB at
 ss_hot (sp bench on a patched copy, final layout). The fault is therefore
 aimed at s21, and ``signoff run signoff/lna.toml`` reports both planted
 circuit faults caught.
+
+Supply domains
+~~~~~~~~~~~~~~
+
+The inverter is fed from VDD and the follower from VDDO, each through its
+own 1 nH and 0.3 ohm, and the follower's current returns through VSSO, which
+the benches hold at the ports' ground. The block decks read every port list
+from the schematics. A top-level pin whose name begins with vdd is fed
+through its own bond wire, one that begins with vss is grounded, and any
+other pin but the RF ports and the detector outputs is driven through 1 kohm,
+low unless the mode holds it high. Each supply pin has its own bank, fitted
+as the shunt at its port of lna_coupling, and its own bond wire.
+
+Each domain's bank and bond wire act on its own devices:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Current that moves it
+     - Where the move acts
+   * - VDD
+     - gm_p (v_VDD - v_in) + y_ds_p (v_VDD - v_inv)
+     - the PMOS current into the inverter output, cgs of the PMOS at the input
+   * - VDDO
+     - gm_f (v_bg - v_out) + y_drain (v_VDDO - v_out) + j omega cgd_f (v_VDDO - v_bg)
+     - the follower output through y_drain, the follower gate through cgd_f
+
+y_ds_p is the PMOS's gds and drain capacitance, read as Y(vdd, inv) of the
+core, and y_drain is the follower's, read as Y(out, vddo), together with the
+isolated well's junction from out to VDDO in lna_coupling. cgd_f is read as
+Y(bg, vddo). The output node and VDDO are solved as two nodes, and VDD
+inside the Miller loop, because its bounce depends on the inverter gain. In
+the model at tt and 27 C (the parameters of the run below, each supply held
+in turn), VDD moves by 0.041 of the input voltage and
+VDDO by 0.27, and each domain costs about 0.085 dB of S21 (0.086 dB for
+VDD, 0.083 dB for VDDO). On the circuit with one supply, the follower's
+drain current also moved VDD, and the single bounce term was about 0.19 dB
+at tt ("Model S21 0.3 dB high after that").
+
+The block admittances composed into one nodal solution (a scratch script,
+not kept) gave the transistors' S21 within 0.008 dB at tt, ss_hot and
+ff_cold. With both supplies held in that solution and in the model, the
+model was 0.02 to 0.05 dB low until each stage was driven by its forward
+capacitance from gate to output (Y(inv, in), Y(inv, ng), Y(out, bg)) in
+place of the gate-drain or gate-source capacitance of the reverse direction,
+and then within 0.022 dB. The channel's transcapacitance makes the two
+differ by 43% in the PMOS, 55% in the NMOS and 22% in the follower at tt.
+The bounce term of the single supply had hidden this error.
+
+The figures below are from ``signoff sim signoff/lna.toml model --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --schematic -j 2``, with every block
+from its schematic, because the drawn core still has the single-supply
+ports. Each corner is at its own supply and temperature.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model S21 (dB)
+     - Transistor S21 (dB)
+     - s21_error_db
+   * - tt
+     - 14.240
+     - 14.248
+     - 0.008
+   * - ss_hot
+     - 11.875
+     - 11.907
+     - 0.032
+   * - ss_hot_lowres
+     - 11.569
+     - 11.596
+     - 0.027
+   * - ss_cold
+     - 13.474
+     - 13.491
+     - 0.017
+   * - ff_cold
+     - 14.933
+     - 14.929
+     - 0.004
+
+Over the five temperatures of each run the error stays within 0.032 dB.
+Under the planted fault reference_resistor_long the same bench at tt
+(``--schematic``, on a patched copy of the project, not kept) fitted a
+reference current of 41.9 uA against 96.5 uA, a stack current of 2.86 mA
+against 5.93 mA and a model S21 of 11.23 dB against 14.24 dB, within
+0.032 dB of the transistors. ``make model-sweep`` has not been rerun on
+this revision, because scripts/model_sweep.py has no schematic option.
 
 Runs outside CI
 ---------------
