@@ -44,8 +44,8 @@ def supply_admittance(p, pin, omega):
 def follower_gain(gm_f, c_sg_f, g_out, c_out, y_load, omega, y_drain=0.0, c_gd_f=0.0, y_supply=None):
     """Source follower into its load admittance: output and VDDO over the gate voltage.
 
-    c_sg_f is the forward capacitance from the gate to the output.
-    The drain current gm_f (v_g - v_out) + y_drain (v_vddo - v_out) +
+    c_sg_f is the forward capacitance from the gate to the output. The drain
+    current gm_f (v_g - v_out) + y_drain (v_vddo - v_out) +
     j omega c_gd_f (v_vddo - v_g) returns through VDDO, which its own bank and
     bond wire hold to y_supply. y_drain is gds, cds and the well junction from
     VDDO to the output. With y_supply None, VDDO is held.
