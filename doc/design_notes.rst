@@ -1367,6 +1367,15 @@ now:
 At ss_hot_lowres the inverter margin is 142 mV before and 162 mV now, and the
 sink margin 110 mV and 111 mV.
 
+Rules measured by the kit's deck alone
+--------------------------------------
+
+The specification asks for LU.b and the wide-line spacing rules to be
+measured in a script of the project's own. No such script is built, because
+the project writes no check that signoff makes, and signoff's drc runs the
+kit's KLayout deck, which holds both rules, on lna_core and lna_detector.
+They are judged by that deck only.
+
 Gain outside the band
 ---------------------
 

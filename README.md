@@ -228,6 +228,14 @@ follower) against the process specification's limits for 11 years at
 105 C. Most of the extracted wiring capacitance of inv and out is the
 coupling between the PCells' own Metal1 source and drain strips.
 
+The specification asks for two of the kit's rules to be measured in a
+script of the project's own as well: LU.b (every part of an N+ area outside
+a well within 20 um of a substrate tie) and the spacing beside wide lines on
+Metal1 to Metal5 and TopMetal2. That script is not built. The project writes
+no check that signoff makes, and signoff's drc runs the kit's KLayout deck,
+which holds both rules, on every drawn block. Both rules are therefore judged
+only by that deck.
+
 The project needs ngspice 45, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3
 with numpy, scipy, scikit-rf, matplotlib and Pillow (installed by `make` into
 .venv), and `signoff`, the project's sign-off command. The last line of
