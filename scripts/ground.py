@@ -15,7 +15,7 @@ RUNS = "build/ground"
 OUTPUT = "build/ground.txt"
 RECORD = "doc/ground.txt"
 # pH; the rows ground_k and bonded_k hold 50 and 150
-STEPS = list(range(50, 310, 10))
+STEPS = list(range(50, 610, 10))
 FOLDER = re.compile(r"^(?P<corner>\w+?)_lbond_(?P<value>\d+)p$")
 
 
@@ -88,12 +88,19 @@ def report(names, figures):
     limits = {corner: largest(figures, corner) for corner in names}
     for corner in names:
         value = limits[corner]
-        lines.append(f"{corner}: stable up to {value} pH" if value else f"{corner}: not stable at {STEPS[0]} pH")
+        if value is None:
+            lines.append(f"{corner}: not stable at {STEPS[0]} pH")
+        elif value == STEPS[-1]:
+            lines.append(f"{corner}: stable over the whole sweep, to {value} pH")
+        else:
+            lines.append(f"{corner}: stable up to {value} pH")
     worst = list(limits.values())
     if None in worst:
         lines.append(f"ground requirement: none found, unstable at {STEPS[0]} pH")
     else:
-        lines.append(f"ground requirement: at most {min(worst)} pH in each ground bond (steps of {STEPS[1] - STEPS[0]} pH)")
+        end = ", the end of the sweep" if min(worst) == STEPS[-1] else ""
+        lines.append(f"ground requirement: at most {min(worst)} pH in each ground bond{end}"
+                     f" (steps of {STEPS[1] - STEPS[0]} pH)")
     lines += ["", "run:", "  " + " ".join(command_line(names))]
     return "\n".join(lines) + "\n", None in worst
 
