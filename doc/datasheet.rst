@@ -46,8 +46,10 @@ Pins
 =========== ============== =====================================================
 Pin         Kind           Function
 =========== ============== =====================================================
-VDD         supply         1.08 to 1.32 V
-VSS         ground         substrate and ground
+VDD         supply         1.08 to 1.32 V, input domain (input network, inverter, bias, detector)
+VSS         ground         substrate, and ground of the input domain
+VDDO        supply         1.08 to 1.32 V, output domain (follower drain, isolated well)
+VSSO        ground         output domain (sink, output bank, return of the output current)
 RFIN        RF input       50 ohm, DC-blocked on chip by Cin
 RFOUT       RF output      drives 50 ohm, DC-blocked on chip by Co
 TE          digital input  high selects test mode and turns the detector on
@@ -63,15 +65,18 @@ Operating conditions
 Condition                Minimum    Typical    Maximum    Unit
 ======================== ========== ========== ========== =====
 Supply voltage VDD       1.08       1.2        1.32       V
+Supply voltage VDDO      1.08       1.2        1.32       V
 Junction temperature     -40        27         105        C
 Source and load          n/a        50         n/a        ohm
 Detector meter load      10         n/a        n/a        Mohm
-VSS to board inductance  n/a        n/a        120        pH
+Bond of each ground      n/a        n/a        430        pH
 ======================== ========== ========== ========== =====
 
-The figures below were simulated with VDD fed through 1 nH in series with
-0.3 ohm (a bond wire and its pad), 80 fF of pad capacitance on RFIN and
-RFOUT, and TE and PD driven through 1 kohm.
+The figures below were simulated with VDD and VDDO each fed through 1 nH in
+series with 0.3 ohm (a bond wire and its pad), VSS and VSSO at the board
+ground unless a row names a bond, 80 fF of pad capacitance on RFIN and
+RFOUT, and TE and PD driven through 1 kohm. VDD and VDDO take the same
+voltage.
 
 Electrical characteristics
 --------------------------
@@ -91,7 +96,7 @@ Typical is tt. The source column names the run:
 - D: ``make datasheet``, sp at the five corners on the same netlist as A
   (doc/datasheet_out_of_band.txt).
 - G: ``make ground``, the ground bench at the five corners with 50 to
-  200 pH between VSS and the board ground (doc/ground.txt).
+  600 pH in each ground bond, VSS and VSSO together (doc/ground.txt).
 - M: the Python model, fitted at each corner to block runs of the extracted
   core (``make model-sweep``, doc/model_sweep.txt).
 
@@ -157,15 +162,27 @@ Co, pad and detector tap, RFOUT over out  -0.31
 S21                                       9.87
 ========================================= =======
 
-Ground
-------
+Supplies and grounds
+--------------------
 
-The output current returns through VSS, so inductance between VSS and the
-board ground couples the output back to the input. The IP is unconditionally
-stable (K above 1, \|delta\| below 1, 10 MHz to 20 GHz) with up to 120 pH
-there at every corner, and 170 pH at ss_hot_lowres (G). The ground must be
-brought in with at most 120 pH, for example through several down-bonds in
-parallel. 50 pH costs 0.29 to 0.60 dB of in-band S21 (A).
+The IP has two supply and ground domains. VDD and VSS feed the input
+network, the inverter, the bias and the detector, and VSS is the substrate.
+VDDO and VSSO feed the follower and its sink, so the output current returns
+through VSSO and not through the ground that references the inverter. Each
+domain has its own damped decoupling bank on chip, and a damper of 4 pF and
+40 ohm joins VSS to VSSO at RF. The two grounds must not be joined off chip
+closer than the board ground, and VSSO must have its own bond.
+
+Each supply should be brought in through its own bond wire, and each ground
+through its own bond of at most 430 pH. With both ground bonds swept
+together, the IP is unconditionally stable (K above 1, \|delta\| below 1,
+10 MHz to 20 GHz) up to 430 pH at ff_cold, 540 pH at tt and ss_cold, 550 pH
+at ss_hot, and over the whole sweep to 600 pH at ss_hot_lowres (G).
+
+The supplies can be applied in either order. With one supply ramped over
+10 us and the other ramped 5 us after it, both supply currents are within
+SEQUENCE_PCT of their final values 1 us after the later ramp at every corner
+(A, sequence bench).
 
 Typical curves
 --------------
