@@ -81,14 +81,16 @@ signoff: venv layout
 	signoff run signoff/lna_core.toml
 	signoff run signoff/lna.toml
 
-# drawn core: build/lna_core.gds from the kit's PCells, and its picture
+# drawn core and detector: build/lna_core.gds and build/lna_detector.gds from the kit's PCells, and their pictures
 KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
 layout:
 	$(KLAYOUT) -r layout/lna_core.py
+	$(KLAYOUT) -r layout/lna_detector.py
 
 layout-png: layout
 	$(KLAYOUT) -r layout/lna_core_png.py
+	$(KLAYOUT) -r layout/lna_detector_png.py
 
 clean:
 	rm -rf build
