@@ -1,5 +1,5 @@
-# floor plan, bottom to top: sink row, follower row, hold capacitors, tap
-# divider and replica capacitor, with the rhigh resistors up both sides
+# floor plan, bottom to top: tap divider and replica capacitor, sink row,
+# follower row, hold capacitors, with the rhigh resistors up both sides
 import os
 import pya
 
@@ -20,7 +20,7 @@ SPACE = 0.6
 BUS = 0.4         # Metal3 buses
 MIM_GAP = 5.0     # between capacitors, room for a via stack and TopMetal1 (TM1.b)
 PLATE = 0.6       # Metal5 bottom plate beyond the MIM
-LINE = 0.3        # Metal4 of tap and rep
+LINE = 0.2        # Metal4 of tap and rep
 
 OUT = 'build/lna_detector.gds'
 
@@ -136,8 +136,6 @@ detn_y = (2.4, 2.4 + BUS)
 fy = 4.0                                 # follower row
 vdd_y = (7.8, 7.8 + 2 * BUS)
 hold_y = 10.0                            # MIM of chp and chn
-div_y = hold_y + HOLD_MIM + MIM_GAP
-jog_y = (hold_y + HOLD_MIM + div_y) / 2  # tap and rep lines between the capacitor rows
 centre = HOLD_MIM + MIM_GAP / 2
 
 # sink row, centred under the hold capacitors
@@ -235,64 +233,66 @@ for bus, cap, x in ((detp_y, chp, chp[0] + 2.5), (detn_y, chn, chn[2] - 2.5)):
 label(30, 'detp', chp[0] + 4.0, sum(detp_y) / 2)
 label(30, 'detn', chn[2] - 4.0, sum(detn_y) / 2)
 
-# tap divider and replica capacitor: crep, cd2, cd1 from the left, aligned on the row's centre
+# tap divider and replica capacitor under the rows, crep, cd2 and cd1 from the
+# left, which keeps the tap wire short
 row_w = REP_MIM + TAP_MIM * 2 + 2 * MIM_GAP
 rx = centre - row_w / 2
-crep = mim(rx, div_y, REP_MIM)
-cd2 = mim(crep[2] + MIM_GAP, div_y + 1.0, TAP_MIM)
-cd1 = mim(cd2[2] + MIM_GAP, div_y + 1.0, TAP_MIM)
+div_top = rail_y[0] - 2.5
+crep = mim(rx, div_top - REP_MIM, REP_MIM)
+cd2 = mim(crep[2] + MIM_GAP, div_top - 1.0 - TAP_MIM, TAP_MIM)
+cd1 = mim(cd2[2] + MIM_GAP, div_top - 1.0 - TAP_MIM, TAP_MIM)
 
 # tap: TopMetal1 bridge between the top plates of cd2 and cd1, stack in the gap
 tap_x = (cd2[2] + cd1[0]) / 2
-tap_top = cd2[1] + 3.0
+stack_y = cd2[3] - 3.0
 rect(TM1, cd2[2] - 0.5, cd2[1] + 2.0, cd1[0] + 0.5, cd2[3] - 2.0)
-via(tap_x, tap_top, bottom='Metal4', top_layer='TopMetal1')
-label(126, 'tap', tap_x, cd2[1] + 5.0)
+via(tap_x, stack_y, bottom='Metal4', top_layer='TopMetal1')
+label(126, 'tap', tap_x, cd2[1] + 4.0)
 
 # rep: TopMetal1 from crep's top plate into the gap beside cd2
 rep_x = (crep[2] + cd2[0]) / 2
-rep_top = tap_top
-rect(TM1, crep[2] - 0.5, rep_top - tm_half, rep_x + tm_half, rep_top + tm_half)
-via(rep_x, rep_top, bottom='Metal4', top_layer='TopMetal1')
-label(126, 'rep', crep[2] - 2.0, rep_top)
+rect(TM1, crep[2] - 0.5, stack_y - tm_half, rep_x + tm_half, stack_y + tm_half)
+via(rep_x, stack_y, bottom='Metal4', top_layer='TopMetal1')
+label(126, 'rep', crep[2] - 2.0, stack_y)
 
-# tap and rep on Metal4, from the gate straps up through the gap between the hold capacitors
-gap_x = (chp[2] + chn[0]) / 2
+# tap and rep on Metal4, from the gate straps down across the sink row
 tap_gate = (squarer[-1].gate(), sum(tap_y) / 2)
 rep_gate = (replica[0].gate(), sum(rep_y) / 2)
+assert rep_x < rep_gate[0] < tap_gate[0] < tap_x, 'tap and rep would cross'
 via(*tap_gate, top_layer='Metal4')
 via(*rep_gate, top_layer='Metal4')
-low_y = vdd_y[1] + 0.6
-line(M4, [tap_gate, (tap_gate[0], low_y), (gap_x + 0.7, low_y), (gap_x + 0.7, jog_y),
-          (tap_x, jog_y), (tap_x, tap_top)], LINE)
-line(M4, [rep_gate, (rep_gate[0], low_y), (gap_x - 0.7, low_y), (gap_x - 0.7, jog_y),
-          (rep_x, jog_y), (rep_x, rep_top)], LINE)
+jog_y = (rail_y[0] + div_top + PLATE) / 2
+line(M4, [tap_gate, (tap_gate[0], jog_y), (tap_x, jog_y), (tap_x, stack_y)], LINE)
+line(M4, [rep_gate, (rep_gate[0], jog_y), (rep_x, jog_y), (rep_x, stack_y)], LINE)
 
-# rhigh up both sides: vdd at the bottom on the vdd bus, tap and rep at the top
-res_y = sum(vdd_y) / 2 + 0.28
+# rhigh up both sides: tap and rep at the bottom beside the divider, vdd at the top
+end_y = (cd1[1] + cd1[3]) / 2
+res_y = end_y + 0.28
 res_top = res_y + RES_L + 0.28
 rrep_x = crep[0] - PLATE - 3.0
 rtap_x = cd1[2] + PLATE + 2.5
+assert res_top > vdd_y[1], 'the resistors must reach the vdd bus'
 for x in (rrep_x, rtap_x):
     place('rhigh', {'w': um(RES_W), 'l': um(RES_L), 'b': '0'}, x, res_y)
-    via(x + RES_W / 2, sum(vdd_y) / 2, top_layer='Metal3')
-    via(x + RES_W / 2, res_top, top_layer='TopMetal1')
-rect(TM1, crep[0] + 0.5, res_top - tm_half, rrep_x + RES_W / 2, res_top + tm_half)
-rect(TM1, cd1[2] - 0.5, res_top - tm_half, rtap_x + RES_W / 2, res_top + tm_half)
-assert cd1[1] + 0.6 < res_top - tm_half and res_top + tm_half < cd1[3] - 0.1, 'the tap tab must land inside cd1'
+    via(x + RES_W / 2, end_y, top_layer='TopMetal1')
+    via(x + RES_W / 2, res_top, top_layer='Metal3')
+    rect(M3, x + RES_W / 2 - 0.3, vdd_y[0], x + RES_W / 2 + 0.3, res_top + 0.2)
+rect(TM1, crep[0] + 0.5, end_y - tm_half, rrep_x + RES_W / 2, end_y + tm_half)
+rect(TM1, cd1[2] - 0.5, end_y - tm_half, rtap_x + RES_W / 2, end_y + tm_half)
 
 # vdd bus across the followers' drains to both resistors
 rect(M3, rrep_x + RES_W / 2 - 0.3, vdd_y[0], rtap_x + RES_W / 2 + 0.3, vdd_y[1])
 label(30, 'vdd', rrep_x + RES_W / 2, sum(vdd_y) / 2)
 
-# vss: crep's bottom plate joined to chp's, and cd2's to crep's above the rep stack
-rect(M5, crep[0], chp[3], crep[0] + 4.0, crep[1])
-rect(M5, crep[2], cd2[3] - 2.0, cd2[0], cd2[3] - 0.5)
+# vss: crep's bottom plate up to the tie row, cd2's joined to crep's below the rep stack
+rect(M5, left_tie, crep[3], left_tie + TIE, sum(rail_y) / 2 + 0.4)
+via(left_tie + TIE / 2, sum(rail_y) / 2, top_layer='Metal5')
+rect(M5, crep[2], cd2[1] + 0.5, cd2[0], cd2[1] + 2.0)
 
-# rfout: a Metal5 tab out of cd1's bottom plate to the top edge
-outline = max(crep[3], cd1[3]) + PLATE
-rect(M5, cd1[0] + 3.0, cd1[3], cd1[2] - 3.0, outline)
-label(67, 'rfout', (cd1[0] + cd1[2]) / 2, outline - 0.5)
+# rfout: a Metal5 tab out of cd1's bottom plate to the lower edge
+outline = min(crep[1], cd1[1]) - PLATE
+rect(M5, cd1[0] + 3.0, cd1[1], cd1[2] - 3.0, outline)
+label(67, 'rfout', (cd1[0] + cd1[2]) / 2, outline + 0.5)
 
 # lower left corner at the origin
 bbox = top.dbbox()
