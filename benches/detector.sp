@@ -39,11 +39,12 @@ wrdata det_s21.dat s_2_1
 alterparam tehold=1
 reset
 
-* squarer gate and its wire against the tap
-op
-let cgate = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgg] + @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgsol] + @n.xdut.xdetector.xmsq.nsg13_lv_nmos[cgdol] + @c.xdut.xdetector.xwtap.c1[capacitance]
-let ctap = @c.xdut.xdetector.xcd1.c1[capacitance] + @c.xdut.xdetector.xcd2.c1[capacitance]
-let tap_gate_pct = 100*cgate/(ctap + cgate)
+* squarer gate and its wire against the tap, from the divider ratio at the
+* tone. cd1 and cd2 are the same MIM, so all that the tap carries beyond them
+* is 1 - 2 v(tap)/v(rfout) of its capacitance, net of any coupling to rfout;
+* that share is also what moves the ratio with the cap corner
+ac lin 1 4g 4g
+let tap_gate_pct = 100*(1 - 2*mag(v(xdut.xdetector.tap)/v(rfout)))
 echo "tap_gate_pct = $&tap_gate_pct"
 
 save v(detp) v(detn) v(rfout)
