@@ -1,7 +1,7 @@
 import numpy as np
 
 from lna_model import ModelError, spice
-from lna_model.netlist import instance, ports
+from lna_model.netlist import device_on, instance, ports
 
 FREQUENCY = 4e9
 LOW_FREQUENCY = 100e6
@@ -106,13 +106,15 @@ rmeter detp detn 10meg
     # source stepping and the transient start all fail at xiso's diode)
     amplifier_nets = [net for net in nodes if net in nets("xcore") + nets("xcoupling")]
     start = " ".join(f"{probes[net]}={normal[f'v_{net}']:.9g}" for net in amplifier_nets)
+    # the squarer, one finger of it once extracted; its current over gm gives the slope factor
+    squarer = device_on(netlist_path, "lna_detector", "sg13_lv_nmos", 1, "tap")
     control = [
         f".nodeset {start}",
         ".control",
         "op",
-        "let m_squarer_ids = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[ids]",
+        f"let m_squarer_ids = @n.xdut.xdetector.{squarer}.nsg13_lv_nmos[ids]",
         "print m_squarer_ids",
-        "let m_squarer_gm = @n.xdut.xdetector.xmsq.nsg13_lv_nmos[gm]",
+        f"let m_squarer_gm = @n.xdut.xdetector.{squarer}.nsg13_lv_nmos[gm]",
         "print m_squarer_gm",
         f"ac lin 1 {FREQUENCY:g} {FREQUENCY:g}",
         "let m_tap_ratio = mag(v(xdut.xdetector.tap)/v(rfout))",

@@ -31,3 +31,23 @@ def ports(schematic, cell):
     if len(found) != 1:
         raise ModelError(f"{path}: {len(found)} definitions of {cell}, one expected")
     return [field for field in found[0][2:] if "=" not in field]
+
+
+def device_on(netlist, cell, model, pin, net):
+    """Name of the first instance of model in cell with the given node on net.
+
+    Extracted netlists renumber their devices, so a device is found by what it joins.
+    """
+    path, fields = lines(netlist)
+    inside = False
+    for line in fields:
+        head = line[0].lower() if line else ""
+        if head == ".subckt":
+            inside = len(line) > 1 and line[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head[:1] == "x":
+            positional = [field for field in line[1:] if "=" not in field]
+            if positional and positional[-1] == model and len(positional) > pin + 1 and positional[pin] == net:
+                return head
+    raise ModelError(f"{path}: no {model} in {cell} with node {pin} on {net}")

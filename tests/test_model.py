@@ -330,6 +330,41 @@ def test_model_nodes_are_the_schematic_ports():
         assert len(nodes) == len(netlist.ports(f"circuits/{model}.spice", model))
 
 
+EXTRACTED = """* lna_detector, extracted by Magic
+.subckt lna_core vdd vss in
+X4 vdd tap out vss sg13_lv_nmos w=2.5u l=1u
+.ends lna_core
+.subckt lna_detector vdd vss rfout detb detp detn
+X3 detp vss cap_cmim l=20u w=20u
+X13 vdd rep detn vss sg13_lv_nmos ad=0.85p w=2.5u l=1u
+X19 vdd tap detp vss sg13_lv_nmos ad=0.85p w=2.5u l=1u
+X21 tap vdd vss rhigh l=36u w=0.5u b=0
+.ends lna_detector
+"""
+
+
+def test_squarer_found_by_its_gate_in_an_extracted_netlist(tmp_path):
+    path = tmp_path / "extracted.spice"
+    path.write_text(EXTRACTED)
+    assert netlist.device_on(path, "lna_detector", "sg13_lv_nmos", 1, "tap") == "x19"
+    assert netlist.device_on(path, "lna_detector", "sg13_lv_nmos", 1, "rep") == "x13"
+
+
+def test_squarer_found_by_name_in_the_schematic():
+    found = netlist.device_on("circuits/lna_detector.spice", "lna_detector", "sg13_lv_nmos", 1, "tap")
+    assert found == "xmsq"
+
+
+@pytest.mark.parametrize("text", ["", EXTRACTED.replace("vdd tap detp", "vdd rep2 detp"),
+                                  EXTRACTED.replace(".subckt lna_detector", ".subckt lna_other")],
+                         ids=["empty", "no gate on tap", "no detector"])
+def test_squarer_missing_fails(tmp_path, text):
+    path = tmp_path / "extracted.spice"
+    path.write_text(text)
+    with pytest.raises(ModelError, match="no sg13_lv_nmos in lna_detector"):
+        netlist.device_on(path, "lna_detector", "sg13_lv_nmos", 1, "tap")
+
+
 def test_each_inductor_block_carries_its_own_inductance():
     for name, prefix in blocks.INDUCTORS.items():
         _, _, instance_parameters = netlist.instance(blocks.TOP, name)
