@@ -695,6 +695,93 @@ wiring capacitors cost 0.87 dB of S21 at tt and the finger-by-finger devices
 another 0.2 dB (sp, the extracted netlist simulated with and without its
 capacitors). The core is 75.11 um by 18.18 um.
 
+Drawn detector
+--------------
+
+lna_detector is drawn by layout/lna_detector.py from the kit's PCells and
+measures 57.64 um by 51.90 um. From the bottom up it holds the tap divider
+and the replica capacitor (crep, cd2, cd1), the substrate tie row, the sink
+row, the detp and detn buses on Metal3, the follower row, the vdd bus and
+the two hold capacitors. The rhigh resistors run up both sides, with their
+tap and rep ends beside the divider and their vdd ends on Metal3 at the top.
+Tie columns flank both rows and carry the bottom plates of the hold
+capacitors to VSS.
+
+The squarer and the replica are one row of 2.5 um by 1 um fingers in the
+order D A B B A D, where A is the squarer, B the replica and D a dummy on
+VSS, all in the same orientation. The sinks and their diode are one row of
+0.5 um by 2 um fingers in the order D S P N S S N P S D, where S is the
+diode and P and N the sinks of detp and detn, so that all three share one
+centroid. The schematic gives each device the number of fingers drawn. cd1
+and cd2 are the same PCell side by side, joined by a TopMetal1 bridge
+between their top plates, which is the tap. cd1's bottom plate is on rfout,
+so its capacitance to the substrate loads the output and not the tap.
+
+``signoff run signoff/lna_detector.toml`` gives lna_detector.wiring_fF =
+64.75 fF. Of it, the tap carries 10.7 fF: 6.9 fF to VSS, 1.6 fF to rfout,
+0.7 fF to rep, 1.4 fF to detp, detn, detb and vdd and 0.1 fF to the
+resistor body, where the schematic had estimated 5 fF. The capacitance to rfout adds to cd1 and lowers the gate's
+share as the detector testbench measures it, which is 1 - 2 v(tap)/v(rfout)
+at 4 GHz, since only the part of the tap that is not MIM moves the ratio
+with the cap corner. A first floor plan, with the divider above the hold
+capacitors, ran the tap 46 um on Metal4 and reached 7.1%.
+
+.. list-table:: Detector testbench at tt, 27 C
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Detector extracted
+   * - tap_gate_pct (%)
+     - 4.98
+     - 6.48
+   * - gain_error_db (dB)
+     - 0.090
+     - 0.224
+   * - off_drift_uv (uV)
+     - 0.00001
+     - 0.00004
+
+Both columns come from ``signoff sim signoff/lna.toml detector --corner tt
+--samples 0``, the first with ``--schematic`` and the second from a copy of
+signoff/lna.toml without the core's layout entry, because build/lna_core.gds
+predates the VDDO and VSSO pins and cannot be extracted. The other blocks are
+the schematic in both.
+
+The own row of signoff/lna_detector.toml, detector_rise, drives rfout from a
+50 ohm port with the other blocks in place and takes the rise of detp minus
+detn, scaled to 40 mV peak at rfout and referred to 27 C by T/300.15 K. The
+limit is 1 dB either side of the typical figure. The figures below are from
+``signoff run signoff/lna_detector.toml`` on the extracted layout.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - rfout (mV peak)
+     - Tap ratio
+     - Rise (mV)
+   * - tt
+     - 41.2
+     - 0.468
+     - 1.40
+   * - ss_hot
+     - 53.4
+     - 0.473
+     - 1.61
+   * - ss_hot_lowres
+     - 52.4
+     - 0.467
+     - 1.55
+   * - ss_cold
+     - 48.0
+     - 0.473
+     - 1.57
+   * - ff_cold
+     - 35.6
+     - 0.461
+     - 1.22
+
 Gates and current density
 -------------------------
 
