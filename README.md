@@ -1,9 +1,13 @@
 # LNA for the 3.1 to 5 GHz UWB receive path
 
-Both sign-off configurations end in SIGNOFF PASS on this revision:
-`signoff run signoff/lna.toml` (the whole circuit with lna_core extracted)
-and `signoff run signoff/lna_core.toml` (the drawn core), with
-signoff/pending empty.
+This revision splits the supplies and grounds into two domains, redraws the
+core on split rails and draws the detector. Its configurations are
+signoff/lna.toml (the whole circuit with lna_core and lna_detector
+extracted), signoff/lna_core.toml and signoff/lna_detector.toml. The drawn
+core and the drawn detector each ended in SIGNOFF PASS in their own runs.
+The whole-circuit run of this revision is the one CI makes, and the
+results tables below are still those of the revision before the split,
+with one supply and one ground, until they are taken again from it.
 
 A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
 on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
