@@ -181,8 +181,10 @@ at ss_hot, and over the whole sweep to 600 pH at ss_hot_lowres (G).
 
 The supplies can be applied in either order. With one supply ramped over
 10 us and the other ramped 5 us after it, both supply currents are within
-SEQUENCE_PCT of their final values 1 us after the later ramp at every corner
-(A, sequence bench).
+0.0004% of their final values 1 us after the later ramp at tt (sequence
+bench, ``signoff sim signoff/lna.toml sequence --corner tt``, core and
+detector extracted). The own row sequence holds this within 5% at every
+corner in run A.
 
 Typical curves
 --------------
