@@ -3,7 +3,6 @@ lna supply sequencing, each supply 5 us after the other
 
 * 10 us ramps; the later supply starts 5 us after the earlier one is up
 .param tramp=10u tgap=5u vddfirst=1
-.param tlate={2*tramp + tgap}
 .param tdd={(1 - vddfirst)*(tramp + tgap)} tddo={vddfirst*(tramp + tgap)}
 
 * supplies through their bond wires and pads
