@@ -89,8 +89,8 @@ layout:
 	$(KLAYOUT) -r layout/lna_detector.py
 
 layout-png: layout
-	$(KLAYOUT) -r layout/lna_core_png.py
-	$(KLAYOUT) -r layout/lna_detector_png.py
+	$(KLAYOUT) -rd cell=lna_core -rd width=1200 -r layout/picture.py
+	$(KLAYOUT) -rd cell=lna_detector -rd width=800 -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -1,6 +1,10 @@
 # floor plan, bottom to top: vsso rail, inverter nmos row and sink, vss rail, vdd and vddo rails, inverter pmos and follower
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(__file__))
+import cellout  # noqa: E402
 
 # device sizes: total width and length in um, fingers
 MP1_W, MP1_L, MP1_NG = 105.0, 0.13, 21   # inverter PMOS
@@ -393,11 +397,5 @@ label(8, 'vdd', pmos_x, (vdd_y[0] + vdd_y[1]) / 2)
 label(8, 'vddo', vddo_x[0] + 0.5, (vdd_y[0] + vdd_y[1]) / 2)
 label(8, 'vsso', vsso_x[0] + 0.5, (vsso_y[0] + vsso_y[1]) / 2)
 
-# lower left corner at the origin
-bbox = top.dbbox()
-top.transform(pya.DTrans(-bbox.left, -bbox.bottom))
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-ly.write(OUT, options)
+cellout.save(ly, top, OUT)
 print('lna_core: %.2f x %.2f um' % (top.dbbox().width(), top.dbbox().height()))

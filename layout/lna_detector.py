@@ -1,7 +1,11 @@
 # floor plan, bottom to top: tap divider and replica capacitor, sink row,
 # follower row, hold capacitors, with the rhigh resistors up both sides
 import os
+import sys
 import pya
+
+sys.path.insert(0, os.path.dirname(__file__))
+import cellout  # noqa: E402
 
 # fingers: width and length in um
 FOLLOWER_W, FOLLOWER_L = 2.5, 1.0   # squarer (A) and replica (B), two fingers each
@@ -294,12 +298,6 @@ outline = min(crep[1], cd1[1]) - PLATE
 rect(M5, cd1[0] + 3.0, cd1[1], cd1[2] - 3.0, outline)
 label(67, 'rfout', (cd1[0] + cd1[2]) / 2, outline + 0.5)
 
-# lower left corner at the origin
-bbox = top.dbbox()
-top.transform(pya.DTrans(-bbox.left, -bbox.bottom))
-os.makedirs(os.path.dirname(OUT), exist_ok=True)
-options = pya.SaveLayoutOptions()
-options.write_context_info = False
-ly.write(OUT, options)
+cellout.save(ly, top, OUT)
 print('follower row shift %.2f um, stub clearance %.2f um' % (shift, clearance(shift)))
 print('lna_detector: %.2f x %.2f um' % (top.dbbox().width(), top.dbbox().height()))

@@ -1,12 +1,13 @@
-# Picture of build/lna_detector.gds with the kit's layer colours.
-# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/lna_detector_png.py
-# Writes doc/lna_detector_layout.png.
+# Picture of a drawn cell, build/CELL.gds, with the kit's layer colours.
+# Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz \
+#          -rd cell=lna_core -rd width=1200 -r layout/picture.py
+# Writes doc/CELL_layout.png, width pixels wide.
 import os
 import pya
 
-GDS = 'build/lna_detector.gds'
-PNG = 'doc/lna_detector_layout.png'
-WIDTH = 800
+GDS = 'build/%s.gds' % cell            # noqa: F821, set by -rd cell=...
+PNG = 'doc/%s_layout.png' % cell       # noqa: F821
+WIDTH = int(width)                     # noqa: F821, set by -rd width=...
 LYP = os.path.join(os.environ['PDK_ROOT'], 'ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp')
 # markers that only cover the picture: heat, recognition and text layers
 HIDDEN = {(51, 0), (52, 0), (63, 0), (40, 0), (32, 0), (128, 0)}
