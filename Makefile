@@ -34,7 +34,7 @@ test: venv
 	$(BIN)/python -m pytest -q tests
 
 # conversion curve of the detector, committed with its generator
-curve: venv
+curve: venv layout
 	$(BIN)/python scripts/detector_curve.py
 
 # capacitance and gm budget of the core, from its named devices

@@ -106,3 +106,38 @@ def kind(body, schematic):
     if calls and all(EXTRACTED.fullmatch(name) for name in calls) and any("ad" in devices[name] for name in calls):
         return "extracted"
     raise MeasurementError("neither its schematic nor a Magic extraction")
+
+
+# the drawn blocks, with the words a table or a header uses for them
+DRAWN = {"lna_core": "core", "lna_detector": "detector"}
+TOP_CELL = "lna_core"
+
+
+def label(path):
+    """Which netlists a run simulated, read from its cells.spice against circuits/:
+    'core extracted, rest schematic', 'core and detector extracted, rest schematic' or 'schematic'."""
+    cells = subcircuits(read(path))
+    if TOP_CELL not in cells:
+        raise MeasurementError(f"{path}: no subcircuit {TOP_CELL}")
+
+    kinds = {}
+    for name, body in cells.items():
+        schematic = subcircuits(read(ROOT / "circuits" / f"{name}.spice")).get(name, [])
+        try:
+            kinds[name] = kind(body, schematic)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: can't tell which netlist {name} is, {error}") from None
+
+    others = [name for name in kinds if name not in DRAWN and kinds[name] != "schematic"]
+    if others:
+        raise MeasurementError(f"{path}: {', '.join(others)} extracted, which has no label")
+    extracted = [word for name, word in DRAWN.items() if kinds.get(name) == "extracted"]
+    return " and ".join(extracted) + " extracted, rest schematic" if extracted else "schematic"
+
+
+def runs_label(folders):
+    """The one label of a set of run folders; they must all have simulated the same netlists."""
+    labels = {label(Path(folder) / "cells.spice") for folder in folders}
+    if len(labels) != 1:
+        raise MeasurementError(f"the runs simulated {len(labels)} different sets of netlists: {sorted(labels)}")
+    return labels.pop()

@@ -9,7 +9,7 @@ import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lna_meas import MeasurementError, compression, post  # noqa: E402
+from lna_meas import MeasurementError, compression, netlist, post  # noqa: E402
 
 RUNS = "build/signoff/lna.sim.compression/spec/compression"
 OUTPUT = "doc/compression_tt.txt"
@@ -21,7 +21,7 @@ PIN_TOLERANCE_DB = 0.05
 
 HEADER = (
     "Input 1 dB compression at 4 GHz, tt (1.2 V, 27 C), made by `make compression` on the transistors,"
-    " with lna_core extracted and the other blocks as schematic."
+    " netlists: {netlist}."
 )
 
 
@@ -83,7 +83,12 @@ def main():
         except MeasurementError as error:
             failed.append(f"{level:g} dBm: {error}")
 
-    report = [HEADER, "", *table(rows), ""]
+    try:
+        simulated = netlist.runs_label(os.path.join(RUNS, f"tt_tone_amp_{amplitude_text(level)}") for level in sweep)
+        unread = None
+    except MeasurementError as error:
+        simulated = unread = f"not read, {error}"
+    report = [HEADER.format(netlist=simulated), "", *table(rows), ""]
     if failed:
         report.append(f"input P1dB: not measured, {len(failed)} of {len(sweep)} runs gave no figures"
                       f" (signoff sim exit code {result.returncode})")
@@ -105,8 +110,8 @@ def main():
         stream.write(text)
     print(text, end="")
 
-    # a stale table must not reach the datasheet
-    if failed:
+    # a stale table, or one whose netlists are unknown, must not reach the datasheet
+    if failed or unread:
         if os.path.exists(TABLE):
             os.remove(TABLE)
         return 1

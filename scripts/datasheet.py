@@ -35,6 +35,7 @@ RUNS = Path("build/datasheet")
 DOC = Path("doc")
 SWEEP = Path("build/model/sweep.csv")
 CURVE = Path("benches/detector_curve.csv")
+DRAWN = ("lna_core", "lna_detector")
 
 # each run is one ngspice thread
 PARALLEL_RUNS = 4
@@ -69,7 +70,7 @@ SPARE_COLOURS = ["tab:brown", "tab:pink", "tab:olive", "tab:cyan", "tab:gray"]
 
 TEMP_LINE = re.compile(r"^\.temp\s+(\S+)\s*$", re.I | re.M)
 
-TRANSISTOR_SOURCE = "signoff sim {bench} at five corners (make datasheet), lna_core extracted, other blocks schematic"
+TRANSISTOR_SOURCE = "signoff sim {bench} at five corners (make datasheet), lna_core and lna_detector extracted, other blocks schematic"
 MODEL_SOURCE = "model, build/model/sweep.csv (make model-sweep), plotted by make datasheet"
 
 
@@ -115,8 +116,9 @@ def simulate(bench, corner):
 
 def check_extracted(out):
     netlists = out / "netlists"
-    if (netlists / "lna_core.schematic.spice").exists() or not (netlists / "lna_core.spice").exists():
-        raise MeasurementError(f"{out}: lna_core was not simulated extracted (make layout)")
+    for cell in DRAWN:
+        if (netlists / f"{cell}.schematic.spice").exists() or not (netlists / f"{cell}.spice").exists():
+            raise MeasurementError(f"{out}: {cell} was not simulated extracted (make layout)")
 
 
 def simulate_corners():
@@ -384,8 +386,16 @@ def plot_curve(curve, tt_s21_db):
     axis.set_title("Detector conversion curve")
     axis.grid(alpha=0.3, which="both")
     axis.legend(fontsize=8)
-    footer = f"{CURVE} (make curve at tt, lna_core extracted), tone point from S21 at tt in make datasheet"
+    footer = f"{CURVE} ({curve_source()}), tone point from S21 at tt in make datasheet"
     save(figure, "datasheet_detector_curve.png", footer, "Detector conversion curve")
+
+
+def curve_source():
+    """What the committed curve's first line says made it."""
+    first = (ROOT / CURVE).read_text(encoding="ascii").splitlines()[0]
+    if not first.startswith("# written by "):
+        raise MeasurementError(f"{CURVE}: first line does not name its generator")
+    return "make curve: " + first.removeprefix("# written by ").removesuffix("; do not edit")
 
 
 def plot_model(rows, column, name, unit, limit, path, source):
@@ -453,7 +463,7 @@ def write_out_of_band(sp_runs, corners):
     ]
     text = "\n".join([
         f"S21 in dB at each corner, written by {GENERATOR} from signoff sim sp.",
-        "lna_core is simulated as its extracted layout and the other blocks as schematics.",
+        "lna_core and lna_detector are simulated as their extracted layouts and the other blocks as schematics.",
         "",
         *table,
     ]) + "\n"

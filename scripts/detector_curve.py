@@ -16,7 +16,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
-from lna_meas import MeasurementError, compression, detector, wrdata  # noqa: E402
+from lna_meas import MeasurementError, compression, detector, netlist, wrdata  # noqa: E402
 
 TONE_HZ = 4e9
 OFF_WINDOW = (100e-9, 150e-9)
@@ -71,7 +71,8 @@ def main():
             amplitude, pout, dv = read_run(folder)
             print(f"tone {amplitude * 1e3:8.3f} mV  pout {pout:7.2f} dBm  dv {dv * 1e3:9.4f} mV")
             pairs.append((pout, dv))
-        detector.write_curve(args.output, pairs, "scripts/detector_curve.py at tt, 1.2 V, 27 C; do not edit")
+        simulated = netlist.runs_label(folders)
+        detector.write_curve(args.output, pairs, f"scripts/detector_curve.py at tt, 1.2 V, 27 C, {simulated}; do not edit")
     except (MeasurementError, OSError, AttributeError) as error:
         sys.exit(f"detector_curve: {error}")
     print(f"wrote {args.output}")

@@ -7,7 +7,7 @@ import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
-from lna_meas import MeasurementError, post  # noqa: E402
+from lna_meas import MeasurementError, netlist, post  # noqa: E402
 
 TEMPERATURES = [-40, 105]
 RUNS = "build/signoff/lna.sim.detector/spec/detector"
@@ -16,7 +16,7 @@ FIGURES = ["s21_4g_db", "gain_read_db", "gain_error_db"]
 
 HEADER = (
     "Detector read of the gain at 4 GHz and -30 dBm, tt (1.2 V), made by `make detector-spot` on the"
-    " transistors, with lna_core extracted and the other blocks as schematic. The read goes through"
+    " transistors (netlists: {netlist}). The read goes through"
     " benches/detector_curve.csv, taken at tt and 27 C, and the error is the magnitude of the gain read"
     " less S21."
 )
@@ -70,7 +70,12 @@ def main():
             rows.append((temperature, None))
             failed.append(f"{temperature} C: {error}")
 
-    report = [HEADER, "", *table(rows)]
+    try:
+        simulated = netlist.runs_label(run_folder(temperature) for temperature in TEMPERATURES)
+    except MeasurementError as error:
+        simulated = f"not read, {error}"
+        failed.append(f"netlists: {error}")
+    report = [HEADER.format(netlist=simulated), "", *table(rows)]
     if failed:
         report += ["", f"failed runs (signoff sim exit code {result.returncode}):"]
         report += [f"  {line}" for line in failed]

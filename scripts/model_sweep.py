@@ -15,6 +15,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
+from lna_meas import MeasurementError, netlist  # noqa: E402
 from lna_meas import config as config_file  # noqa: E402
 
 SUPPLIES = ("1.08", "1.2", "1.32")
@@ -54,6 +55,12 @@ def main():
             with open(path, newline="") as stream:
                 for row in csv.DictReader(stream):
                     rows.append(dict(row, corner=corner, process=table[corner]["process"]))
+    try:
+        simulated = netlist.runs_label(
+            folder / "spec" / "model" / f"{corner}_vdd_{vdd}" for corner, folder in folders.items() for vdd in SUPPLIES
+        )
+    except MeasurementError as error:
+        problems.append(f"netlists: {error}")
     if problems:
         for problem in problems:
             print(f"model_sweep: {problem}", file=sys.stderr)
@@ -68,8 +75,8 @@ def main():
     lines = [
         "Model against supply and temperature at 4 GHz, written by scripts/model_sweep.py (make model-sweep).",
         "Each corner was run as: " + COMMAND.format(corner="CORNER") + ".",
-        "The model's parameters are fitted at every point to block runs with lna_core extracted;",
-        "the transistor S21 is the whole circuit at the same point, core extracted and the rest schematic.",
+        "The model's parameters are fitted at every point to block runs; the transistor S21 is the whole",
+        f"circuit at the same point. Netlists of the whole-circuit runs: {simulated}.",
         "",
         f"{'corner':14} {'vdd':>5} {'temp':>5} {'s21':>7} {'trans':>7} {'nf':>6} {'ip1db':>7} {'iip3':>7} {'dv_mv':>7} {'read':>6}",
     ]

@@ -12,29 +12,6 @@ sys.path.insert(0, ROOT)
 from lna_meas import MeasurementError, netlist  # noqa: E402
 
 RUNS = "build/signoff/lna.sim.{bench}/spec"
-CORE = "lna_core"
-DRAWN = {"lna_core": "core", "lna_detector": "detector"}
-
-
-def netlist_label(path):
-    """Netlists that a run simulated, read from its cells.spice against circuits/."""
-    cells = netlist.subcircuits(netlist.read(path))
-    if CORE not in cells:
-        raise MeasurementError(f"{path}: no subcircuit {CORE}")
-
-    kinds = {}
-    for name, body in cells.items():
-        schematic = netlist.subcircuits(netlist.read(f"circuits/{name}.spice")).get(name, [])
-        try:
-            kinds[name] = netlist.kind(body, schematic)
-        except MeasurementError as error:
-            raise MeasurementError(f"{path}: can't tell which netlist {name} is, {error}") from None
-
-    others = [name for name in kinds if name not in DRAWN and kinds[name] != "schematic"]
-    if others:
-        raise MeasurementError(f"{path}: {', '.join(others)} extracted, which the table has no label for")
-    extracted = [label for name, label in DRAWN.items() if kinds.get(name) == "extracted"]
-    return " and ".join(extracted) + " extracted, rest schematic" if extracted else "schematic"
 
 
 def main(benches):
@@ -54,7 +31,7 @@ def main(benches):
                 # a row taken at tt with temp=27 has its run in tt_temp_27
                 run = os.path.join(runs, bench, re.sub(r"[ =]", "_", row["where"]))
                 try:
-                    row["netlist"] = netlist_label(os.path.join(run, "cells.spice"))
+                    row["netlist"] = netlist.label(os.path.join(run, "cells.spice"))
                 except MeasurementError as error:
                     missing.append(f"{row['row']}: {error}")
                     continue
