@@ -69,7 +69,7 @@ touchstone: venv layout
 model-sweep: venv layout
 	$(BIN)/python scripts/model_sweep.py
 
-# largest inductance in vss for which k stays above 1 at every corner
+# largest inductance in each ground bond, vss and vsso together, for which k stays above 1 at every corner
 ground: venv layout
 	$(BIN)/python scripts/ground.py
 
@@ -79,6 +79,7 @@ datasheet: venv layout
 
 signoff: venv layout
 	signoff run signoff/lna_core.toml
+	signoff run signoff/lna_detector.toml
 	signoff run signoff/lna.toml
 
 # drawn core and detector: build/lna_core.gds and build/lna_detector.gds from the kit's PCells, and their pictures
