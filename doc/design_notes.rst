@@ -798,7 +798,11 @@ buffer-gate peaking" (attempts 4a to 4c) closed it.
 Extracted core against the schematic
 ------------------------------------
 
-``signoff run signoff/lna_core.toml`` gives lna_core.wiring_fF = 157.9 fF,
+This section is the core before its rails were split into two domains;
+"Split supply and ground rails" below gives the present core, 172.7 fF of
+wiring in 75.11 um by 21.40 um.
+
+``signoff run signoff/lna_core.toml`` gave lna_core.wiring_fF = 157.9 fF,
 against the 45 fF that the schematic carried as cparasitic wire loads
 (15 fF each on in, inv and out). By net, from ``signoff extract
 signoff/lna_core.toml lna_core``, for this core and for the one drawn before
@@ -838,7 +842,7 @@ first layout, with Metal2 plates over the rails, had 153.4 fF, and the
 second, with Metal3 straps, 130.8 fF. On it the
 wiring capacitors cost 0.87 dB of S21 at tt and the finger-by-finger devices
 another 0.2 dB (sp, the extracted netlist simulated with and without its
-capacitors). The core is 75.11 um by 18.18 um.
+capacitors). That core was 75.11 um by 18.18 um.
 
 Drawn detector
 --------------

@@ -7,7 +7,7 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from crossings import FigureError, ROOT, read_figures, simulate  # noqa: E402
 
-from lna_meas import MeasurementError  # noqa: E402
+from lna_meas import MeasurementError, netlist  # noqa: E402
 from lna_meas import config as config_file  # noqa: E402
 
 CONFIG = "signoff/lna.toml"
@@ -57,7 +57,11 @@ def read_sweep(names):
     missing = [f"{corner} {step} pH" for corner in names for step in STEPS if (corner, step) not in figures]
     if missing:
         raise FigureError(f"{folder}: no run at {', '.join(missing)}")
-    return figures
+    try:
+        simulated = netlist.runs_label(os.path.join(folder, entry) for entry in sorted(os.listdir(folder)))
+    except MeasurementError as error:
+        raise FigureError(str(error)) from None
+    return figures, simulated
 
 
 def stable(figures):
@@ -74,8 +78,12 @@ def largest(figures, corner):
     return found
 
 
-def report(names, figures):
-    lines = ["K (|delta|) against the inductance in each ground bond, VSS and VSSO, 1 nH and 0.3 ohm in VDD and VDDO", ""]
+def report(names, figures, simulated):
+    lines = [
+        "K (|delta|) against the inductance in each ground bond, VSS and VSSO, 1 nH and 0.3 ohm in VDD and VDDO",
+        f"netlists: {simulated}",
+        "",
+    ]
     lines.append("pH    " + "  ".join(f"{corner:>22}" for corner in names))
     for step in STEPS:
         cells = []
@@ -109,7 +117,7 @@ def main():
     try:
         names = corners()
         simulate(command_line(names), ROOT)
-        text, unstable = report(names, read_sweep(names))
+        text, unstable = report(names, *read_sweep(names))
     except (FigureError, OSError) as error:
         print(f"ground: {error}", file=sys.stderr)
         return 1
