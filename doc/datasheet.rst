@@ -14,7 +14,8 @@ sits above the PMOS gate and the NMOS keeps its headroom at 1.08 V with a
 larger stack current. A source follower in an isolated p-well drives the
 50 ohm output, and a damped peaking inductor Lo at its gate holds the gain up
 at the top of the band. A constant-gm bias with start-up feeds every branch,
-and a damped MIM bank decouples the supply on chip. In test mode a squaring
+and the follower and its sink sit on a supply and ground domain of their
+own (VDDO and VSSO), each domain with a damped MIM bank on chip. In test mode a squaring
 detector reports the gain as a DC voltage, so wafer sort can read it without
 a network analyser.
 
@@ -36,9 +37,10 @@ Block diagram
 The drawn core (lna_core) holds the inverter, Rf, the inverter's bias mirror,
 the follower and its sink. Lg and Lo are lumped elements outside the core. The DC
 blocks, the coupling capacitors, the gate bias resistors, the level-shift
-shunt with its PD switch, the damping resistor across Lo and the supply
-decoupling are in lna_coupling, and the bias, detector and mode switches are
-blocks of their own.
+shunt with its PD switch, the damping resistor across Lo, the decoupling
+bank of each domain and the damper between VSS and VSSO are in lna_coupling,
+and the bias, detector and mode switches are blocks of their own. The
+detector (lna_detector) is drawn as well.
 
 Pins
 ----
@@ -86,80 +88,85 @@ Minimum and maximum are taken over the five sign-off corners, tt (1.2 V,
 and capacitors), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 Typical is tt. The source column names the run:
 
-- A: ``signoff run signoff/lna.toml`` of this revision. lna_core is its
-  extracted layout (capacitance only) and the other blocks are schematics
-  with estimated wire loads. signoff's own tables label these rows
-  "schematic", because some blocks are.
+- A: ``signoff run signoff/lna.toml`` of this revision, which ended in
+  SIGNOFF PASS. lna_core and lna_detector are their extracted layouts
+  (capacitance only) and the other blocks are schematics with estimated
+  wire loads. signoff's own tables label these rows "schematic", because
+  some blocks are.
 - B: the same run's mismatch samples, 30 with fixed seeds at tt.
-- C: ``make compression`` at tt, a single-tone power sweep on the same netlist
-  as A (doc/compression_tt.txt).
-- D: ``make datasheet``, sp at the five corners on the same netlist as A
+- C: ``make compression`` at tt, a single-tone power sweep on the same
+  netlists as A (doc/compression_tt.txt).
+- D: ``make datasheet``, sp at the five corners on the same netlists as A
   (doc/datasheet_out_of_band.txt).
 - G: ``make ground``, the ground bench at the five corners with 50 to
   600 pH in each ground bond, VSS and VSSO together (doc/ground.txt).
 - M: the Python model, fitted at each corner to block runs of the extracted
-  core (``make model-sweep``, doc/model_sweep.txt).
+  core, its transistor S21 from the whole circuit with both drawn blocks
+  extracted (``make model-sweep``, doc/model_sweep.txt).
 
 ================================================ ======= ======= ======= ==== ==== =================
 Parameter                                        Minimum Typical Maximum Unit Src  Limit
 ================================================ ======= ======= ======= ==== ==== =================
-S21, lowest over 3.1 to 5 GHz                    9.66    12.94   14.17   dB   A    at least 9
-S21, lowest over 3.1 to 5 GHz, mismatch          12.76   n/a     13.02   dB   B    at least 9
-S21 at 4 GHz                                     10.71   13.76   14.76   dB   D    n/a
-Noise figure, highest over the band, 290 K       2.08    2.81    4.25    dB   A    at most 5.0
-S11, highest over the band                       -10.08  -9.75   -8.45   dB   A    at most -7
-S22, highest over the band                       -7.52   -4.93   -3.97   dB   A    at most -10 [1]_
-Rollett K, lowest from 10 MHz to 20 GHz          2.40    2.88    4.38         A    above 1
-\|delta\|, highest from 10 MHz to 20 GHz         0.9981  0.9987  0.9990       A    below 1
-Rollett K, lowest, 50 pH from VSS to board       2.16    2.68    4.50         A    above 1
-Largest VSS inductance with K above 1            120     120     170     pH   G    n/a
-IIP3 at 4.0 and 4.1 GHz                          n/a     -6.09   n/a     dBm  A    at least -10 [1]_
-Input 1 dB compression at 4 GHz                  n/a     -16.00  n/a     dBm  C    n/a
-Supply power, normal mode, TE low                n/a     16.47   n/a     mW   A    at most 17
-Supply current with PD high                      0.21    0.30    0.69    uA   A    at most 20
+S21, lowest over 3.1 to 5 GHz                    9.55    12.69   13.79   dB   A    at least 9
+S21, lowest over 3.1 to 5 GHz, mismatch          12.56   n/a     12.85   dB   B    at least 9
+S21 at 4 GHz                                     10.63   13.56   14.48   dB   D    n/a
+Noise figure, highest over the band, 290 K       2.02    2.73    4.15    dB   A    at most 5.0
+S11, highest over the band                       -10.25  -10.01  -7.96   dB   A    at most -7
+S22, highest over the band                       -8.19   -6.06   -4.91   dB   A    at most -10 [1]_
+Rollett K, lowest from 10 MHz to 20 GHz          4.28    4.44    5.24         A    above 1
+\|delta\|, highest from 10 MHz to 20 GHz         0.9980  0.9986  0.9989       A    below 1
+Rollett K, lowest, 50 pH in each ground bond     6.30    6.62    7.64         A    above 1
+Rollett K, lowest, 150 pH in each ground bond    2.38    3.06    3.51         A    above 1
+Largest bond in each ground with K above 1       430     540     >600    pH   G    n/a
+IIP3 at 4.0 and 4.1 GHz                          n/a     -5.71   n/a     dBm  A    at least -10 [1]_
+Input 1 dB compression at 4 GHz                  n/a     -15.66  n/a     dBm  C    n/a
+Supply power, VDD and VDDO, normal mode, TE low  n/a     16.60   n/a     mW   A    at most 17
+Supply current with PD high, both supplies       0.21    0.30    0.69    uA   A    at most 20
 Supply current with PD high, fast devices, 105 C n/a     n/a     6.81    uA   A    at most 20
-Bias error 1 us after a 10 us supply ramp        <0.0001 <0.0001 0.0019  %    A    at most 5
-Supply current error 1 us after PD release       0.007   0.11    0.75    %    A    n/a
-Detector-read gain error, 27 C                   0.12    0.12    0.75    dB   A    at most 1.5
-Detector-read gain error, 27 C, mismatch         0.01    n/a     0.20    dB   B    at most 1.5
-Lg series resonance with the NMOS gate           8.16    8.54    9.05    GHz  A    n/a
-Model S21 error against the transistors, 4 GHz   0.005   0.007   0.017   dB   A, M at most 0.7
+Bias error 1 us after a 10 us supply ramp        <0.0001 <0.0001 0.0009  %    A    at most 5
+Supply current error, supplies ramped 5 us apart 0.0002  0.0004  0.0036  %    A    at most 5
+Supply current error 1 us after PD release       0.008   0.11    0.76    %    A    n/a
+Detector-read gain error, 27 C                   0.12    0.12    0.74    dB   A    at most 1.5
+Detector-read gain error, 27 C, mismatch         0.01    n/a     0.24    dB   B    at most 1.5
+Lg series resonance with the NMOS gate           8.25    8.54    9.05    GHz  A    n/a
+Model S21 error against the transistors, 4 GHz   0.002   0.015   0.040   dB   A, M at most 0.7
 ================================================ ======= ======= ======= ==== ==== =================
 
 .. [1] Stretch goal. S22 misses it at every corner because the follower's
    output resistance is well below 50 ohm.
 
-Gain outside the band is highest near 2.4 GHz, so interferers there are
+Gain outside the band is highest near 1 GHz (15.77 dB at 1.03 GHz at tt,
+3.1 dB above its value at 5 GHz), so interferers below the band are
 amplified more than the UWB signal. Run D gives:
 
 ============= ======= ======= ======= =======
 Corner        1 GHz   2.4 GHz 4 GHz   7 GHz
 ============= ======= ======= ======= =======
-tt            12.87   14.63   13.76   11.35
-ss_hot        11.99   12.91   11.02   8.01
-ss_hot_lowres 10.98   12.06   10.71   7.79
-ss_cold       12.91   14.40   12.76   9.90
-ff_cold       12.93   14.94   14.76   12.73
+tt            15.77   15.01   13.56   11.16
+ss_hot        14.68   13.06   10.89   7.95
+ss_hot_lowres 13.53   12.50   10.63   7.71
+ss_cold       16.04   14.59   12.58   9.79
+ff_cold       15.80   15.51   14.48   12.41
 ============= ======= ======= ======= =======
 
 S21 in dB. Touchstone files of every corner are written by
 ``make touchstone`` into build/touchstone.
 
 The gain at the top of the band is set stage by stage as below, at 5 GHz and
-ss_hot, the lowest point of the band there (stages bench, netlist of A,
-``signoff sim signoff/lna.toml stages --corner ss_hot``). The input node is
+ss_hot, the lowest point of the band there (stages bench, netlists of A,
+``signoff sim signoff/lna.toml stages --corner ss_hot --samples 0``). The input node is
 referred to the matched source voltage.
 
 ========================================= =======
 Stage at 5 GHz, ss_hot                    dB
 ========================================= =======
-Input match, input node                   1.23
-Inverter, inv over the input node         11.83
+Input match, input node                   1.36
+Inverter, inv over the input node         11.57
 Cb, loi over inv                          -0.54
-Lo and its damping, bg over loi           2.36
-Follower, out over bg                     -4.70
+Lo and its damping, bg over loi           2.35
+Follower, out over bg                     -4.69
 Co, pad and detector tap, RFOUT over out  -0.31
-S21                                       9.87
+S21                                       9.75
 ========================================= =======
 
 Supplies and grounds
@@ -220,8 +227,8 @@ tap divider Cd1 and Cd2 puts 0.47 of the RFOUT amplitude (M, tt) on the gate
 of a squarer held in weak inversion by a constant sink, so its source rises
 with the square of a small tone. A replica without the tone gives DETN, and
 the difference DETP - DETN cancels the squarer's offset. Test mode changes
-the gain by less than 0.01 dB at tt (the model bench's whole-circuit run,
-core extracted).
+the gain by less than 0.01 dB at tt (the whole-circuit runs of the model
+bench in M at 1.2 V and 27 C, core and detector extracted).
 
 Wafer sort reads the gain as follows:
 
@@ -235,21 +242,22 @@ Wafer sort reads the gain as follows:
    power at 4 GHz, and subtract -30 dBm.
 
 The conversion curve is benches/detector_curve.csv, taken on the transistors
-at tt, 1.2 V and 27 C by ``make curve``. It maps the rise to output power,
-linear in log10 of the rise between its rows. At the typical gain (13.76 dB
-at 4 GHz) the curve gives a rise of about 2.1 mV.
+at tt, 1.2 V and 27 C by ``make curve``, with the core and the detector
+extracted. It maps the rise to output power, linear in log10 of the rise
+between its rows. At the typical gain (13.56 dB at 4 GHz) the curve gives a
+rise of about 2.1 mV.
 
 .. figure:: datasheet_detector_curve.png
 
    Conversion curve (``make curve``, tt, 1.2 V, 27 C).
 
-The read is accurate to 0.75 dB at 27 C over the corners (run A) and to
-0.20 dB over the mismatch samples (run B). Away from 27 C the rise follows
-the thermal voltage, and the read errs by +0.97 dB at -40 C and -1.18 dB at
-105 C at tt (``make detector-spot``, doc/detector_temperature_tt.txt), so
-sort must be done near 27 C. The model predicts this error over the whole
-range. It reads 0.36 dB low at tt and 27 C, where the curve was taken, and
-its largest figure is 2.01 dB at ff_cold and 105 C.
+The read is accurate to 0.74 dB at 27 C over the corners (run A) and to
+0.24 dB over the mismatch samples (run B). Away from 27 C the rise follows
+the thermal voltage, and the read errs by +0.91 dB at -40 C and -1.01 dB at
+105 C at tt (``make detector-spot``, doc/detector_temperature_tt.txt, same
+netlists as A), so sort must be done near 27 C. The model predicts this
+error over the whole range. It reads 0.42 dB low at tt and 27 C, where the
+curve was taken, and its largest figure is 1.94 dB at ff_cold and 105 C.
 
 .. figure:: datasheet_read_error.png
 
@@ -261,29 +269,49 @@ Power-down and start-up
 PD high turns off the bias, the start-up circuit, every mirror and the
 detector, and opens the level-shift shunt, which would otherwise carry
 current from VDD through the PMOS and Rf. The supply current is then at
-most 0.69 uA at the sign-off corners and 6.81 uA with fast devices at
-105 C. After PD is released the supply current is within 0.75% of its live
-value 1 us later. After a 10 us supply ramp from 0 V the bias is within
-0.002% of its final current 1 us later, and the start-up branch then carries
-at most 0.23% of a reference branch. Every figure is from run A.
+most 0.69 uA, VDD and VDDO together, at the sign-off corners and 6.81 uA
+with fast devices at 105 C. After PD is released the supply current is
+within 0.76% of its live value 1 us later. After a 10 us ramp of both
+supplies from 0 V the bias is within 0.001% of its final current 1 us
+later, and the start-up branch then carries at most 0.23% of a reference
+branch. Every figure is from run A.
 
 Layout
 ------
 
-lna_core is 75.11 um by 18.18 um. It is drawn from the kit's PCells by
-layout/lna_core.py (``make layout``), is clean in DRC and LVS in
-``signoff run signoff/lna_core.toml``, and carries 157.9 fF of extracted
-wiring. The inverter output and the follower output run on Metal3 across the
-drains. The VDD and VSS rails are Metal1 under TopMetal1, and the supply
-(up to 19 mA with fast devices at 105 C and 1.32 V) must reach the core on
-the TopMetal1 rails. Every path in the core is within the process
-specification's current densities for 11 years at 105 C. Cin, Cc, Cb, Co,
-the shunt, the decoupling bank, the rhigh resistors, Lg, Lo and the pads stay
-outside the core.
+Two blocks are drawn from the kit's PCells (``make layout``), and each is
+clean in DRC and LVS in its own sign-off run, which ended in SIGNOFF PASS:
+
+- lna_core (layout/lna_core.py, ``signoff run signoff/lna_core.toml``) is
+  75.11 um by 21.40 um with 172.7 fF of extracted wiring. The inverter
+  output and the follower output run on Metal3 across the drains. VDD and
+  VSS feed the inverter and VDDO and VSSO the follower and its sink, each on
+  its own Metal1 rail under TopMetal1, and each supply must reach the core on
+  the TopMetal1 rails. Only VSS taps the substrate. Every path in the core
+  is within the process specification's current densities for 11 years at
+  105 C, with fast devices at 105 C and 1.32 V (8.4 mA in the stack, 9.6 mA
+  in the follower). The gain from the inverter input to the follower output
+  at 4 GHz in the whole circuit is at least 9.45 dB over the corners
+  (ss_hot_lowres), against the run's own limit of 8.7 dB.
+- lna_detector (layout/lna_detector.py, ``signoff run
+  signoff/lna_detector.toml``) is 57.64 um by 51.90 um with 64.75 fF of
+  extracted wiring. The squarer and the replica are one common-centroid row
+  with dummies, their sinks and bias diode another, and Cd1 and Cd2 are the
+  same MIM side by side. The squarer's rise for 40 mV peak at RFOUT, 4 GHz,
+  referred to 27 C, is 1.22 to 1.61 mV over the corners, within the run's
+  own limits of 1.11 and 1.76 mV.
+
+Cin, Cc, Cb, Co, the shunt, the decoupling banks, the ground damper, the
+rhigh resistors, Lg, Lo, the bias, the switches and the pads stay outside
+the drawn blocks.
 
 .. figure:: lna_core_layout.png
 
    lna_core as drawn.
+
+.. figure:: lna_detector_layout.png
+
+   lna_detector as drawn.
 
 Model
 -----
@@ -293,9 +321,11 @@ and the detector's rise at 4 GHz. Its parameters are fitted at each corner to
 block runs: the port admittances of the extracted core, of lna_coupling, of
 Lg and Lo each at its own inductance, of the pads and of the detector input,
 the core's noise currents, the operating point and the squarer's slope
-factor. The model's S21 agrees with the transistors within 0.03 dB at every
-point of the sweep from 1.08 to 1.32 V and -40 to 105 C at the five corners
-(M). At tt it gives a noise figure at 4 GHz of 2.59 dB against 2.80 dB on
-the transistors (noise bench on the netlist of A), an input 1 dB compression
-of -16.85 dBm against -16.00 dBm (C), and an IIP3 of -7.21 dBm against
--6.09 dBm (A).
+factor. Each supply domain's bank and bond wire enter its supply bounce. The
+model's S21 agrees with the transistors within 0.04 dB at every point of the
+sweep from 1.08 to 1.32 V and -40 to 105 C at the five corners (M). At tt,
+1.2 V and 27 C it gives an S21 at 4 GHz of 13.54 dB against 13.56 dB, a
+noise figure at 4 GHz of 2.75 dB against 2.73 dB on the transistors (noise
+bench of ``make datasheet``, netlists of A), an input 1 dB compression of
+-16.93 dBm against -15.66 dBm (C), and an IIP3 of -7.29 dBm against
+-5.71 dBm (A).
