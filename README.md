@@ -3,11 +3,8 @@
 This revision splits the supplies and grounds into two domains, redraws the
 core on split rails and draws the detector. Its configurations are
 signoff/lna.toml (the whole circuit with lna_core and lna_detector
-extracted), signoff/lna_core.toml and signoff/lna_detector.toml. The drawn
-core and the drawn detector each ended in SIGNOFF PASS in their own runs.
-The whole-circuit run of this revision is the one CI makes, and the
-results tables below are still those of the revision before the split,
-with one supply and one ground, until they are taken again from it.
+extracted), signoff/lna_core.toml and signoff/lna_detector.toml, and each
+ended in SIGNOFF PASS in this revision's runs.
 
 A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
 on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
@@ -81,85 +78,106 @@ read the gain without a network analyser.
 Worst case over the five corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
 ss_hot_lowres (1.08 V, 105 C, low resistors and capacitors), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), from the run
-`signoff run signoff/lna.toml` of this revision. In that run lna_core is its
-extracted layout (capacitance only) and every other block is the schematic
-with estimated wire loads and pad capacitance. signoff's own tables label
-these rows "schematic", because some blocks are, and the table of `make`
-labels them "core extracted, rest schematic".
+`signoff run signoff/lna.toml` of this revision, which ended in SIGNOFF
+PASS. In that run lna_core and lna_detector are their extracted layouts
+(capacitance only) and every other block is the schematic with estimated
+wire loads and pad capacitance. VDD and VDDO are each fed through 1 nH and
+0.3 ohm. signoff's own tables label these rows "schematic", because some
+blocks are, and the table of `make` labels them "core and detector
+extracted, rest schematic".
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.94 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 9.66 dB | ss_hot_lowres | met |
-| Noise figure, referred to 290 K | at most 5.0 dB | 4.25 dB | ss_hot_lowres | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -8.45 dB | ss_hot | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 2.40 | ff_cold | met |
-| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9990 | ff_cold | met |
-| Current error 1 us after a 10 us ramp | at most 5% | 0.0019% | ss_cold | met |
-| Supply power, normal mode | at most 17 mW | 16.47 mW | tt | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.75 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.20 dB | tt | met |
-| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.017 dB | ff_cold | met |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -6.09 dBm | tt | met |
-| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -3.97 dB | ff_cold | missed |
-| Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 2.01 dB | ff_cold, 105 C | missed |
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.69 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 9.55 dB | ss_hot_lowres | met |
+| Noise figure, referred to 290 K | at most 5.0 dB | 4.15 dB | ss_hot_lowres | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.96 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 4.28 | ss_cold | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9989 | ff_cold | met |
+| Current error 1 us after a 10 us ramp of both supplies | at most 5% | 0.0009% | ss_cold | met |
+| Supply power, VDD and VDDO, normal mode | at most 17 mW | 16.60 mW | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.74 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.24 dB | tt | met |
+| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.040 dB | ss_hot | met |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.71 dBm | tt | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -4.91 dB | ff_cold | missed |
+| Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 1.94 dB | ff_cold, 105 C | missed |
 
-S21 by corner is 12.94 dB at tt, 9.87 dB at ss_hot, 9.66 dB at ss_hot_lowres,
-11.69 dB at ss_cold and 14.17 dB at ff_cold. The level shift and the
-peaking at the buffer gate closed the hot slow corners, which the design
-before them left at 7.77 dB. The design notes keep every attempt and the gain
-budget by stage.
+S21 by corner is 12.69 dB at tt, 9.75 dB at ss_hot, 9.55 dB at ss_hot_lowres,
+11.50 dB at ss_cold and 13.79 dB at ff_cold. This revision's changes (the
+split into two domains, the longer Rf that won back part of its gain, the
+redrawn core and the drawn detector) cost 0.11 dB of S21 at ss_hot_lowres,
+9.55 dB against 9.66 dB in the revision before. The design notes keep every
+attempt and the gain budget by stage.
 
 The project's own rows in signoff/lna.toml are all met:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, 30 mismatch samples at tt | at least 9 dB | 12.76 dB | sample 21 |
-| Inverter NMOS headroom | at least 100 mV | 142 mV | ss_hot_lowres |
-| Buffer sink headroom | at least 100 mV | 110 mV | ss_hot_lowres |
-| Rollett K with 50 pH in VSS | at least 1 | 2.16 | ff_cold |
-| \|delta\| with 50 pH in VSS | at most 1 | 0.9990 | ff_cold |
-| Squarer gate's share of the detector tap | at most 8% | 7.1% | ff_cold |
-| Detector drift before the tone | at most 10 uV | 0.0001 uV | tt |
-| Lg resonance with the NMOS gate | at least 8 GHz | 8.16 GHz | ff_cold |
+| S21, 30 mismatch samples at tt | at least 9 dB | 12.56 dB | sample 20 |
+| Inverter NMOS headroom | at least 100 mV | 162 mV | ss_hot_lowres |
+| Buffer sink headroom | at least 100 mV | 111 mV | ss_hot_lowres |
+| Rollett K with 50 pH in each ground bond | at least 1 | 6.30 | ff_cold |
+| \|delta\| with 50 pH in each ground bond | at most 1 | 0.9989 | ff_cold |
+| Rollett K with 150 pH in each ground bond | at least 1 | 2.38 | ff_cold |
+| \|delta\| with 150 pH in each ground bond | at most 1 | 0.9989 | ff_cold |
+| Both supply currents 1 us after the later of two ramps 5 us apart, either order | within 5% | 0.0036% | ss_cold |
+| Squarer gate's share of the detector tap | at most 8% | 7.8% | ff_cold |
+| Detector drift before the tone | at most 10 uV | 0.00003 uV | ss_hot |
+| Lg resonance with the NMOS gate | at least 8 GHz | 8.25 GHz | ff_cold |
 | Start-up branch current after settling | at most 1% of a branch | 0.23% | ff_cold |
-| Supply current late in the ramp run | within 1% | 0.00002% | ff_cold |
-| Supply current 1 us after PD release | within 5% | 0.75% | ss_cold |
-| Supply current with PD high | at most 20 uA | 0.69 uA | ss_hot |
+| Supply current late in the ramp run | within 1% | 0.00002% | ss_cold |
+| Supply current 1 us after PD release | within 5% | 0.76% | ss_cold |
+| Supply current with PD high, both supplies | at most 20 uA | 0.69 uA | ss_hot |
 | Supply current with PD high, fast devices at 105 C | at most 20 uA | 6.81 uA | ff_cold, 105 C |
 
-The IP is stable with up to 120 pH between its VSS and the board ground at
-every corner (`make ground`, doc/ground.txt), which the datasheet states as
-its ground requirement.
+With both ground bonds swept together from 50 to 600 pH, the IP stays
+unconditionally stable up to 430 pH at ff_cold, 540 pH at tt and ss_cold,
+550 pH at ss_hot and over the whole sweep at ss_hot_lowres (`make ground`,
+doc/ground.txt, core and detector extracted), so the datasheet asks for at
+most 430 pH in each ground bond. The revision before the split was stable
+with at most 120 pH in its one ground.
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
 the gain from the inverter input to the follower output at 4 GHz in the
-whole top level, detector included (at least 9.77 dB at ss_hot_lowres
-against a limit of 8.7 dB). The core is 75.11 um by 18.18 um, with 157.9 fF
-of extracted wiring. Its rails carry the supply on TopMetal1 and its straps
-are sized for the currents of fast devices at 105 C and 1.32 V.
+whole top level, detector included (at least 9.45 dB at ss_hot_lowres
+against a limit of 8.7 dB). The core is 75.11 um by 21.40 um, with 172.7 fF
+of extracted wiring. Its four rails carry their supplies on TopMetal1 and its
+straps are sized for the currents of fast devices at 105 C and 1.32 V.
 
 ![lna_core layout](doc/lna_core_layout.png)
 
-The model (lna_model, fitted at each corner to block runs of the extracted
-core) gives at tt, in the model bench of that run, an S21 at 4 GHz of
-13.77 dB against 13.76 dB on the transistors with the core extracted, a
-noise figure of 2.59 dB at 4 GHz against 2.80 dB (noise bench, extracted), an
-input 1 dB compression of -16.85 dBm against -16.00 dBm (`make compression`,
-extracted) and an IIP3 of -7.21 dBm against -6.09 dBm (iip3 bench,
-extracted). Its S21 stays within 0.03 dB of the transistors from 1.08 to
-1.32 V and -40 to 105 C at every corner (`make model-sweep`,
-doc/model_sweep.txt). Its predicted detector-read error over temperature
-includes a 0.36 dB offset of its own at tt and 27 C, and the transistors at
-tt read 0.97 dB high at -40 C and 1.18 dB low at 105 C (`make detector-spot`,
-extracted). The design notes compare the two.
+The drawn detector is judged by `signoff run signoff/lna_detector.toml`,
+which ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction,
+and its own row, the squarer's rise for 40 mV peak at RFOUT and 4 GHz,
+referred to 27 C, with the other blocks as its load (1.22 mV at ff_cold to
+1.61 mV at ss_hot, within 1.11 to 1.76 mV). It is 57.64 um by 51.90 um,
+with 64.75 fF of extracted wiring. The detector conversion curve was taken
+again on it (`make curve`).
 
-Both planted circuit faults are caught in that run: the sink mirror typed ten
-times too wide (sink_headroom) and the bias reference resistor typed at twice
-its length, which the model follows to 10.61 dB of S21 at 4 GHz and tt
-(model bench on a patched copy, run once outside CI) and which s21 catches at
-ss_hot (7.97 dB). The layout fault is caught by LVS in
+![lna_detector layout](doc/lna_detector_layout.png)
+
+The model (lna_model, fitted at each corner to block runs of the extracted
+core) gives at tt, 1.2 V and 27 C an S21 at 4 GHz of 13.54 dB against
+13.56 dB on the transistors, a noise figure at 4 GHz of 2.75 dB against
+2.73 dB (noise bench of `make datasheet`), an input 1 dB compression of
+-16.93 dBm against -15.66 dBm (`make compression`) and an IIP3 of -7.29 dBm
+against -5.71 dBm (iip3 bench of the sign-off run). Its S21 stays within
+0.04 dB of the transistors from 1.08 to 1.32 V and -40 to 105 C at every
+corner (`make model-sweep`, doc/model_sweep.txt). Its predicted
+detector-read error over temperature includes a 0.42 dB offset of its own at
+tt and 27 C, and the transistors at tt read 0.91 dB high at -40 C and
+1.01 dB low at 105 C (`make detector-spot`). Every transistor figure in this
+paragraph has the core and the detector extracted. The design notes compare
+the two.
+
+Both planted circuit faults are caught in the sign-off run: the sink mirror
+typed ten times too wide (sink_headroom, -0.17 V at ss_hot_lowres) and the
+bias reference resistor typed at twice its length (s21, 6.32 dB at ss_cold).
+The model follows the second to 10.26 dB of S21 at 4 GHz and tt against
+13.54 dB, within 0.04 dB of the transistors (model bench on a patched copy,
+run once outside CI). The layout fault is caught by LVS in
 `signoff run signoff/lna_core.toml`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
@@ -172,19 +190,21 @@ Two commands do all the set-up:
 
 | Command | What it does |
 |---|---|
-| `make` | draws the core, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
+| `make` | draws the core and the detector, runs every testbench once at tt, prints the table of figures and writes the S-parameters as build/lna_tt.s2p |
 | `make test` | builds the Python environment and runs the tests of the measurement code and the model |
 
 The testbenches of `make` run side by side, one ngspice process each, and
 `make JOBS=3` runs at most three at once. The table reads the cells.spice of
-each run and labels the run's figures "core extracted, rest schematic" when
-lna_core there is the extraction by Magic, and "schematic" when it is
-circuits/lna_core.spice. A testbench that leaves no figure, or a run whose
+each run and labels the run's figures "core and detector extracted, rest
+schematic" when lna_core and lna_detector there are the extractions by
+Magic, "core extracted, rest schematic" when only lna_core is, and
+"schematic" when both are their circuits/ netlists. The records of the
+runs outside CI carry the same label. A testbench that leaves no figure, or a run whose
 netlist can't be told, makes `make` fail after the table.
 
-Other targets: `make signoff` runs the whole sign-off of both configurations,
-and `make curve` regenerates the detector's conversion curve
-(benches/detector_curve.csv) at tt. `make datasheet` runs sp and noise at the
+Other targets: `make signoff` runs the whole sign-off of the three
+configurations, and `make curve` regenerates the detector's conversion curve
+(benches/detector_curve.csv) at tt, with its netlists named in its first line. `make datasheet` runs sp and noise at the
 five corners and draws the datasheet's plots into doc (datasheet_*.png) with
 the table of S21 out of band (doc/datasheet_out_of_band.txt). It also plots
 gain, noise figure and detector-read error against temperature from the model
@@ -202,7 +222,7 @@ The design targets below only run testbenches and tabulate their figures.
 | `make detector-spot` | the detector bench at tt at -40 and 105 C, read through the curve taken at 27 C | doc/detector_temperature_tt.txt |
 | `make touchstone` | sp at the five corners | build/touchstone/lna_CORNER.s2p |
 | `make model-sweep` | the model bench at 1.08, 1.2 and 1.32 V at every corner, each run fitting the model from -40 to 105 C | build/model/sweep.csv, doc/model_sweep.txt |
-| `make ground` | the ground bench at the five corners with 50 to 200 pH in VSS, and the largest inductance for which K stays above 1 and \|delta\| below 1 | build/ground.txt, doc/ground.txt |
+| `make ground` | the ground bench at the five corners with 50 to 600 pH in each ground bond, VSS and VSSO together, and the largest inductance for which K stays above 1 and \|delta\| below 1 | build/ground.txt, doc/ground.txt |
 | `make gate-resistance` | sp and noise at tt and ss_hot on the schematic, as drawn and with the estimated gate resistance of xmp1, xmn1 and xmsf in series with their gates in a copy under build | build/gate_resistance.txt |
 
 The crossings are ff_cold at 105 C and 1.08 V, ss_cold at 1.32 V, and tt at
@@ -220,13 +240,16 @@ xmn1 and xmsk, and `make test` fails on any difference. op_budget reads the
 core's devices by name, so it is listed as a bench only because `signoff sim`
 runs listed benches alone. No row uses it, and it works on the schematic only.
 
-`make layout` draws the core (build/lna_core.gds) with KLayout from
-layout/lna_core.py, and `make layout-png` redraws its picture,
-doc/lna_core_layout.png; `signoff run signoff/lna_core.toml` then judges it.
-The RF nets inv and out run on Metal3 straps across the drains of their
-devices, stepped in width to the current they carry, inv crossing the rails
-twice and out once. The VDD and VSS rails are Metal1 under TopMetal1, and
-the supply must be brought to the TopMetal1 rails. Every path is sized for
+`make layout` draws the core (build/lna_core.gds) and the detector
+(build/lna_detector.gds) with KLayout from layout/lna_core.py and
+layout/lna_detector.py, and `make layout-png` redraws their pictures,
+doc/lna_core_layout.png and doc/lna_detector_layout.png;
+`signoff run signoff/lna_core.toml` and `signoff run
+signoff/lna_detector.toml` then judge them. In the core the RF nets inv and
+out run on Metal3 straps across the drains of their devices, stepped in
+width to the current they carry, inv crossing the rails twice and out once.
+The VDD, VSS, VDDO and VSSO rails are Metal1 under TopMetal1, and each
+supply must be brought to its TopMetal1 rail. Every path is sized for
 fast devices at 105 C and 1.32 V (8.4 mA in the stack, 9.6 mA in the
 follower) against the process specification's limits for 11 years at
 105 C. Most of the extracted wiring capacitance of inv and out is the
@@ -254,8 +277,8 @@ off. SIGNOFF OPEN means that all that failed is listed in signoff/pending.
 | benches/ | ngspice testbenches and the post scripts that measure them |
 | lna_meas/ | measurement code: S-parameters, stability, noise figure, detector read, two-tone IIP3, compression, and the netlist reader |
 | lna_model/ | the Python model: its block runs, the fit of its parameters, its equations and the model bench |
-| layout/ | the KLayout script that draws lna_core from the kit's PCells, and the one that draws its picture |
+| layout/ | the KLayout scripts that draw lna_core and lna_detector from the kit's PCells, the save routine they share, and the script that draws a cell's picture |
 | scripts/ | the detector conversion curve generator, the typical-corner table, the crossing runs, the rfmode comparison, the gate-resistance runs, the ground sweep, the compression sweep, the detector spot checks, the Touchstone runs, the model sweep and the datasheet generator |
-| signoff/ | the sign-off configurations (the whole circuit and the drawn core), the locked limits and the pending list |
+| signoff/ | the sign-off configurations (the whole circuit, the drawn core and the drawn detector), the locked limits and the pending list |
 | tests/ | tests of the measurement code, the model and the probe sizes of benches/op.sp, their inputs (tests/cases) and the planted faults (tests/faults), two in the bias block and one in the layout script |
 | doc/ | the datasheet and its plots, design review, design notes, the picture of the core's layout and the records of the runs outside CI |
