@@ -931,6 +931,50 @@ limit is 1 dB either side of the typical figure. The figures below are from
      - 0.461
      - 1.22
 
+The committed conversion curve had been taken with the core extracted, the
+detector as schematic and one supply domain. With both blocks extracted
+the detector bench at tt read 0.13 dB further from S21, so ``make curve``
+took the curve again on this revision (core and detector extracted, its
+first line names them). At the same tone the output is 0.14 to 0.21 dB
+lower and the rise 4.4 to 8.4% lower than in the old curve, and for a given
+rise the new curve reads 0.05 to 0.16 dB more output power. With it,
+``signoff run signoff/lna.toml`` gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Old curve
+     - New curve
+     - Worst
+   * - detector_gain (dB)
+     - 1.5
+     - 0.82
+     - 0.74
+     - ff_cold
+   * - detector_gain_mismatch (dB)
+     - 1.5
+     - 0.32
+     - 0.24
+     - tt
+   * - detector_tap (%)
+     - 8
+     - 7.77
+     - 7.77
+     - ff_cold
+   * - detector_gain_temperature (dB, stretch)
+     - 1.5
+     - 2.06
+     - 1.94
+     - ff_cold
+
+Both columns are whole runs of this revision with both blocks extracted,
+the first before ``make curve`` and the second after it. detector_tap does
+not read the curve; at ff_cold it has 0.23% left to its limit, against
+1.5% on the schematic detector, because the extracted tap carries 10.7 fF
+of wiring against the 5 fF estimate.
+
 Gates and current density
 -------------------------
 
@@ -1470,11 +1514,20 @@ They are judged by that deck only.
 Gain outside the band
 ---------------------
 
-From the sp bench at tt (extracted core), S21 is 12.9 dB at 1 GHz, 14.6 dB
-at 2.4 GHz, 11.4 dB at 7 GHz and 6.9 dB at 10 GHz, with its peak of
-14.6 dB at 2.41 GHz, 1.7 dB above its value at 5 GHz (3 dB before the
-peaking). Interferers below the band therefore still gain more than the
-signal. No row holds this.
+From the sp bench at tt (extracted core, one supply domain), S21 was
+12.9 dB at 1 GHz, 14.6 dB at 2.4 GHz, 11.4 dB at 7 GHz and 6.9 dB at
+10 GHz, with its peak of 14.6 dB at 2.41 GHz, 1.7 dB above its value at
+5 GHz (3 dB before the peaking).
+
+With two domains (sp bench of ``make datasheet``, core and detector
+extracted) the peak moved down and up: 15.77 dB at 1.03 GHz at tt, 3.1 dB
+above its value at 5 GHz, with 15.0 dB at 2.4 GHz, 11.2 dB at 7 GHz and
+6.9 dB at 10 GHz; at ss_cold the peak is 16.1 dB at 0.82 GHz. Between the
+two runs lie the split into two domains, the ground damper, the longer Rf,
+the redrawn core and the drawn detector; no run separated which of them
+raises the gain below 2 GHz.
+Interferers below the band therefore gain more than the signal, by up to
+3.1 dB at tt. No row holds this.
 
 Model
 -----
@@ -1575,10 +1628,13 @@ near moderate inversion, where Id over gm Ut overstates the slope factor, so
 the model's rise is about 6% low and its read 0.36 dB low at tt and 27 C,
 where the transistors read 0.12 dB low. The spread of the read over
 temperature is modelled to within 0.4 dB, and the model's stretch row
-detector_gain_temperature (at most 1.5 dB over -40 to 105 C) is missed at
+detector_gain_temperature (at most 1.5 dB over -40 to 105 C) was missed at
 ff_cold with 2.01 dB, of which the model's offset is part. The transistors at
 tt read 0.97 dB high at -40 C and 1.18 dB low at 105 C, so the read is only
-to be used near 27 C, as the specification holds it.
+to be used near 27 C, as the specification holds it. On the two-domain
+revision with both drawn blocks extracted the row is still missed, with
+1.94 dB at ff_cold and 105 C, and the transistors at tt read 0.91 dB high
+at -40 C and 1.01 dB low at 105 C (table under "Supply domains" below).
 
 **Planted model fault.** tests/faults/reference_resistor_long.patch types the
 bias reference resistor at twice its length in lna_bias, a block that stays
@@ -1680,8 +1736,61 @@ Under the planted fault reference_resistor_long the same bench at tt
 (``--schematic``, on a patched copy of the project, not kept) fitted a
 reference current of 41.9 uA against 96.5 uA, a stack current of 2.86 mA
 against 5.93 mA and a model S21 of 11.23 dB against 14.24 dB, within
-0.032 dB of the transistors. ``make model-sweep`` has not been rerun on
-this revision, because scripts/model_sweep.py has no schematic option.
+0.032 dB of the transistors. These schematic runs came before the core was
+redrawn on the split rails.
+
+With the core redrawn and the detector drawn, ``signoff run
+signoff/lna.toml`` (both blocks extracted, SIGNOFF PASS) gives a model S21
+error of 0.015 dB at tt, 0.040 dB at ss_hot, 0.036 dB at ss_hot_lowres,
+0.025 dB at ss_cold and 0.002 dB at ff_cold, and ``make model-sweep`` keeps
+it within 0.04 dB at all 75 points (doc/model_sweep.txt, largest at ss_hot,
+1.08 V and 105 C). At tt, 1.2 V and 27 C, on the same netlists:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Model
+     - Transistors
+     - Transistor run
+   * - S21 at 4 GHz (dB)
+     - 13.54
+     - 13.56
+     - model bench of ``make model-sweep``, whole circuit
+   * - Noise figure at 4 GHz (dB)
+     - 2.75
+     - 2.73
+     - noise bench of ``make datasheet``
+   * - Input 1 dB compression (dBm)
+     - -16.93
+     - -15.66
+     - ``make compression``
+   * - IIP3 (dBm)
+     - -7.29
+     - -5.71
+     - iip3 bench of the sign-off run
+   * - Detector-read gain error, 27 C (dB)
+     - -0.42
+     - -0.12
+     - detector bench of the sign-off run
+   * - Detector-read gain error, -40 C (dB)
+     - +0.48
+     - +0.91
+     - ``make detector-spot``
+   * - Detector-read gain error, 105 C (dB)
+     - -1.26
+     - -1.01
+     - ``make detector-spot``
+
+The model's noise figure now comes within 0.02 dB of the transistors,
+against 0.21 dB short on the one-supply revision; the added forward
+capacitances and the PMOS output conductance in the bounce term changed it,
+and no run separates the two. Under the planted fault
+reference_resistor_long the model bench at tt (``signoff sim
+signoff/lna.toml model --corner tt --samples 0`` on a patched copy with both
+blocks extracted, not kept) fitted a reference current of 41.9 uA against
+96.5 uA, a stack current of 2.86 mA against 5.93 mA and a model S21 of
+10.26 dB against 13.54 dB, 0.041 dB from the transistors' 10.30 dB.
 
 Runs outside CI
 ---------------
