@@ -971,9 +971,10 @@ rise the new curve reads 0.05 to 0.16 dB more output power. With it,
 
 Both columns are whole runs of this revision with both blocks extracted,
 the first before ``make curve`` and the second after it. detector_tap does
-not read the curve; at ff_cold it has 0.23% left to its limit, against
-1.5% on the schematic detector, because the extracted tap carries 10.7 fF
-of wiring against the 5 fF estimate.
+not read the curve; at ff_cold it has 0.23% left to its limit. At tt the
+extracted detector gives 6.48% against 4.98% on its schematic (table above),
+because the extracted tap carries 10.7 fF of wiring against the 5 fF
+estimate.
 
 Gates and current density
 -------------------------
