@@ -278,7 +278,7 @@ and every other block is the schematic.
      - minor
      - The table labels each figure by the netlist that made it, read from
        each run's cells.spice, and the benches run side by side.
-     - ``make``; tests/test_typical.py
+     - ``make``; tests/test_netlist_label.py
    * - E1
      - The output current returned through VSS, which also references the
        inverter, so K fell below 1 with 130 pH in VSS at tt and 200 pH at
@@ -290,7 +290,8 @@ and every other block is the schematic.
      - The follower drain, the sink and its mirror and a damped bank of
        their own move to VDDO and VSSO. A damper of 4 pF and 40 ohm joins
        VSS to VSSO at RF and leaves them apart at DC, and K stays above 1
-       to 300 pH in each bond (schematic) at every corner.
+       to 430 pH in each bond at every corner (``make ground``, core and
+       detector extracted).
      - own rows bonded_k and bonded_delta (150 pH in each ground bond, 1 nH
        and 0.3 ohm in each supply) and ground_k, ground_delta (50 pH) at
        every corner; ``make ground`` (doc/ground.txt)
