@@ -13,7 +13,7 @@ lsupo supo supo_r 1n
 rsupo supo_r vddo 0.3
 vss vss 0 0
 vsso vsso 0 0
-xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
+xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
 * one tone from 50 ohm
 vtone src 0 sin(0 {tone_amp} 4.0g)
@@ -24,6 +24,8 @@ vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
+vhg hgdrv 0 0
+rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
 .control

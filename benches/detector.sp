@@ -14,7 +14,7 @@ lsupo supo supo_r 1n
 rsupo supo_r vddo 0.3
 vss vss 0 0
 vsso vsso 0 0
-xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
+xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
 * tone from a 50 ohm port, off until ton
 vp1 rfin 0 dc 0 ac 1 sin(0 {tone_amp} 4g {ton}) portnum 1 z0 50
@@ -24,6 +24,8 @@ vte tedrv 0 {tehold*vdd}
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
+vhg hgdrv 0 0
+rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
 .control

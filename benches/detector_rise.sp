@@ -19,7 +19,7 @@ lsupo supo supo_r 1n
 rsupo supo_r vddo 0.3
 vss vss 0 0
 vsso vsso 0 0
-xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
+xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
 * rfin terminated, the tone from the rfout port
 vp1 rfin 0 dc 0 portnum 1 z0 50
@@ -30,6 +30,8 @@ vte tedrv 0 {vdd}
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
+vhg hgdrv 0 0
+rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
 * the run's temperature in kelvin, for the squarer's 1/T

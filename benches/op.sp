@@ -15,7 +15,7 @@ lsupo supo supo_r 1n
 rsupo supo_r vddo 0.3
 vss vss 0 0
 vsso vsso 0 0
-xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
+xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
@@ -23,6 +23,8 @@ vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
+vhg hgdrv 0 0
+rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
 * headroom probes

@@ -10,7 +10,7 @@ lsupo supo supo_r 1n
 rsupo supo_r vddo 0.3
 vss vss 0 0
 vsso vsso 0 0
-xdut vdd vss vddo vsso rfin rfout te pd detp detn lna
+xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
 * 50 ohm ports
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
@@ -21,6 +21,8 @@ vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
+vhg hgdrv 0 0
+rhg hgdrv hg 1k
 
 * dc meter across the detector outputs
 rmeter detp detn 10meg

@@ -1,5 +1,5 @@
-* lna top level: pins VDD VSS VDDO VSSO RFIN RFOUT TE PD DETP DETN
-.subckt lna vdd vss vddo vsso rfin rfout te pd detp detn
+* lna top level: pins VDD VSS VDDO VSSO RFIN RFOUT TE PD HG DETP DETN
+.subckt lna vdd vss vddo vsso rfin rfout te pd hg detp detn
 
 * pads
 xpadin rfin vss cparasitic c=80f
@@ -12,6 +12,6 @@ xlg in lgo lna_ind l=2.45n
 xlo loi bg lna_ind l=2.1n
 xcore vdd vss vddo vsso in ng inv bg out nbias nsink lna_core
 xbias vdd vss pdi pdb nbias nsink ndet lna_bias
-xswitch vdd vss te pd pdi pdb ndet detb nbias nsink lna_switch
+xswitch vdd vss te pd hg pdi pdb ndet detb nbias nsink hgon hgoff lna_switch
 xdetector vdd vss rfout detb detp detn lna_detector
 .ends lna

@@ -56,6 +56,7 @@ RFIN        RF input       50 ohm, DC-blocked on chip by Cin
 RFOUT       RF output      drives 50 ohm, DC-blocked on chip by Co
 TE          digital input  high selects test mode and turns the detector on
 PD          digital input  high powers the whole IP down, bias and start-up included
+HG          digital input  high selects the high-gain mode, PD high overrides it
 DETP        analog output  squarer output, for a high-impedance DC meter
 DETN        analog output  replica output, the reference for DETP
 =========== ============== =====================================================

@@ -71,6 +71,7 @@ read the gain without a network analyser.
 | RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
 | TE | digital input | high selects test mode and turns the detector on |
 | PD | digital input | high powers the whole IP down, bias and start-up included |
+| HG | digital input | high selects the high-gain mode; PD high overrides it |
 | DETP, DETN | analog outputs | detector voltage and its replica, for a high-impedance DC meter |
 
 ## Results
