@@ -131,3 +131,13 @@ def gain_figures(s21_db, dv, curve, pin_dbm, source):
         "gain_read_db": gain_read,
         "gain_error_db": abs(gain_read - s21_db),
     }
+
+
+def curve_margins(curve, pout_dbm):
+    """Output power read through the curve, and its distance from the curve's lowest and top rows."""
+    pout_rows, _ = curve
+    return {
+        "pout_read_dbm": float(pout_dbm),
+        "floor_margin_db": float(pout_dbm - pout_rows[0]),
+        "top_margin_db": float(pout_rows[-1] - pout_dbm),
+    }

@@ -163,3 +163,59 @@ def test_garbled_transient_fails(tmp_path, wrdata_writer, run_post):
     result = run_post("detector_post.py", *arguments(curve))
     assert result.returncode != 0
     assert "det_tran.dat" in result.stderr
+
+
+def high_gain_arguments(curve, pin_dbm=-36):
+    return ["--curve", curve, "--pin-dbm", pin_dbm, "--off", *OFF, "--on", *ON, "--freq", 4e9]
+
+
+def test_high_gain_read_known_answer(tmp_path, wrdata_writer, run_post, read_figures):
+    # 2 mV is the curve's -20 dBm row, 5 dB above the lowest row and 20 dB below the top
+    curve = prepare(tmp_path, wrdata_writer, 2e-3, 15.0)
+    result = read_figures(run_post("detector_hg_post.py", *high_gain_arguments(curve)))
+    assert list(result) == [
+        "s21_4g_db", "gain_read_db", "gain_error_db", "pout_read_dbm", "floor_margin_db", "top_margin_db",
+    ]
+    assert result["s21_4g_db"] == pytest.approx(15.0, abs=1e-6)
+    assert result["gain_read_db"] == pytest.approx(16.0, abs=0.01)
+    assert result["gain_error_db"] == pytest.approx(1.0, abs=0.01)
+    assert result["pout_read_dbm"] == pytest.approx(-20.0, abs=0.01)
+    assert result["floor_margin_db"] == pytest.approx(5.0, abs=0.01)
+    assert result["top_margin_db"] == pytest.approx(20.0, abs=0.01)
+
+
+@pytest.mark.parametrize("pout_dbm, floor_db, top_db", [(-22.0, 3.0, 22.0), (-4.0, 21.0, 4.0)])
+def test_curve_margins_from_both_ends(pout_dbm, floor_db, top_db):
+    curve = (np.array([p for p, _ in CURVE]), np.array([d for _, d in CURVE]))
+    margins = detector.curve_margins(curve, pout_dbm)
+    assert margins["pout_read_dbm"] == pout_dbm
+    assert margins["floor_margin_db"] == pytest.approx(floor_db, abs=1e-9)
+    assert margins["top_margin_db"] == pytest.approx(top_db, abs=1e-9)
+
+
+@pytest.mark.parametrize("dv", [5e-4, 0.2], ids=["below", "above"])
+def test_high_gain_read_outside_curve_prints_nothing(tmp_path, wrdata_writer, run_post, dv):
+    curve = prepare(tmp_path, wrdata_writer, dv, 20.0)
+    result = run_post("detector_hg_post.py", *high_gain_arguments(curve))
+    assert result.returncode != 0
+    assert "outside the curve" in result.stderr
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("missing", ["curve.csv", "det_s21.dat", "det_tran.dat"])
+def test_high_gain_read_missing_file_fails(tmp_path, wrdata_writer, run_post, missing):
+    curve = prepare(tmp_path, wrdata_writer, 1e-2, 20.0)
+    (tmp_path / missing).unlink()
+    result = run_post("detector_hg_post.py", *high_gain_arguments(curve))
+    assert result.returncode != 0
+    assert missing in result.stderr and "not found" in result.stderr
+    assert result.stdout == ""
+
+
+def test_high_gain_read_needs_the_tone(tmp_path, wrdata_writer, run_post):
+    curve = prepare(tmp_path, wrdata_writer, 1e-2, 20.0)
+    extra = ["--curve", curve, "--off", *OFF, "--on", *ON]
+    result = run_post("detector_hg_post.py", *extra)
+    assert result.returncode != 0
+    assert "--pin-dbm" in result.stderr
+    assert result.stdout == ""
