@@ -1793,6 +1793,105 @@ blocks extracted, not kept) fitted a reference current of 41.9 uA against
 96.5 uA, a stack current of 2.86 mA against 5.93 mA and a model S21 of
 10.26 dB against 13.54 dB, 0.041 dB from the transistors' 10.30 dB.
 
+Mode and high-gain read benches
+-------------------------------
+
+Both benches feed VDD and VDDO at the corner's supply through 1 nH and
+0.3 ohm each, as the other benches do, and drive TE, PD and HG through 1 k.
+HG reaches lna_switch (hgon and hgoff) in this revision but drives no stage
+yet, so neither bench shows a change of mode until stage 2 and buffer H are
+in place. The figures below check that both benches run and that their
+figures parse. They come from this revision with the core and the detector
+extracted and the rest schematic.
+
+**Mode change.** benches/mode.sp holds HG low to 10 us, high to 30 us and
+low again to 50 us, with 1 ns edges at the driver, in one transient at the
+live operating point. Each supply current is averaged from 0.9 to 1 us after
+each step and compared with its average over the last microsecond of the
+same state (29 to 30 us, 49 to 50 us), as the sequence bench judges the
+supply ramps. The bench prints the four errors in percent and the largest as
+mode_error_pct, which the own row hg_mode holds at most 1% at tt.
+
+.. list-table:: ``signoff sim signoff/lna.toml mode --corner tt --samples 0 -j 1``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - up_vdd_pct, up_vddo_pct (%)
+     - 0, 0
+   * - down_vdd_pct, down_vddo_pct (%)
+     - 0, 0
+   * - mode_error_pct (%)
+     - 0
+   * - VDD and VDDO current in either state (mA)
+     - 6.726, 7.108
+
+The currents agree to seven digits because hgon switches only the decode's
+own gates. To show that the windows see a slow mode change, a copy of the
+run's deck (not kept) added an NMOS load from VDDO to VSSO gated by hgon
+through 200 k and 10 pF. That copy, run with ngspice and the run folder's
+model setup, gave 3.59% on VDDO after the rising step and 1.22% after the
+falling one, with hgon at 1.198 V in high-gain mode and at VSS afterwards.
+
+**High-gain detector read.** benches/detector_hg.sp holds HG high
+throughout. It takes S21 at 4 GHz with TE low, then raises TE and runs the
+detector testbench's transient (tone off to 150 ns, detector output
+averaged over 100 to 150 ns and 300 to 350 ns). benches/detector_hg_post.py
+runs the detector testbench's read unchanged through the committed
+conversion curve and adds the output power that it read and the distance of
+that power from the curve's lowest and top rows. A refused read therefore
+removes only this bench's figures. The own row hg_detector holds
+gain_error_db within 1.5 dB at tt.
+
+The curve covers -28.57 to -5.05 dBm of output. For a high-gain S21 at
+4 GHz anywhere from 14 to 28 dB, the output must stay at least 3 dB above the
+lowest row and below the top, which allows an available tone power from
+-39.57 to -33.05 dBm. The bench uses -36 dBm (10.02 mV peak from 50 ohm),
+the whole dBm nearest the middle of that range:
+
+.. list-table::
+   :header-rows: 1
+
+   * - High-gain S21 at 4 GHz
+     - Output at -36 dBm
+     - Above the lowest row
+     - Below the top row
+   * - 14 dB
+     - -22 dBm
+     - 6.6 dB
+     - 17.0 dB
+   * - 28 dB
+     - -8 dBm
+     - 20.6 dB
+     - 2.9 dB
+
+The -30 dBm tone of the normal-mode read would leave the curve above about
+25 dB of gain. Near the top row the normal chain is compressed by 0.2 dB
+(-8.7 dBm of output in doc/compression_tt.txt), and buffer H's compression
+there must be checked once it is in place.
+
+.. list-table:: ``signoff sim signoff/lna.toml detector_hg --corner tt --samples 0 -j 1``
+   :header-rows: 1
+
+   * - Figure
+     - Value
+   * - s21_4g_db (dB)
+     - 13.56
+   * - gain_read_db (dB)
+     - 13.43
+   * - gain_error_db (dB)
+     - 0.131
+   * - pout_read_dbm (dBm)
+     - -22.57
+   * - floor_margin_db (dB)
+     - 6.00
+   * - top_margin_db (dB)
+     - 17.52
+
+These figures are those of the normal chain at a tone 6 dB below the
+normal-mode read, because HG changes nothing yet. The run takes 144 CPU
+seconds and the mode bench 25.
+
 Runs outside CI
 ---------------
 
