@@ -133,12 +133,15 @@ def test_bad_curve_fails(tmp_path, wrdata_writer, run_post, case):
 
 
 @pytest.mark.parametrize("missing", ["curve.csv", "det_s21.dat", "det_tran.dat"])
-def test_missing_file_fails(tmp_path, wrdata_writer, run_post, missing):
-    curve = prepare(tmp_path, wrdata_writer, 1e-2, 12.0)
+@pytest.mark.parametrize("post, gain_db", [("detector_post.py", 12.0), ("detector_hg_post.py", 20.0)])
+def test_missing_file_fails(tmp_path, wrdata_writer, run_post, missing, post, gain_db):
+    curve = prepare(tmp_path, wrdata_writer, 1e-2, gain_db)
     (tmp_path / missing).unlink()
-    result = run_post("detector_post.py", *arguments(curve))
+    command = arguments(curve) if post == "detector_post.py" else high_gain_arguments(curve)
+    result = run_post(post, *command)
     assert result.returncode != 0
-    assert f"{missing}" in result.stderr and "not found" in result.stderr
+    assert missing in result.stderr and "not found" in result.stderr
+    assert result.stdout == ""
 
 
 def test_s21_without_4_ghz_point_fails(tmp_path, wrdata_writer, run_post):
@@ -199,16 +202,6 @@ def test_high_gain_read_outside_curve_prints_nothing(tmp_path, wrdata_writer, ru
     result = run_post("detector_hg_post.py", *high_gain_arguments(curve))
     assert result.returncode != 0
     assert "outside the curve" in result.stderr
-    assert result.stdout == ""
-
-
-@pytest.mark.parametrize("missing", ["curve.csv", "det_s21.dat", "det_tran.dat"])
-def test_high_gain_read_missing_file_fails(tmp_path, wrdata_writer, run_post, missing):
-    curve = prepare(tmp_path, wrdata_writer, 1e-2, 20.0)
-    (tmp_path / missing).unlink()
-    result = run_post("detector_hg_post.py", *high_gain_arguments(curve))
-    assert result.returncode != 0
-    assert missing in result.stderr and "not found" in result.stderr
     assert result.stdout == ""
 
 
