@@ -4,6 +4,7 @@ lna core gain, in to out at 4 GHz, with its neighbouring blocks
 .include circuits/lna_ind.spice
 .include circuits/lna_bias.spice
 .include circuits/lna_switch.spice
+.include circuits/lna_lg_bypass.spice
 .include circuits/lna_detector.spice
 .include circuits/lna.spice
 

@@ -4,6 +4,7 @@ lna detector rise at 4 GHz, a tone from 50 ohm into rfout, the other blocks as i
 .include circuits/lna_ind.spice
 .include circuits/lna_bias.spice
 .include circuits/lna_switch.spice
+.include circuits/lna_lg_bypass.spice
 .include circuits/lna_core.spice
 .include circuits/lna.spice
 

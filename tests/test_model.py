@@ -299,7 +299,7 @@ def block_figures():
     for series, (a, b) in parameters.SERIES.items():
         element("p", a, b, 1j * OMEGA * 3e-12)
     element("p", "loi", "bg", 1 / 100 + 0j)
-    element("lg", "in", "lgo", 1 / (7.7 + 1j * OMEGA * 2.45e-9))
+    element("lg", *blocks.nets("xlg"), 1 / (7.7 + 1j * OMEGA * 2.45e-9))
     element("lo", "loi", "bg", 1 / (6.6 + 1j * OMEGA * 2.1e-9))
     return figures
 
