@@ -52,7 +52,7 @@ VDD         supply         1.08 to 1.32 V, input domain (input network, inverter
 VSS         ground         substrate, and ground of the input domain
 VDDO        supply         1.08 to 1.32 V, output domain (follower drain, isolated well)
 VSSO        ground         output domain (sink, output bank, return of the output current)
-RFIN        RF input       50 ohm, DC-blocked on chip by Cin
+RFIN        RF input       50 ohm, held at VSS through 8 kohm on chip
 RFOUT       RF output      drives 50 ohm, DC-blocked on chip by Co
 TE          digital input  high selects test mode and turns the detector on
 PD          digital input  high powers the whole IP down, bias and start-up included

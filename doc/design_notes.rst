@@ -4,8 +4,9 @@ Design notes
 These notes keep the operating points, the level shift and the buffer-gate
 peaking that hold S21 at every corner, the gain budget by stage, the supply
 and ground, the headroom design, the extracted core against the schematic's
-wire loads, its gates and current density, the model, the runs outside CI
-and every design failure met so far, with its cause and fix.
+wire loads, its gates and current density, the input network for the
+high-gain band, the model, the runs outside CI and every design failure met
+so far, with its cause and fix.
 Unless a paragraph says otherwise, figures come from
 ``signoff run signoff/lna.toml`` of this revision, in which lna_core is the
 extracted layout (capacitance only) and every other block is the schematic
@@ -1529,6 +1530,265 @@ the redrawn core and the drawn detector; no run separated which of them
 raises the gain below 2 GHz.
 Interferers below the band therefore gain more than the signal, by up to
 3.1 dB at tt. No row holds this.
+
+Input network to 10.6 GHz
+-------------------------
+
+The NMOS branch of the input network hangs on the pad, ahead of Cin, and Lg
+is split in two: xlgpad (0.4 nH) from the pad and xlg (2.05 nH) on to Cc. In
+high-gain mode an 80 um NMOS switch in lna_lg_bypass shorts xlgpad. Its gate
+is driven from hgon through rhigh, and its channel sits at the pad's DC
+level, which an 8 kohm rhigh from the node between the two parts holds at
+VSS, so the gate sees the whole supply. Cin now carries the PMOS gate alone.
+In normal mode the switch is off and Lg keeps its 2.45 nH. The switch's
+on-resistance is 8.3 ohm at tt and 12.0 ohm at ss_hot, against the 26.6 ohm
+of xlgpad at 10.6 GHz. With the switch on, the peak of v(ng)/v(RFIN) lies at
+9.26 GHz at tt, where the sp bench puts the resonance at 8.54 GHz in normal
+mode.
+
+The high-gain figures in this section come from study decks that are not
+kept. Each is the sp bench's circuit run with ngspice directly, with lna_core
+and lna_detector extracted (the netlists of a ``signoff sim`` run folder) and
+the rest schematic. HG is high and the far end of the follower's rbg is
+taken to VSS, which turns the idle buffer off. Stage 2 does not exist yet, so
+the inverter output carries an estimated load: 1 pF, a 10 um NMOS switch with
+its gate on hgon and its channel held at VSS through 20 kohm, 1 pF again, and
+100 fF to VSSO for stage 2's gate. S11 is read from the RFIN voltage with a
+50 ohm source. The noise figure (referred to 290 K) is taken at the inverter
+output and at stage 2's gate, and a chain estimate adds 50 ohm of equivalent
+noise resistance at stage 2's gate for stage 2 itself.
+
+.. list-table:: Budget at 10.6 GHz, high-gain conditions, as landed
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - S11 (dB)
+     - -5.09
+     - -5.82
+   * - Inverter gain over the matched source (dB)
+     - 6.34
+     - 4.68
+   * - Noise figure at the inverter output (dB)
+     - 3.07
+     - 4.32
+   * - Noise figure at stage 2's gate (dB)
+     - 4.96
+     - 7.41
+   * - Chain estimate (dB)
+     - 6.77
+     - 9.14
+
+At 10.6 GHz and tt the input reads 89 + j80 ohm. Above the resonance the NMOS
+gate turns by more than 90 degrees, the two transconductances partly cancel,
+and Rf no longer sets the input resistance. The idle buffer's gate network
+also loads the inverter output in this mode, because Cb, Lo and the off
+follower's gate come close to a series resonance near 11 GHz (hand).
+
+Changing the value of Lg alone leaves little margin. With Lg set by hand in
+the study deck (high-gain conditions, tt), the best value is near 2.05 nH,
+and even there the middle of the band holds S11 at -7.44 dB. Normal mode
+needs the full 2.45 nH, so the change must be made by a switch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Lg (nH)
+     - S11, worst from 3.1 to 10.6 GHz (dB)
+     - Inverter gain at 10.6 GHz (dB)
+     - Noise figure at the inverter output, worst (dB)
+   * - 2.45
+     - -5.09
+     - 6.34
+     - 3.07
+   * - 2.2
+     - -7.18
+     - 7.89
+     - 2.61
+   * - 2.05
+     - -7.44
+     - 8.45
+     - 2.61
+   * - 1.85
+     - -6.96
+     - 8.78
+     - 2.61
+   * - 1.4
+     - -5.82
+     - 8.35
+     - 2.74
+   * - 1.0
+     - -4.83
+     - 7.50
+     - 3.01
+
+A resistor across the whole of Lg damps the resonance instead, but its noise
+reaches the NMOS gate. 150 ohm gave -7.68 dB of S11 and 5.83 dB of noise
+figure at the inverter output.
+
+Three arrangements were tried, each sized by a short sweep on the study
+decks at tt. The normal-mode figures of the first three rows are from the
+same decks, against the as-landed circuit with the same stage-2 load.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - High-gain S11, worst (dB)
+     - Noise figure at the inverter output, worst (dB)
+     - Normal mode
+   * - 1. Lg split behind a 4 pF DC block at the PMOS gate, 60 um switch across the 0.45 nH part next to it
+     - -6.67
+     - 3.47
+     - S21 -0.32 dB at tt
+   * - 2. 12.6 nH in parallel with Lg through a 20 um switch and two 1 pF DC blocks
+     - -7.16
+     - 2.72
+     - lg_f0 7.88 GHz at tt
+   * - 3a. Branch from the pad behind its own 4 pF DC block, 50 um switch, 5 nH to VSS in high-gain mode
+     - -9.48
+     - 3.61
+     - S21 -0.17 dB at ss_hot_lowres, S11 -7.32 dB at ss_hot
+   * - 3b. Branch from the pad with no DC block of its own, 80 um switch (chosen)
+     - -7.73
+     - 3.17
+     - S21 +0.04 dB at ss_hot_lowres
+
+In attempt 1 the block's bottom plate and the large switch load the PMOS
+gate, and with 30 um the cost was still 0.28 dB. In attempt 2 the switch
+costs little noise, because only part of the branch current passes it, but
+the second DC block and the inductor's far end load lgo, and 12.6 nH is a
+large coil for a 10.6 GHz path. In attempt 3a the DC block in series with Cc
+weakens the NMOS gate drive in both modes, and the 5 nH shunt, which gave the
+good S11, cannot win that back in normal mode. Attempt 3b leaves a single
+coupling capacitor (Cc) in the NMOS path, where the design as landed had two
+(Cin and Cc), so normal mode gains slightly. The switch's width trades S11
+for noise. 40 um gave -8.41 dB and 3.71 dB, and 160 um -6.82 dB and 2.87 dB
+(tt, with the 49 kohm bias of the first trials).
+
+The chosen network in high-gain conditions (study deck, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - S11 (dB)
+     - Inverter gain (dB)
+     - Noise figure at the inverter output (dB)
+     - Noise figure at stage 2's gate (dB)
+     - Chain estimate (dB)
+   * - 3.1
+     - -9.16
+     - 16.27
+     - 2.63
+     - 2.88
+     - 3.20
+   * - 5
+     - -8.10
+     - 12.78
+     - 2.70
+     - 3.23
+     - 3.86
+   * - 6
+     - -7.76
+     - 11.34
+     - 2.75
+     - 3.45
+     - 4.29
+   * - 8
+     - -8.63
+     - 9.64
+     - 2.81
+     - 3.79
+     - 4.93
+   * - 10.6
+     - -12.77
+     - 7.66
+     - 3.17
+     - 4.56
+     - 6.08
+
+S11 is at most -7.73 dB from 3.1 to 10.6 GHz (at 6.4 GHz), so the S11 target
+of the high-gain rows is met at tt with this load. The noise figure target of
+5 dB is not met, since the chain estimate reaches 6.08 dB at 10.6 GHz. The
+input network's own share is the 3.17 dB at the inverter output, and the rest
+comes from the low inverter gain at 10.6 GHz and from what follows it. The
+10 um switch in front of stage 2, with its capacitors, adds 1.4 dB at
+10.6 GHz. The idle buffer's gate network costs more. A study deck with Cb
+removed (branch from the pad, 60 um switch, 0.55 nH shorted) lifted the
+inverter's gain at 10.6 GHz from 7.60 to 10.01 dB, the chain estimate there
+fell from 6.16 to 5.01 dB and the worst S11 went from -7.70 to -10.30 dB.
+At ss_hot the chosen network gives S11 of -5.70 dB near 6 GHz and
+-16.86 dB at 10.6 GHz, 4.64 dB at the inverter output and a chain estimate
+of 8.69 dB.
+
+The normal-mode rows below were taken with the core and the detector
+extracted and the rest schematic (``signoff sim signoff/lna.toml sp noise
+--corner CORNER --samples 0``, and ``ground`` at ff_cold). The figures before
+the change are this revision's sign-off run, except those at tt and ss_hot,
+which are the same commands on the design as landed.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - S21 (dB)
+     - S11 (dB)
+     - Noise figure (dB)
+     - lg_f0 (GHz)
+     - K
+   * - tt
+     - 12.69 to 12.77
+     - -10.01 to -11.07
+     - 2.73 to 2.70
+     - 8.54, unchanged
+     - 4.44 to 4.36
+   * - ss_hot
+     - 9.75 to 9.77
+     - -7.96 to -7.93
+     - 3.98 to 3.97
+     - 8.84, unchanged
+     - 4.63 to 4.56
+   * - ss_hot_lowres
+     - 9.55 to 9.59
+     - -8.94
+     - 4.15 to 4.13
+     - 9.05
+     - 5.18
+   * - ss_cold
+     - 11.50 to 11.55
+     - -9.74
+     - not run
+     - 8.64
+     - 4.28 to 4.20
+   * - ff_cold
+     - 13.79 to 13.90
+     - -11.66
+     - not run
+     - 8.25, unchanged
+     - 4.37
+
+\|delta\| is at most 0.9933 (ss_cold), against 0.9989 before, and K with
+150 pH in each ground bond at ff_cold is 2.44.
+
+With the branch on the pad, the NMOS gate sees the pad through Cc while Rf
+closes the loop on the PMOS side of Cin. Between 7 and 9 MHz that loop alone
+reads about -23 kohm at the pad (ff_cold), and with a 49 kohm bias resistor
+S11 reached 1.0014 at 10 MHz at tt, with K of -728. The 8 kohm bias outweighs
+it at every resistor corner for about 0.03 dB of noise figure (hand), and
+RFIN is no longer DC-blocked.
+
+The model still places the NMOS branch at the PMOS gate and reads xlg alone,
+so its S21 error at 4 GHz rose from at most 0.04 dB to 0.27 dB at tt and
+0.22 dB at ss_hot (``signoff sim signoff/lna.toml model --corner CORNER``),
+inside the 0.7 dB row. The model's amplifier equations and its inductor list
+need the branch on the pad and xlgpad.
+
+Not run: the high-gain figures at ss_hot_lowres, ss_cold and ff_cold, K in
+high-gain mode, the model at ss_hot_lowres, ss_cold and ff_cold, the ground
+bench at the other corners, the noise bench at ss_cold and ff_cold, and any
+transient of the mode change. The switch is schematic and has no drawn layout.
 
 Model
 -----

@@ -54,10 +54,11 @@ read the gain without a network analyser.
 |---|---|---|
 | lna_core | inverter NMOS and PMOS, feedback resistor Rf, bias mirror of the NMOS, source follower and its sink | yes, layout/lna_core.py |
 | lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias decoupling, the damped decoupling bank of each domain and the damper between VSS and VSSO | no |
-| lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg (2.45 nH) and Lo (2.1 nH) | no |
+| lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg in two parts (0.4 nH at the pad and 2.05 nH) and Lo (2.1 nH) | no |
 | lna_bias | constant-gm reference on rppd with start-up and power-down, mirror outputs for the inverter, the sink and the detector | no |
 | lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | yes, layout/lna_detector.py |
 | lna_switch | decode of TE and PD and the mode switches | no |
+| lna_lg_bypass | switch across the pad-side part of Lg in high-gain mode, and the 8 kohm that holds the Lg branch and RFIN at VSS | no |
 
 ## Pins
 
@@ -67,7 +68,7 @@ read the gain without a network analyser.
 | VSS | ground | substrate, and ground of the input domain |
 | VDDO | supply | 1.08 to 1.32 V, output domain: the follower's drain and the isolated well |
 | VSSO | ground | output domain: the sink's source, the output bank and the return of the output current. It is a metal return and taps no substrate. |
-| RFIN | RF input | 50 ohm, DC-blocked on chip |
+| RFIN | RF input | 50 ohm, held at VSS through 8 kohm on chip |
 | RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
 | TE | digital input | high selects test mode and turns the detector on |
 | PD | digital input | high powers the whole IP down, bias and start-up included |
