@@ -19,12 +19,13 @@ xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
-* normal mode, pins driven through 1 k from the board
+* pins driven through 1 k from the board, HG high when a row sets hg=1
+.param hg=0
 vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
-vhg hgdrv 0 0
+vhg hgdrv 0 {hg*vdd}
 rhg hgdrv hg 1k
 
 rmeter detp detn 10meg

@@ -1,4 +1,4 @@
-lna noise figure, 3.1 to 5 GHz
+lna noise figure, 3.1 to 10.6 GHz
 .include circuits/lna.spice
 
 * supply through a bond wire and its pad
@@ -17,11 +17,13 @@ vin src 0 dc 0 ac 1
 rsrc src rfin 50
 rload rfout 0 50 noisy=0
 
+* HG high when a row sets hg=1
+.param hg=0
 vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
-vhg hgdrv 0 0
+vhg hgdrv 0 {hg*vdd}
 rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
@@ -29,7 +31,8 @@ rmeter detp detn 10meg
 set wr_singlescale
 set wr_vecnames
 set numdgt=16
-noise v(rfout) vin lin 39 3.1g 5g
+* 50 MHz steps over the high-gain band; the post script takes its own band
+noise v(rfout) vin lin 151 3.1g 10.6g
 setplot noise1
 wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc

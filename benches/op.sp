@@ -17,13 +17,16 @@ vss vss 0 0
 vsso vsso 0 0
 xdut vdd vss vddo vsso rfin rfout te pd hg detp detn lna
 
+* HG high when a row sets hg=1
+.param hg=0
+
 vp1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vp2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 vte tedrv 0 0
 rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
-vhg hgdrv 0 0
+vhg hgdrv 0 {hg*vdd}
 rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
@@ -43,6 +46,8 @@ xprobe_sink sink_d sink_g sink_s sink_s sg13_lv_nmos w={sink_w} l={sink_l} ng={s
 .control
 op
 let idd_ma = -1000*(i(vdd) + i(vddo))
+let pdc_mw = -1000*(v(sup)*i(vdd) + v(supo)*i(vddo))
+let stage2_ma = 1000*@n.xdut.xstage2.xmn2.nsg13_lv_nmos[ids]
 let stack_ma = 1000*@n.xprobe_inverter.nsg13_lv_nmos[ids]
 let follower_ma = 1000*@n.xprobe_sink.nsg13_lv_nmos[ids]
 let iref_ua = 1e6*@n.xdut.xbias.xmna.nsg13_lv_nmos[ids]
@@ -54,6 +59,8 @@ let inverter_margin_v = v(xdut.inv) - @n.xprobe_inverter.nsg13_lv_nmos[vdss]
 let sink_margin_v = v(xdut.out) - @n.xprobe_sink.nsg13_lv_nmos[vdss]
 
 echo "idd_ma = $&idd_ma"
+echo "pdc_mw = $&pdc_mw"
+echo "stage2_ma = $&stage2_ma"
 echo "stack_ma = $&stack_ma"
 echo "follower_ma = $&follower_ma"
 echo "iref_ua = $&iref_ua"

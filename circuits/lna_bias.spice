@@ -1,5 +1,5 @@
 * constant-gm reference with start-up and power-down, mirror outputs
-.subckt lna_bias vdd vss pdi pdb ninv nsink ndet
+.subckt lna_bias vdd vss pdi pdb ninv nsink ndet hgoff nstage
 
 * beta multiplier, 96 uA a branch at tt
 * 2 um nmos lengths hold the pair near strong inversion. The 1 um pair of the
@@ -20,6 +20,9 @@ xmpi ninv pb vdd vdd sg13_lv_pmos w=19u l=1u ng=4
 xmps nsink pb vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
 * a few uA for the detector; its value does not enter the read
 xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1
+* stage 2 mirror, shut in normal mode
+xmph nhg pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4
+xmphs nstage hgoff nhg vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * start-up
 * the pull-up, two 20 um devices in series, runs at well under 1% of a

@@ -1,5 +1,5 @@
 * dc blocks, coupling capacitors, gate bias resistors, bias and supply decoupling
-.subckt lna_coupling vdd vss vddo vsso rfin in lgo ng nbias inv loi bg out rfout pdb
+.subckt lna_coupling vdd vss vddo vsso rfin in lgo ng nbias inv loi bg out rfout pdb hgoff
 
 * input dc block, 5 pF: 6 ohm at 5 GHz
 * bottom plate on the pad side, where 50 ohm drives it
@@ -13,9 +13,10 @@ xwcc lgo vss cparasitic c=16f
 * gate follows the mirror within 1 us of a pd release at ss_cold
 xrng nbias ng vss rhigh w=0.5u l=5u
 
-* buffer gate coupling, 3 pF, and bias at vdd
+* buffer gate coupling, 3 pF, and bias at vdd in normal mode and at vss in
+* high-gain mode, where buffer h drives the output
 xcb inv loi vss cap_rfcmim w=45u l=45u
-xrbg vdd bg vss rhigh w=0.5u l=18u
+xrbg hgoff bg vss rhigh w=0.5u l=18u
 
 * damping across lo, 100 ohm
 * lo with the follower's input lifts the gain above the band too, where a

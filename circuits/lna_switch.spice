@@ -1,5 +1,5 @@
 * TE and PD decode and the mode switches
-.subckt lna_switch vdd vss te pd hg pdi pdb ndet detb nbias nsink hgon hgoff
+.subckt lna_switch vdd vss te pd hg pdi pdb ndet detb nbias nsink hgon hgoff nstage
 
 * pd decode
 xmpa pdb pd vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1
@@ -27,4 +27,7 @@ xmnp detb pdi vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1
 * mirror inputs held off in power-down
 xmni nbias pdi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 xmns nsink pdi vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+
+* stage 2 mirror input held off in normal mode and power-down
+xmnh nstage hgoff vss vss sg13_lv_nmos w=2u l=0.13u ng=1
 .ends lna_switch

@@ -41,6 +41,7 @@ def figures(frequency, s, band_limits, sweep_limits, source):
 
     return {
         "s21_min_db": float(s21.min()),
+        "s21_ripple_db": float(s21.max() - s21.min()),
         "s11_max_db": float(s11.max()),
         "s22_max_db": float(s22.max()),
         "k_min": worst["k_min"],

@@ -13,7 +13,7 @@ SWEEP_STEP = 0.002
 TOP = "circuits/lna.spice"
 CORE = "circuits/lna_core.spice"
 # lna_coupling's bias and control nets, held at their DC level with no signal
-HELD_NETS = ("nbias", "pdb")
+HELD_NETS = ("nbias", "pdb", "hgoff")
 # short-circuit noise current of the core at these ports, the others held
 NOISE_PORTS = ("inv", "out")
 # block name in the deck for each inductor instance of the top level

@@ -44,8 +44,9 @@ def test_dip_inside_band(tmp_path, wrdata_writer, run_post, read_figures):
     write_sp(wrdata_writer, tmp_path / "sp.dat", FREQUENCY, s21_db, s11_db, s22_db)
 
     result = read_figures(run_post("sp_post.py"))
-    assert list(result) == ["s21_min_db", "s11_max_db", "s22_max_db", "k_min", "delta_max"]
+    assert list(result) == ["s21_min_db", "s21_ripple_db", "s11_max_db", "s22_max_db", "k_min", "delta_max"]
     assert result["s21_min_db"] == pytest.approx(9.7, abs=1e-6)
+    assert result["s21_ripple_db"] == pytest.approx(12.5 - 9.7, abs=1e-6)
     assert result["s11_max_db"] == pytest.approx(edge_value(FREQUENCY, s11_db, 3.1e9), abs=1e-6)
     assert result["s22_max_db"] == pytest.approx(edge_value(FREQUENCY, s22_db, 5e9), abs=1e-6)
 

@@ -1,0 +1,53 @@
+* high-gain path: input switch, second gain stage, buffer h
+.subckt lna_stage2 vss vddo vsso inv hgon nstage gin gate peak loh bgh out
+
+* input switch between two capacitors
+* the channel sits at vss, so the gate sees the whole supply in high-gain
+* mode. Off, the switch side of c1 still loads inv, and 12 um with 0.3 pF
+* costs 0.18 dB of normal-mode s21 at ss_hot_lowres.
+xc1 inv tap vss cap_rfcmim w=14u l=14u
+xrtap tap vss vss rhigh w=0.5u l=10u
+xrsg hgon switch_gate vss rhigh w=0.5u l=10u
+xmsw tap switch_gate pass vss sg13_lv_nmos w=12u l=0.13u ng=3
+xrpass pass vss vss rhigh w=0.5u l=10u
+xc2 gin pass vss cap_rfcmim w=22u l=22u
+
+* gain stage, 5.5 mA from the mirror (1:36)
+* c1, c2 and the gate form a series resonance with the gate inductor near
+* 10 GHz, which raises the gain towards the upper band edge
+xmn2 drain gate vsso vss sg13_lv_nmos w=72u l=0.13u ng=36
+xmn2d nstage nstage vsso vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrg2 nstage gate vss rhigh w=0.5u l=5u
+
+* load, shunt peaked by the inductor from peak to vddo
+* 0.6 V drops across it at tt, and more would take the stage out of
+* saturation at 1.08 V
+xrl drain peak vss rppd w=4u l=1.4u
+
+* feedback, 2 k
+xrfb drain feedback vss rppd w=1u l=8u
+xcfb feedback gin cap_cmim w=20u l=20u
+
+* buffer h gate, series peaked by the inductor from loh to bgh
+* the follower with its capacitive load shows a negative resistance to an
+* inductive gate source, so 110 ohm across the inductor holds k above 1
+* with 150 pH in each ground bond, where it fell below 0 undamped
+xcbh drain loh vss cap_rfcmim w=36u l=36u
+xrloh loh bgh vss rppd w=4u l=1.7u
+xrbgh hgon bgh vss rhigh w=0.5u l=18u
+
+* buffer h, bulk on vss, half the width of buffer n
+* its source junction and gate overlap load out in normal mode, 0.08 dB of
+* s21 at ss_hot_lowres against 0.18 dB at buffer n's width. An isolated well
+* would couple out to bgh through the accumulated gate and cost 0.18 dB more.
+xmfh vddo bgh out vss sg13_lv_nmos w=96u l=0.13u ng=24
+
+* wire loads
+xwtap tap vss cparasitic c=5f
+xwpass pass vss cparasitic c=5f
+xwgate gate vss cparasitic c=10f
+xwdrain drain vss cparasitic c=15f
+xwbgh bgh vss cparasitic c=10f
+xwnstage nstage vss cparasitic c=20f
+xwhgon hgon vss cparasitic c=10f
+.ends lna_stage2
