@@ -4,8 +4,9 @@ Design notes
 These notes keep the operating points, the level shift and the buffer-gate
 peaking that hold S21 at every corner, the gain budget by stage, the supply
 and ground, the headroom design, the extracted core against the schematic's
-wire loads, its gates and current density, the model, the runs outside CI
-and every design failure met so far, with its cause and fix.
+wire loads, its gates and current density, the model, the high-gain mode,
+the runs outside CI and every design failure met so far, with its cause and
+fix.
 Unless a paragraph says otherwise, figures come from
 ``signoff run signoff/lna.toml`` of this revision, in which lna_core is the
 extracted layout (capacitance only) and every other block is the schematic
@@ -1792,6 +1793,279 @@ signoff/lna.toml model --corner tt --samples 0`` on a patched copy with both
 blocks extracted, not kept) fitted a reference current of 41.9 uA against
 96.5 uA, a stack current of 2.86 mA against 5.93 mA and a model S21 of
 10.26 dB against 13.54 dB, 0.041 dB from the transistors' 10.30 dB.
+
+High-gain mode
+--------------
+
+In high-gain mode a second gain stage and a buffer of its own follow the
+inverter, and the chain runs from the inverter output through C1, the
+switch S_h and C2 to stage 2, then through Cbh and the series-peaking
+inductor Loh to buffer H, whose source is the shared output node. Buffer N
+and buffer H share the sink. The mode is chosen by bias, so no switch is in
+series with the normal-mode signal. Unless a paragraph says otherwise, the
+figures in this section are schematic runs of lna_stage2, lna_coupling,
+lna_bias, lna_switch and lna_ind with the core and the detector extracted,
+at tt.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Normal mode (HG low)
+     - High-gain mode (HG high)
+   * - hgon, S_h gate (through rhigh) and buffer H gate (through rhigh)
+     - VSS
+     - VDD
+   * - hgoff, far end of buffer N's gate resistor rbg
+     - VDD
+     - VSS
+   * - Stage 2 mirror output in lna_bias (PMOS in series, gate on hgoff)
+     - shut, input pulled to VSS
+     - on
+   * - Stage 2 current (``signoff sim signoff/lna.toml op``)
+     - 0
+     - 5.56 mA
+   * - Supply power, VDD and VDDO (op bench, hg = 1)
+     - 16.60 mW
+     - 23.18 mW
+
+PD high forces hgon low, so power-down holds the normal-mode bias with every
+mirror off.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Size
+     - Reason
+   * - C1, C2
+     - 0.29 pF, 0.73 pF (cap_rfcmim)
+     - with the gate and Lg2 (2.2 nH) a series resonance near 10 GHz
+   * - S_h
+     - 12 um, channel at VSS through rhigh
+     - the switch side of C1 is what normal mode sees
+   * - Stage 2
+     - 72 um, 5.56 mA, mirror 1:36
+     - 0.6 V across the 110 ohm load at tt, shunt peaked by Lp2 (1 nH)
+   * - Feedback
+     - 2 kohm behind 0.6 pF, drain to the gate inductor's input
+     - lowers the gain below the band more than at 10 GHz
+   * - Cbh, Loh
+     - 1.9 pF, 1.4 nH with 110 ohm across
+     - series peaking of buffer H's gate, damped for K
+   * - Buffer H
+     - 96 um, bulk on VSS
+     - normal-mode cost at out against high-gain gain and headroom
+
+Gain budget at 10.6 GHz
+~~~~~~~~~~~~~~~~~~~~~~~
+
+The budget is written at ss_hot, where the gain is lowest. A scratch copy of
+the sp deck driven from 2 V behind 50 ohm, with probes on every node of the
+high-gain path (ngspice on the tt and ss_hot headers of the signoff run
+folders, not kept), gives each stage's share at 10.6 GHz in dB:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Stage at 10.6 GHz
+     - tt
+     - ss_hot
+   * - Inverter output over the matched source voltage
+     - 7.52
+     - 5.34
+   * - C1 and S_h
+     - -4.50
+     - -8.97
+   * - C2 and Lg2 (series resonance)
+     - 4.78
+     - 8.74
+   * - Stage 2, gate to drain (gm 33.8 and 23.1 mS)
+     - 6.63
+     - 3.02
+   * - Cbh and Loh
+     - 3.66
+     - 4.11
+   * - Buffer H, out over its gate
+     - -6.13
+     - -7.73
+   * - Co, pad and detector tap
+     - -0.06
+     - -0.03
+   * - S21
+     - 11.90
+     - 4.48
+
+From tt to ss_hot the high-gain chain loses 7.4 dB at 10.6 GHz: 2.2 dB at
+the inverter output, 3.6 dB in the mirror-held stage 2 as its gm falls with
+the reference current, and 1.6 dB in buffer H, while the passive networks
+net to within 0.1 dB. In normal mode the shared chain loses 3.5 dB there
+(4.19 to 0.72 dB). S21 of 9 dB at ss_hot therefore needs 16.4 dB at
+10.6 GHz at tt, which is the design target. The first cut reaches 11.9 dB. The inverter output at 10.6 GHz is set by the input
+network above the Lg resonance, and buffer H loses 6.1 dB because it is half
+the width of buffer N (see "Normal-mode cost").
+
+Results at tt
+~~~~~~~~~~~~~
+
+Run: ``signoff sim signoff/lna.toml sp_hg noise_hg op sp noise --corner tt
+--samples 0 -j 2`` for the figures at tt and ``signoff sim signoff/lna.toml
+ground sp_hg --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0
+-j 2`` for the stability rows. The rows set hg = 1 with ``at``, and the
+stability rows hold at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Figure
+     - Status
+   * - hg_s21_typical, S21 over 3.1 to 10.6 GHz, tt
+     - at least 12 dB
+     - 11.15 dB
+     - missed
+   * - hg_ripple, tt
+     - at most 6 dB
+     - 3.87 dB
+     - met
+   * - hg_nf, 290 K, tt
+     - at most 5 dB
+     - 5.54 dB
+     - missed
+   * - hg_s11, tt
+     - at most -7 dB
+     - -3.72 dB
+     - missed
+   * - hg_power, VDD and VDDO, tt
+     - at most 25 mW
+     - 23.18 mW
+     - met
+   * - hg_k, 150 pH in each ground bond
+     - at least 1
+     - 1.31 (ff_cold)
+     - met
+   * - hg_delta, 150 pH in each ground bond
+     - at most 1
+     - 0.9989 (ff_cold)
+     - met
+   * - hg_k_ideal_ground
+     - at least 1
+     - 2.00 (ff_cold)
+     - met
+   * - hg_delta_ideal_ground
+     - at most 1
+     - 0.9989 (ff_cold)
+     - met
+
+S21 in high-gain mode is 12.9 dB at 3.1 GHz, 11.3 dB at 5 to 6 GHz, 15.0 dB
+at 9 GHz and 11.9 dB at 10.6 GHz, and falls to -1.2 dB at 12.5 GHz. The dip
+near 5.5 GHz is the inverter output: in high-gain mode it lies 3.6 dB below
+its normal-mode value there, because stage 2's input loads it and the off
+buffer N, now coupled to an output in antiphase with inv, pulls its gate
+network. The same loading raises the inverter's input resistance, so S11 is
+-6.3 dB at 5 GHz, against -10.9 dB at 5.1 GHz in normal mode (scratch
+sweep). S11 and the noise figure are worst at 10.6 GHz, above the Lg
+resonance, with -3.7 dB and 5.54 dB. The normal-mode chain has 4.9 dB of
+noise figure there in a scratch sweep. At the other corners the high-gain
+S21 over the band is 4.48 dB (ss_hot), 5.12 dB (ss_hot_lowres), 8.17 dB
+(ss_cold) and 13.12 dB (ff_cold). At ss_hot_lowres the sink leaves
+saturation in high-gain mode (sink margin of -2 mV, op bench with hg = 1),
+because buffer H's smaller width and its body effect hold out 0.11 V below
+its normal-mode voltage.
+
+Stability
+~~~~~~~~~
+
+Undamped, Loh and buffer H's input made the follower's negative input
+resistance visible at the output: with 150 pH in each ground bond, K was
+-52 at 12.6 GHz with \|delta\| above 1 and S22 above 0 dB (scratch sweep, tt).
+110 ohm across Loh raised K to 1.40, and the damped circuit meets every
+stability row. Stage 2's source is on VSSO with buffer H's sink. With the
+source on VSS, K was -0.13 undamped, so the damping, not the ground, is the
+fix.
+
+Normal-mode cost
+~~~~~~~~~~~~~~~~
+
+The high-gain parts cost normal-mode S21 0.32 dB at ss_hot_lowres (9.55 to
+9.23 dB, ``signoff sim signoff/lna.toml sp op --corner ss_hot_lowres
+--samples 0 -j 2``) and 0.24 dB at tt (12.69 to 12.45 dB). That is more than
+the 0.19 dB left of the 0.3 dB that the whole change may cost. The other
+normal-mode rows hold: S11 -7.67 dB at ss_hot (from -7.96 dB, ``signoff sim
+signoff/lna.toml sp --corner ss_hot --samples 0``), -8.46 dB at
+ss_hot_lowres and -9.97 dB at tt, noise figure 2.75 dB at tt, K 4.65, power 16.60 mW (startup bench) and model_s21
+0.196 dB (``signoff sim signoff/lna.toml model --corner tt --samples 0``).
+The model holds HG low but does not yet carry the off high-gain parts at inv
+and out, which is most of its error.
+
+Scratch sweeps at ss_hot_lowres (the sp deck with the sizes as parameters,
+not kept) split the cost. Each figure is the loss against the circuit with
+both parts reduced to a stub, 9.53 dB in these runs.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part in place, the other reduced to a stub
+     - Normal-mode S21 lost at ss_hot_lowres (dB)
+   * - S_h 12 um, C1 0.29 pF
+     - 0.185
+   * - S_h 6 um, C1 0.15 pF
+     - 0.115
+   * - Buffer H 188 um
+     - 0.18
+   * - Buffer H 96 um
+     - 0.08
+   * - Buffer H 60 um
+     - 0.044
+
+Every femtofarad at inv costs about 0.0125 dB at 5 GHz (hand estimate from
+the node's 500 fF, which the sweeps bear out), because the node's
+capacitance dominates its admittance there. The switch side of C1 holds
+about 10 fF that does not scale with the switch (C1's bottom plate, the
+bias resistor and the wire), so a switch small enough for the budget leaves
+stage 2 without drive. Buffer H's source junction and gate overlap load
+out, and its gate overlap reaches stage 2's load resistor through Cbh.
+With S_h 6 um and C1 0.15 pF, high-gain S21 fell to 6.7 dB and the noise
+figure rose to 7.4 dB, and buffer H at 60 um held out at 0.36 V in
+high-gain mode at tt, 0.07 V below this revision (scratch sweeps). No
+sizing of this topology that was tried gave a useful high-gain path within
+the budget.
+
+Attempts
+~~~~~~~~
+
+Before the three attempts, scratch sweeps compared stage 2's load (a
+resistor shunt peaked by Lp2, and an inductor alone, which gave 4 dB at
+3.1 GHz and 18 dB at 10.6 GHz), the gate resonance, the feedback, the
+series peaking of buffer H's gate and its damping, and stage 2's source on
+VSS or VSSO.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - High-gain S21, ripple, S11, NF (tt)
+     - Normal-mode S21 at ss_hot_lowres
+     - Run
+   * - 1. Buffer H 188 um, S_h 12 um
+     - 10.98 dB, 3.56 dB, -4.28 dB, NF not run (5.6 to 5.8 dB in scratch sweeps)
+     - 9.13 dB (0.42 dB lost)
+     - ``signoff sim signoff/lna.toml sp_hg --corner tt`` and ``... sp op --corner ss_hot_lowres``
+   * - 2. Buffer H 96 um, switch channel held at hgoff, which reverse-biases its junctions in normal mode
+     - 10.6 dB over 16 points (scratch sweep)
+     - 9.28 dB (scratch sweep), 0.01 dB better than at VSS, not kept
+     - scratch sweep
+   * - 3. Buffer H 96 um, channel at VSS (this revision)
+     - 11.15 dB, 3.87 dB, -3.72 dB, 5.54 dB
+     - 9.23 dB (0.32 dB lost)
+     - ``signoff sim signoff/lna.toml sp_hg noise_hg op sp noise --corner tt`` and ``... sp op --corner ss_hot_lowres``
+
+hg_s21_typical, hg_nf and hg_s11 stay open with the figures of attempt 3.
+The normal-mode budget, the inverter's loading in high-gain mode and the
+input network above 8.4 GHz decide them, and the next step is a choice
+among a larger normal-mode budget, a high-gain tap that leaves less
+capacitance at inv, and the input network's own work at 10.6 GHz.
 
 Runs outside CI
 ---------------
