@@ -14,26 +14,27 @@ def shunt(p, node, omega):
 
 
 def lg_resonance(l_g, c_gate):
-    """Series resonance of Lg with the gate capacitance behind it."""
+    """Series resonance of Lg with the gate capacitance behind it, 1/(2 pi sqrt(L C))."""
     return 1 / (2 * math.pi * math.sqrt(l_g * c_gate))
 
 
-def lg_boost(frequency, l_g, r_g, z_coupling, y_gate):
-    """NMOS gate voltage over the voltage at the PMOS gate.
+def lg_branch(z_lg_pad, y_lgm, z_lg, y_lgo, z_coupling, y_gate):
+    """NMOS gate voltage over the pad voltage, and the branch's admittance at the pad.
 
-    Lg with its loss, Cc and the gate form one series circuit. For a lossless
-    gate capacitance C behind Cc this is k/(1 - (f/f0)^2 + j (f/f0)/Q), k being
-    the Cc divider; the miller term makes the gate admittance complex, so the
-    divider is kept whole.
+    The branch is a ladder from the pad: xlgpad with the off bypass across it,
+    the shunt at lgm, xlg, the shunt at lgo, Cc and the gate. With no shunts
+    and no bypass it is one series circuit, and a lossless gate capacitance C
+    behind Cc sees k/(1 - (f/f0)^2 + j (f/f0)/Q), k being the Cc divider and
+    f0 that of both parts of Lg. The miller term makes the gate admittance
+    complex, so the ladder is kept whole.
     """
-    omega = 2 * math.pi * frequency
     z_gate = 1 / y_gate
-    return z_gate / (r_g + 1j * omega * l_g + z_coupling + z_gate)
-
-
-def lg_branch_admittance(frequency, l_g, r_g, z_coupling, y_gate):
-    omega = 2 * math.pi * frequency
-    return 1 / (r_g + 1j * omega * l_g + z_coupling + 1 / y_gate)
+    to_gate = z_gate / (z_coupling + z_gate)
+    y_lgo_total = y_lgo + 1 / (z_coupling + z_gate)
+    to_lgo = 1 / (1 + z_lg * y_lgo_total)
+    y_lgm_total = y_lgm + y_lgo_total * to_lgo
+    to_lgm = 1 / (1 + z_lg_pad * y_lgm_total)
+    return to_lgm * to_lgo * to_gate, y_lgm_total * to_lgm
 
 
 def supply_admittance(p, pin, omega):
@@ -64,10 +65,23 @@ def follower_gain(gm_f, c_sg_f, g_out, c_out, y_load, omega, y_drain=0.0, c_gd_f
     return output, vddo
 
 
-def peaking_impedance(l_o, r_o, g_damping, c_damping, omega):
-    """Lo with its loss, in parallel with its damping resistor."""
-    z_inductor = r_o + 1j * omega * l_o
-    return z_inductor / (1 + z_inductor * (g_damping + 1j * omega * c_damping))
+def bridged_inductor(l, r, g_across, c_across, omega):
+    """An inductor with its loss, bridged by g + j omega c: z/(1 + z y).
+
+    Lo with its damping resistor, and xlgpad with the off bypass switch.
+    """
+    z_inductor = r + 1j * omega * l
+    return z_inductor / (1 + z_inductor * (g_across + 1j * omega * c_across))
+
+
+def input_admittance(p, gain, bounce, omega):
+    """PMOS gate node: its shunt, cgs with the VDD bounce, and Rf with cgd times (1 - A)."""
+    return (
+        shunt(p, "in", omega)
+        + 1j * omega * (p["c_in"] - p["c_gd_p"] - p["c_gs_p"])
+        + 1j * omega * p["c_gs_p"] * (1 - bounce)
+        + (1 / p["rf"] + 1j * omega * p["c_gd_p"]) * (1 - gain)
+    )
 
 
 def gate_path(z_cb, y_loi, z_peaking, y_gate):
@@ -115,7 +129,7 @@ def solve(p, frequency=4e9):
     omega = 2 * math.pi * frequency
 
     # output side: rfout node, co, follower
-    y_rfout = 1 / Z0 + shunt(p, "rfout", omega) + 1j * omega * (p["c_pad_out"] + p["c_det"]) + p["g_det"]
+    y_rfout = 1 / Z0 + shunt(p, "rfout", omega)
     z_co = series_rc(p["r_co"], p["c_co"], omega)
     y_load = shunt(p, "out", omega) + 1 / (z_co + 1 / y_rfout)
     y_sink_gate = sink_gate_admittance(p, omega)
@@ -134,54 +148,48 @@ def solve(p, frequency=4e9):
         + 1j * omega * p["c_gd_f"] * (1 - output_bounce)
     )
     z_cb = series_rc(p["r_cb"], p["c_cb"], omega)
-    z_peaking = peaking_impedance(p["l_o"], p["r_o"], p["g_rlo"], p["c_rlo"], omega)
+    z_peaking = bridged_inductor(p["l_o"], p["r_o"], p["g_rlo"], p["c_rlo"], omega)
     gate_divider, y_gate_path = gate_path(z_cb, shunt(p, "loi", omega), z_peaking, y_bg)
 
     # inverter, with the miller share of cgd at the nmos gate
     y_output = p["g_inv"] + 1 / p["rf"] + 1j * omega * p["c_inv"] + shunt(p, "inv", omega) + y_gate_path
-    z_cc = series_rc(p["r_cc"], p["c_cc"], omega)
     y_supply = supply_admittance(p, "vdd", omega)
     y_ds_p = p["g_ds_p"] + 1j * omega * p["c_ds_p"]
+
+    # both gates from the pad: cin to the pmos gate, the lg branch to the nmos gate
+    z_cin = series_rc(p["r_cin"], p["c_cin"], omega)
+    z_cc = series_rc(p["r_cc"], p["c_cc"], omega)
+    z_lg_pad = bridged_inductor(p["l_g_pad"], p["r_g_pad"], p["g_bypass"], p["c_bypass"], omega)
+    branch = (z_lg_pad, shunt(p, "lgm", omega), p["r_g"] + 1j * omega * p["l_g"], shunt(p, "lgo", omega), z_cc)
     gain = -(p["gm_n"] + p["gm_p"]) / y_output
     boost = 1.0
     for _ in range(MILLER_ITERATIONS):
         bounce = supply_bounce(p["gm_p"], y_ds_p, gain, y_supply)
         y_gate = gate_admittance(p, gain / boost, omega)
-        boost = lg_boost(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
+        pad_to_gate, y_lg_branch = lg_branch(*branch, y_gate)
+        y_in = input_admittance(p, gain, bounce, omega)
+        in_per_rfin = 1 / (1 + z_cin * y_in)
+        # the boost stays NMOS gate over PMOS gate, the input of the inverter gain
+        boost = pad_to_gate / in_per_rfin
         gain = inverter_gain(
             p["gm_p"], p["gm_n"], boost, bounce, p["rf"], p["c_dg_p"], p["c_dg_n"], y_output, omega, y_ds_p
         )
     c_gate = (y_gate / (1j * omega)).real
-    f0 = lg_resonance(p["l_g"], p["c_cc"] * c_gate / (p["c_cc"] + c_gate))
+    f0 = lg_resonance(p["l_g_pad"] + p["l_g"], p["c_cc"] * c_gate / (p["c_cc"] + c_gate))
 
-    # input node: pmos gate, rf with the miller gain, the lg branch
-    y_lg_branch = lg_branch_admittance(frequency, p["l_g"], p["r_g"], z_cc, y_gate)
-    y_in = (
-        shunt(p, "in", omega)
-        + 1j * omega * (p["c_in"] - p["c_gd_p"] - p["c_gs_p"])
-        + 1j * omega * p["c_gs_p"] * (1 - bounce)
-        + (1 / p["rf"] + 1j * omega * p["c_gd_p"]) * (1 - gain)
-        + y_lg_branch
-    )
-
-    # input network: pad, cin
-    z_in = 1 / y_in
-    z_cin = series_rc(p["r_cin"], p["c_cin"], omega)
-    y_rfin = shunt(p, "rfin", omega) + 1j * omega * p["c_pad_in"] + 1 / (z_cin + z_in)
+    # pad: its shunt, cin into the pmos gate, the lg branch
+    y_rfin = shunt(p, "rfin", omega) + y_in * in_per_rfin + y_lg_branch
     z_rfin = 1 / y_rfin
     s11 = (z_rfin - Z0) / (z_rfin + Z0)
     rfin_per_source = z_rfin / (z_rfin + Z0)
-    in_per_rfin = z_in / (z_cin + z_in)
 
     s21 = 2 * rfin_per_source * in_per_rfin * gain * gate_divider * a_follower * out_to_rfout
     nodes = {
-        "y_in": y_in, "y_output": y_output, "y_load": y_load, "y_rfout": y_rfout,
+        "y_in": y_in, "y_rfin": y_rfin, "y_output": y_output, "y_load": y_load, "y_rfout": y_rfout,
         "z_cin": z_cin, "z_co": z_co, "y_gate": y_gate, "in_per_source": rfin_per_source * in_per_rfin,
-        "z_cb": z_cb, "z_peaking": z_peaking, "y_bg": y_bg,
+        "z_cb": z_cb, "z_peaking": z_peaking, "y_bg": y_bg, "z_lg_pad": z_lg_pad, "y_lg_branch": y_lg_branch,
+        "bounce": bounce, "output_bounce": output_bounce * gate_divider * gain,
     }
-    nodes["bounce"] = bounce
-    nodes["output_bounce"] = output_bounce * gate_divider * gain
-    nodes["y_lg_branch"] = y_lg_branch
     return Response(s21, s11, gain, boost, a_follower, gate_divider, f0, nodes)
 
 

@@ -1,7 +1,7 @@
 import numpy as np
 
 from lna_model import ModelError, spice
-from lna_model.netlist import device_on, instance, ports
+from lna_model.netlist import device_on, instance, instances, ports
 
 FREQUENCY = 4e9
 LOW_FREQUENCY = 100e6
@@ -12,12 +12,12 @@ SWEEP_SPAN = 0.3
 SWEEP_STEP = 0.002
 TOP = "circuits/lna.spice"
 CORE = "circuits/lna_core.spice"
-# lna_coupling's bias and control nets, held at their DC level with no signal
-HELD_NETS = ("nbias", "pdb")
 # short-circuit noise current of the core at these ports, the others held
 NOISE_PORTS = ("inv", "out")
-# block name in the deck for each inductor instance of the top level
-INDUCTORS = {"xlg": "lg", "xlo": "lo"}
+# block name in the deck for each inductor instance that the equations name
+INDUCTORS = {"xlgpad": "lgpad", "xlg": "lg", "xlo": "lo"}
+# bias and control blocks, whose nets carry DC levels and no signal
+BIAS = ("xbias", "xswitch")
 
 # top-level pins by role
 # a pin that is no supply, ground, rf port or meter pin is a control input,
@@ -43,16 +43,52 @@ def nets(name):
     return tuple(net for net in instance(TOP, name)[0] if not ground(net))
 
 
-def coupling_ports():
-    return tuple(net for net in nets("xcoupling") if net not in HELD_NETS)
+def held_nets():
+    """Nets held at their DC level with no signal: those of the bias and control blocks and the control and meter pins."""
+    found = [net for name in BIAS for net in nets(name)]
+    found += [pin for pin in ports(TOP, "lna") if pin not in RF_PORTS and not ground(pin)]
+    return tuple(net for net in dict.fromkeys(found) if net not in supplies())
+
+
+def signal_nodes():
+    """Nets the equations can read: those of the core and its inductors, the RF ports and the supplies, less the held nets."""
+    found = [*RF_PORTS, *supplies(), *nets("xcore")]
+    found += [net for name in INDUCTORS for net in nets(name)]
+    held = held_nets()
+    return tuple(net for net in dict.fromkeys(found) if net not in held)
+
+
+def networks():
+    """Every other top-level instance, as passive networks on the signal nodes.
+
+    Instances that share a net which is neither a signal node nor held form one
+    network, whose block run leaves that net free. Returns each network's
+    block name with its instances and its ports, the signal nodes it touches.
+    """
+    order = instances(TOP, "lna")
+    own = {"xcore", *INDUCTORS, *BIAS}
+    signal = signal_nodes()
+    fixed = set(signal) | set(held_nets())
+    groups = []
+    for name in order:
+        if name in own:
+            continue
+        names, free = {name}, set(nets(name)) - fixed
+        for other in [group for group in groups if group[1] & free]:
+            groups.remove(other)
+            names, free = names | other[0], free | other[1]
+        groups.append((names, free))
+    found = {}
+    for names, _ in groups:
+        names = tuple(sorted(names, key=order.index))
+        touched = dict.fromkeys(net for name in names for net in nets(name))
+        found[names[0].removeprefix("x")] = (names, tuple(net for net in touched if net in signal))
+    return dict(sorted(found.items(), key=lambda item: order.index(item[1][0][0])))
 
 
 def probed_nodes():
-    """Every net that a block run holds at its operating point."""
-    found = []
-    for name in ("xcore", "xcoupling", "xdetector", *INDUCTORS):
-        found += [net for net in nets(name) if net not in found]
-    return tuple(found)
+    """Every top-level net that a block run holds at its operating point."""
+    return tuple(dict.fromkeys(net for name in instances(TOP, "lna") for net in nets(name)))
 
 
 def block(prefix, name, label=None):
@@ -170,8 +206,20 @@ def admittance_prints(prefix, ports, driven, points):
     return lines
 
 
+def network_deck(prefix, names, v):
+    """One network's instances on nets of their own: signal nodes driven, held nets at their DC level, the rest free."""
+    signal, levels = signal_nodes(), held_nets()
+    deck = f"\n* {', '.join(names)}\n" + "".join(block(prefix, name) for name in names)
+    for node in dict.fromkeys(net for name in names for net in nets(name)):
+        if node in signal:
+            deck += held(prefix, node, v[node], True) + "\n"
+        elif node in levels:
+            deck += held(prefix, node, v[node]) + "\n"
+    return deck
+
+
 def admittances(paths, folder, op, temp, tag):
-    """Port admittances of the core, coupling network, inductors, pads and detector input, the core's noise currents and its branch currents."""
+    """Port admittances of the core, the inductors and every network, the core's noise currents and its branch currents."""
     header_path, netlist_path = paths
     v = {node: op[f"v_{node}"] for node in probed_nodes()}
     points = (0, SWEEP_POINTS - 1)
@@ -187,27 +235,16 @@ def admittances(paths, folder, op, temp, tag):
         else:
             deck += held("c", node, v[node], True) + "\n"
 
-    # coupling network
-    deck += "\n* coupling\n" + block("p", "xcoupling")
-    for node in nets("xcoupling"):
-        deck += held("p", node, v[node], node not in HELD_NETS) + "\n"
-
     # inductors, each with its own instance parameters
     for name, prefix in INDUCTORS.items():
         deck += f"\n* {name}\n" + block(prefix, name)
         for node in nets(name):
             deck += held(prefix, node, v[node], True) + "\n"
 
-    # pads, from the top level
-    deck += "\n* pads\n"
-    for pad, node in (("xpadin", "rfin"), ("xpadout", "rfout")):
-        _, model, parameters = instance(TOP, pad)
-        deck += f"{pad} q_{node} 0 {model} {parameters}\n" + held("q", node, 0.0, True) + "\n"
-
-    # detector input in normal mode
-    deck += "\n* detector\n" + block("d", "xdetector")
-    for node in nets("xdetector"):
-        deck += held("d", node, v[node], node == "rfout") + "\n"
+    # every other instance, as networks
+    found = networks()
+    for prefix, (names, _) in found.items():
+        deck += network_deck(prefix, names, v)
 
     # device probes at the core's node voltages, for the branch currents
     deck += "\n* device probes\n"
@@ -224,20 +261,20 @@ def admittances(paths, folder, op, temp, tag):
         for quantity in ("gm", "gds", "ids"):
             control.append(f"let m_{probe}_{quantity} = @n.x{probe}.n{instance(CORE, device)[1]}[{quantity}]")
             control.append(f'print m_{probe}_{quantity}')
-    groups = {"c": nets("xcore"), "p": coupling_ports(), "d": ("rfout",)}
+    groups = {"c": nets("xcore")}
     groups.update({prefix: nets(name) for name, prefix in INDUCTORS.items()})
+    groups.update({prefix: ports for prefix, (_, ports) in found.items()})
     expect = [f"{probe}_ids" for probe in probes] + [f"noise_{node}" for node in NOISE_PORTS]
+
+    # one sweep per port index, every block driven at its own port of that index
     for index in range(max(len(group) for group in groups.values())):
         driven = {prefix: group[index] for prefix, group in groups.items() if index < len(group)}
-        if index < 2:
-            driven.update({"q": ("rfin", "rfout")[index]})
         for prefix, port in driven.items():
             control.append(f"alter @v{prefix}_{port}[acmag] = 1")
         control.append(f"ac lin {SWEEP_POINTS} {LOW_FREQUENCY:g} {FREQUENCY:g}")
         for prefix, port in driven.items():
-            group = groups.get(prefix, (port,))
-            control += admittance_prints(prefix, group, port, points)
-            expect += [f"{prefix}_{row}_{port}_{index}_{part}" for row in group for index in range(len(points)) for part in ("re", "im")]
+            control += admittance_prints(prefix, groups[prefix], port, points)
+            expect += [f"{prefix}_{row}_{port}_{index}_{part}" for row in groups[prefix] for index in range(len(points)) for part in ("re", "im")]
             control.append(f"alter @v{prefix}_{port}[acmag] = 0")
     for node in NOISE_PORTS:
         control.append(f"noise v(c_{node}_noise) vc_in lin 1 {FREQUENCY:g} {FREQUENCY:g}")

@@ -24,6 +24,23 @@ def instance(schematic, name):
     return positional[:-1], positional[-1], " ".join(parameters)
 
 
+def instances(schematic, cell):
+    """Names of the instances in a subcircuit, in the order of the file."""
+    path, fields = lines(schematic)
+    inside, found = False, []
+    for line in fields:
+        head = line[0].lower() if line else ""
+        if head == ".subckt":
+            inside = len(line) > 1 and line[1] == cell
+        elif head == ".ends":
+            inside = False
+        elif inside and head[:1] == "x":
+            found.append(line[0])
+    if not found:
+        raise ModelError(f"{path}: no instances in {cell}")
+    return found
+
+
 def ports(schematic, cell):
     """Ports of a subcircuit, in the order of its .subckt line."""
     path, fields = lines(schematic)

@@ -25,62 +25,68 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     """Noise figure in dB from the resistors, the inverter's channel noise and the buffer.
 
     Noise injected at the inverter output returns to the NMOS gate through cgd,
-    so the input, the NMOS gate and the inverter output are solved as three
-    nodes for each source in turn, and each output power is set against that of
-    the 50 ohm source at 290 K. Every resistor and loss of the signal path up
-    to the follower gate counts, each as 4kT times its real part: Rf, the loss
-    of Cin and the shunt at rfin, Lg's and Cc's loss, the shunts at the input
-    (the level shift) and the NMOS gate (its bias resistor), and Cb's loss,
-    Lo's loss with its damping resistor and the shunt at loi. The shunt at the
-    follower gate (its bias resistor), everything after the follower but its
-    own noise, the pads, which are lossless here, and the bias block add no
+    so the pad, the PMOS gate, lgm, lgo, the NMOS gate and the inverter output
+    are solved as six nodes for each source in turn, and each output power is
+    set against that of the 50 ohm source at 290 K. Every loss of the signal
+    path up to the follower gate counts. A branch of admittance y between two
+    nodes adds 4kT Re(y) across them and a shunt g adds 4kT g into its node:
+    Rf, Cin, both parts of Lg with the off bypass, Cc, the shunts at the pad,
+    the PMOS gate (the level shift), lgm (the 8 k to VSS), lgo and the NMOS
+    gate (its bias resistor), and Cb, Lo with its damping resistor and the
+    shunt at loi. The shunt at the follower gate (its bias resistor),
+    everything after the follower but its own noise and the bias block add no
     noise.
     """
     omega = 2 * math.pi * frequency
     kt4 = 4 * BOLTZMANN * (p["temp"] + 273.15)
     bounce = response.nodes["bounce"]
     y_ds_p = p["g_ds_p"] + 1j * omega * p["c_ds_p"]
+    y_cin = 1 / series_rc(p["r_cin"], p["c_cin"], omega)
+    y_lg_pad = 1 / response.nodes["z_lg_pad"]
+    y_lg = 1 / (p["r_g"] + 1j * omega * p["l_g"])
+    y_cc = 1 / series_rc(p["r_cc"], p["c_cc"], omega)
 
-    # source seen from the input node, as a norton current
-    y_pad = shunt(p, "rfin", omega) + 1j * omega * p["c_pad_in"]
-    z_parallel = 1 / (1 / Z0 + y_pad)
-    z_source = series_rc(p["r_cin"], p["c_cin"], omega) + z_parallel
-    source_current = (z_parallel / Z0) / z_source
-
-    # kcl at the input, the nmos gate and the inverter output
-    y_lg = 1 / (p["r_g"] + 1j * omega * p["l_g"] + series_rc(p["r_cc"], p["c_cc"], omega))
-    y_feedback = 1 / p["rf"] + 1j * omega * p["c_gd_p"]
-    y_forward = 1 / p["rf"] + 1j * omega * p["c_dg_p"]
-    y_cgd_n = 1j * omega * p["c_gd_n"]
-    input_self = (
-        1 / z_source + shunt(p, "in", omega) + 1j * omega * (p["c_in"] - p["c_gs_p"])
-        + 1j * omega * p["c_gs_p"] * (1 - bounce) + 1 / p["rf"] + y_lg
+    # stamps of the six nodes
+    rfin, pmos_gate, lgm, lgo, nmos_gate, output_node = range(6)
+    nodes = np.zeros((6, 6), dtype=complex)
+    for a, b, y in ((rfin, pmos_gate, y_cin), (rfin, lgm, y_lg_pad), (lgm, lgo, y_lg), (lgo, nmos_gate, y_cc)):
+        nodes[[a, b], [a, b]] += y
+        nodes[[a, b], [b, a]] -= y
+    nodes[rfin, rfin] += 1 / Z0 + shunt(p, "rfin", omega)
+    nodes[lgm, lgm] += shunt(p, "lgm", omega)
+    nodes[lgo, lgo] += shunt(p, "lgo", omega)
+    nodes[pmos_gate, pmos_gate] += (
+        shunt(p, "in", omega) + 1j * omega * (p["c_in"] - p["c_gs_p"]) + 1j * omega * p["c_gs_p"] * (1 - bounce) + 1 / p["rf"]
     )
-    gate_self = y_lg + 1j * omega * p["c_ng"] + shunt(p, "ng", omega)
-    output_self = response.nodes["y_output"]
-    nodes = np.array([
-        [input_self, -y_lg, -y_feedback],
-        [-y_lg, gate_self, -y_cgd_n],
-        [p["gm_p"] - (p["gm_p"] + y_ds_p) * bounce - y_forward, p["gm_n"] - 1j * omega * p["c_dg_n"], output_self],
-    ])
+    nodes[pmos_gate, output_node] = -(1 / p["rf"] + 1j * omega * p["c_gd_p"])
+    nodes[nmos_gate, nmos_gate] += 1j * omega * p["c_ng"] + shunt(p, "ng", omega)
+    nodes[nmos_gate, output_node] = -1j * omega * p["c_gd_n"]
+    nodes[output_node, pmos_gate] = p["gm_p"] - (p["gm_p"] + y_ds_p) * bounce - (1 / p["rf"] + 1j * omega * p["c_dg_p"])
+    nodes[output_node, nmos_gate] = p["gm_n"] - 1j * omega * p["c_dg_n"]
+    nodes[output_node, output_node] = response.nodes["y_output"]
 
-    def output(into_input, into_gate, into_output):
-        return np.linalg.solve(nodes, np.array([into_input, into_gate, into_output]))[2]
+    def output(*currents):
+        """Inverter output for currents (node, amplitude) injected into the nodes."""
+        vector = np.zeros(6, dtype=complex)
+        for node, current in currents:
+            vector[node] += current
+        return np.linalg.solve(nodes, vector)[output_node]
 
-    signal = abs(output(source_current, 0, 0)) ** 2 * 4 * BOLTZMANN * REFERENCE * Z0
-    feedback = abs(output(1, 0, -1)) ** 2 * kt4 / p["rf"]
-    channel = abs(output(0, 0, 1)) ** 2 * p["i2_inverter"]
-    gate_loss = abs(output(-y_lg, y_lg, 0)) ** 2 * kt4 * (p["r_g"] + p["r_cc"])
+    def across(a, b, y):
+        return abs(output((a, 1), (b, -1))) ** 2 * kt4 * y.real
 
-    # cin's loss and the shunt at rfin, then the shunts at the input and the nmos gate
-    source_side = (
-        abs(output(1 / z_source, 0, 0)) ** 2 * kt4 * p["r_cin"]
-        + abs(output(z_parallel / z_source, 0, 0)) ** 2 * kt4 * p["g_rfin_shunt"]
+    def into(node, g):
+        return abs(output((node, 1))) ** 2 * kt4 * g
+
+    signal = abs(output((rfin, 1))) ** 2 * 4 * BOLTZMANN * REFERENCE / Z0
+    feedback = abs(output((pmos_gate, 1), (output_node, -1))) ** 2 * kt4 / p["rf"]
+    channel = abs(output((output_node, 1))) ** 2 * p["i2_inverter"]
+    source_side = across(rfin, pmos_gate, y_cin) + into(rfin, p["g_rfin_shunt"])
+    lg_branch = (
+        across(rfin, lgm, y_lg_pad) + into(lgm, p["g_lgm_shunt"]) + across(lgm, lgo, y_lg)
+        + into(lgo, p["g_lgo_shunt"]) + across(lgo, nmos_gate, y_cc)
     )
-    shunts = (
-        abs(output(1, 0, 0)) ** 2 * kt4 * p["g_in_shunt"]
-        + abs(output(0, 1, 0)) ** 2 * kt4 * p["g_ng_shunt"]
-    )
+    shunts = into(pmos_gate, p["g_in_shunt"]) + into(nmos_gate, p["g_ng_shunt"])
 
     # gate path, with the output held and then free, referred back to the inverter output
     path = (response.nodes["z_cb"], shunt(p, "loi", omega), response.nodes["z_peaking"], response.nodes["y_bg"])
@@ -91,7 +97,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
         ({"into_loi": 1}, kt4 * p["g_loi_shunt"]),
     ):
         into_output, at_gate = gate_path_sources(*path, **source)
-        gate_path += abs(output(0, 0, into_output) + at_gate / response.gate_divider) ** 2 * density
+        gate_path += abs(output((output_node, into_output)) + at_gate / response.gate_divider) ** 2 * density
 
     # buffer noise at the output, referred back to the inverter output
     y_out_node = p["g_out"] + 1j * omega * p["c_out"] + response.nodes["y_load"]
@@ -99,7 +105,7 @@ def noise_figure(p, response, frequency=4e9, breakdown=None):
     buffer = p["i2_buffer"] / abs(y_out_node) ** 2 / to_inverter
 
     sources = {
-        "feedback": feedback, "channel": channel, "gate_loss": gate_loss, "source_side": source_side,
+        "feedback": feedback, "channel": channel, "lg_branch": lg_branch, "source_side": source_side,
         "shunts": shunts, "gate_path": gate_path, "buffer": buffer,
     }
     factor = 1 + sum(sources.values()) / signal

@@ -10,15 +10,22 @@ CHARGE = 1.602176634e-19
 # below this a node pair of a block run has no element between them
 MIN_ADMITTANCE = 1e-9
 
-# lna_coupling: series elements with the nodes they join, and the nodes whose
-# shunts the equations read; a shunt is fitted at every port it has
+# elements of the networks between the nodes they join, as the equations
+# place them; a shunt is fitted at every signal node
 SERIES = {"cin": ("rfin", "in"), "cc": ("lgo", "ng"), "cb": ("inv", "loi"), "co": ("out", "rfout")}
-MODEL_NODES = ("rfin", "in", "ng", "inv", "loi", "bg", "out", "rfout", "vdd", "vddo")
 DAMPING = ("loi", "bg")
-# the well junction from the follower's output to its own supply
+# the off bypass switch, across xlgpad
+BYPASS = ("rfin", "lgm")
+# the elements from the output to VDDO, the isolated well's junctions among them
 ISOLATION = ("out", "vddo")
-# inductor instances of the top level and the suffix of their parameters
-INDUCTORS = {"xlg": "g", "xlo": "o"}
+MODEL_NODES = ("rfin", "in", "lgm", "lgo", "ng", "inv", "loi", "bg", "out", "rfout", "vdd", "vddo")
+# an element between two nodes that the equations do not join is kept as a
+# shunt at both ends, and a larger one than this stops the fit; 10 uS (0.4 fF
+# at 4 GHz) at inv and out together moves the model's S21 by 0.005 dB at tt
+UNJOINED_LIMIT = 1e-5
+# inductor instances of the top level, the suffix of their parameters and the
+# nodes the equations place them between
+INDUCTORS = {"xlgpad": ("g_pad", ("rfin", "lgm")), "xlg": ("g", ("lgm", "lgo")), "xlo": ("o", ("loi", "bg"))}
 
 # name: (unit, block run that gives it)
 PARAMETERS = {
@@ -51,18 +58,6 @@ PARAMETERS = {
     "c_gd_sink": ("F", "core, Y(nsink, out) at 4 GHz"),
     "g_nsink": ("S", "core, Y(nsink, nsink) at 100 MHz"),
     "c_nsink": ("F", "core, Y(nsink, nsink) at 4 GHz"),
-    "l_g": ("H", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
-    "r_g": ("ohm", "xlg, lna_ind at its own l, Y(in, lgo) at 4 GHz"),
-    "l_o": ("H", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
-    "r_o": ("ohm", "xlo, lna_ind at its own l, Y(loi, bg) at 4 GHz"),
-    "g_rlo": ("S", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
-    "c_rlo": ("F", "lna_coupling, damping across Lo, Y(loi, bg) at 4 GHz"),
-    "g_iso": ("S", "lna_coupling, isolated well junction, Y(out, vddo) at 4 GHz"),
-    "c_iso": ("F", "lna_coupling, isolated well junction, Y(out, vddo) at 4 GHz"),
-    "c_pad_in": ("F", "pad at RFIN, 4 GHz"),
-    "c_pad_out": ("F", "pad at RFOUT, 4 GHz"),
-    "g_det": ("S", "lna_detector at RFOUT in normal mode, 4 GHz"),
-    "c_det": ("F", "lna_detector at RFOUT in normal mode, 4 GHz"),
     "i2_inverter": ("A2/Hz", "core, noise current into inv at 4 GHz, less that of rf"),
     "i2_buffer": ("A2/Hz", "core, noise current into out at 4 GHz"),
     "n_squarer": ("", "whole circuit in test mode, squarer Id over gm Ut"),
@@ -71,20 +66,43 @@ PARAMETERS = {
     "i_stack": ("A", "inverter NMOS probe, drain current"),
     "i_follower": ("A", "follower probe, drain current"),
 }
-for series, (a, b) in SERIES.items():
-    PARAMETERS[f"c_{series}"] = ("F", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
-    PARAMETERS[f"r_{series}"] = ("ohm", f"lna_coupling, series element {series}, Y({a}, {b}) at 4 GHz")
+for name, (suffix, (a, b)) in INDUCTORS.items():
+    PARAMETERS[f"l_{suffix}"] = ("H", f"{name}, lna_ind at its own l, Y({a}, {b}) at 4 GHz")
+    PARAMETERS[f"r_{suffix}"] = ("ohm", f"{name}, lna_ind at its own l, Y({a}, {b}) at 4 GHz")
+
+
+def touching(groups, *nodes):
+    """Instances of the networks that have every one of the nodes as a port."""
+    found = [name for names, ports in groups.values() if set(nodes) <= set(ports) for name in names]
+    return ", ".join(found) or "no network"
 
 
 def table():
-    """Every parameter by name, with the shunts of lna_coupling's ports and a bond wire for each supply pin."""
+    """Every parameter by name, with the networks' elements, a shunt at each signal node and a bond wire for each supply pin."""
     rows = dict(PARAMETERS)
+    groups = blocks.networks()
+    for series, (a, b) in SERIES.items():
+        run = f"{touching(groups, a, b)}, series element {series}, Y({a}, {b}) at 4 GHz"
+        rows[f"c_{series}"] = ("F", run)
+        rows[f"r_{series}"] = ("ohm", run)
+    for name, what, (a, b) in (
+        ("rlo", "damping across Lo", DAMPING),
+        ("bypass", "bypass switch off across xlgpad", BYPASS),
+        ("iso", "elements from the output to VDDO", ISOLATION),
+    ):
+        run = f"{touching(groups, a, b)}, {what}, Y({a}, {b}) at 4 GHz"
+        rows[f"g_{name}"] = ("S", run)
+        rows[f"c_{name}"] = ("F", run)
     for pin in blocks.supplies():
         rows[f"l_bond_{pin}"] = ("H", f"bench supply, the bond wire that feeds {pin.upper()}")
         rows[f"r_bond_{pin}"] = ("ohm", f"bench supply, the pad resistance in series with {pin.upper()}'s bond wire")
-    for node in blocks.coupling_ports():
-        rows[f"g_{node}_shunt"] = ("S", f"lna_coupling, shunt at {node} at 4 GHz, elements to the supplies included")
-        rows[f"c_{node}_shunt"] = ("F", f"lna_coupling, shunt at {node} at 4 GHz, elements to the supplies included")
+    for node in blocks.signal_nodes():
+        if node in blocks.supplies():
+            run = f"{touching(groups, node)}, shunt at {node} at 4 GHz, its elements to ground"
+        else:
+            run = f"{touching(groups, node)}, shunt at {node} at 4 GHz, elements to the supplies included"
+        rows[f"g_{node}_shunt"] = ("S", run)
+        rows[f"c_{node}_shunt"] = ("F", run)
     return rows
 
 
@@ -113,8 +131,17 @@ def fit(whole, figures, vdd, temp):
     def core(row, column, point):
         return y("c", row, column, point)
 
-    def coupling(row, column):
-        return y("p", row, column, 1)
+    groups = blocks.networks()
+
+    def network(row, column):
+        """Y(row, column) of every network that has both nodes as ports, summed at 4 GHz."""
+        return sum(y(prefix, row, column, 1) for prefix, (_, ports) in groups.items() if {row, column} <= set(ports))
+
+    def joined(a, b, what):
+        admittance = -network(a, b)
+        if not abs(admittance) > MIN_ADMITTANCE:
+            raise ModelError(f"block runs: {what} reads {abs(admittance):.3g} S between {a} and {b}, no element")
+        return admittance
 
     kt4 = 4 * BOLTZMANN * (temp + 273.15)
     p = {"temp": temp, "vdd": vdd}
@@ -151,47 +178,60 @@ def fit(whole, figures, vdd, temp):
     p["g_nsink"] = core("nsink", "nsink", 0).real
     p["c_nsink"] = core("nsink", "nsink", 1).imag / omega
 
-    # series elements as r + 1/(j omega c), shunts and the damping as g + j omega c
-    ports = blocks.coupling_ports()
-    missing = [node for node in MODEL_NODES if node not in ports]
+    # series elements as r + 1/(j omega c), the others as g + j omega c
+    nodes = blocks.signal_nodes()
+    missing = [node for node in MODEL_NODES if node not in nodes]
     if missing:
-        raise ModelError(f"lna_coupling has no port {', '.join(missing)}, which the model's equations read")
+        raise ModelError(f"the top level has no signal node {', '.join(missing)}, which the model's equations read")
     for series, (a, b) in SERIES.items():
-        impedance = 1 / element("p", a, b, f"series element {series}")
+        impedance = 1 / joined(a, b, f"series element {series}")
         if not impedance.imag < 0:
             raise ModelError(f"block runs: series element {series} is not capacitive ({impedance:.4g} ohm)")
         p[f"r_{series}"] = impedance.real
         p[f"c_{series}"] = -1 / (omega * impedance.imag)
-    damping = element("p", *DAMPING, "the damping across Lo")
+    damping = joined(*DAMPING, "the damping across Lo")
     p["g_rlo"] = damping.real
     p["c_rlo"] = damping.imag / omega
-    isolation = -coupling(*ISOLATION)
-    p["g_iso"] = isolation.real
-    p["c_iso"] = isolation.imag / omega
+    for name, pair in (("bypass", BYPASS), ("iso", ISOLATION)):
+        admittance = -network(*pair)
+        p[f"g_{name}"] = admittance.real
+        p[f"c_{name}"] = admittance.imag / omega
 
-    # an element from a signal node to a supply (xiso at out, rbg at bg) is a
-    # shunt there, because that supply's bank holds it; the row sum alone would
-    # drop it
-    supplies = [node for node in ports if node in blocks.supplies()]
-    for node in ports:
-        shunt = sum(coupling(node, other) for other in ports if node in supplies or other not in supplies)
+    # shunts
+    # an element from a signal node to a supply (xiso at out, rbg at bg) stays a
+    # shunt there, because that supply's bank holds it; only the elements that
+    # the equations place between two signal nodes leave the diagonal
+    supplies = blocks.supplies()
+    pairs = {frozenset(pair) for pair in (*SERIES.values(), DAMPING, BYPASS)}
+    signal = [node for node in nodes if node not in supplies]
+    for index, a in enumerate(signal):
+        for b in signal[index + 1:]:
+            coupling = max(abs(network(a, b)), abs(network(b, a)))
+            if frozenset((a, b)) not in pairs and coupling > UNJOINED_LIMIT:
+                raise ModelError(
+                    f"block runs: {touching(groups, a, b)} join {a} and {b} with {coupling:.3g} S, "
+                    "an element the model's equations do not have"
+                )
+    for node in nodes:
+        if node in supplies:
+            shunt = sum(network(node, other) for other in nodes)
+        else:
+            shunt = network(node, node) + sum(network(node, other) for other in signal if frozenset((node, other)) in pairs)
         p[f"g_{node}_shunt"] = shunt.real
         p[f"c_{node}_shunt"] = shunt.imag / omega
 
-    for pin in blocks.supplies():
+    for pin in supplies:
         p[f"l_bond_{pin}"] = whole[f"l_bond_{pin}"]
         p[f"r_bond_{pin}"] = whole[f"r_bond_{pin}"]
-    for name, suffix in INDUCTORS.items():
+    for name, (suffix, pair) in INDUCTORS.items():
         a, b = blocks.nets(name)
+        if {a, b} != set(pair):
+            raise ModelError(f"{blocks.TOP}: {name} joins {a} and {b}, where the equations place it between {' and '.join(pair)}")
         impedance = 1 / element(blocks.INDUCTORS[name], a, b, name)
         if not impedance.imag > 0:
             raise ModelError(f"block runs: {name} is not inductive ({impedance:.4g} ohm)")
         p[f"r_{suffix}"] = impedance.real
         p[f"l_{suffix}"] = impedance.imag / omega
-    p["c_pad_in"] = y("q", "rfin", "rfin", 1).imag / omega
-    p["c_pad_out"] = y("q", "rfout", "rfout", 1).imag / omega
-    p["g_det"] = y("d", "rfout", "rfout", 1).real
-    p["c_det"] = y("d", "rfout", "rfout", 1).imag / omega
 
     # noise and currents
     p["i2_inverter"] = figures["noise_inv"] - kt4 / p["rf"]

@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -7,6 +8,7 @@ import pytest
 from lna_model import ModelError, amplifier, blocks, compression, detector, netlist, noise, parameters
 
 OMEGA = 2 * math.pi * 4e9
+STAGE2_TOP = Path(__file__).resolve().parent / "cases" / "top_stage2.spice"
 
 
 def test_inverter_gain_sums_both_transconductances():
@@ -25,20 +27,50 @@ def test_inverter_gain_supply_bounce_takes_from_pmos():
 
 
 def test_lg_boost_below_resonance():
-    # a coupling capacitor far larger than the gate leaves 1/(1 - (f/f0)^2)
-    l_g, c_gate = 2e-9, 200e-15
-    f0 = amplifier.lg_resonance(l_g, c_gate)
-    boost = amplifier.lg_boost(f0 / 2, l_g, 0.0, 0.0, 1j * 2 * math.pi * (f0 / 2) * c_gate)
+    # both parts of lg in series and a coupling capacitor far larger than the gate leave 1/(1 - (f/f0)^2)
+    l_pad, l_g, c_gate = 0.4e-9, 2.05e-9, 200e-15
+    f0 = amplifier.lg_resonance(l_pad + l_g, c_gate)
+    omega = 2 * math.pi * f0 / 2
+    boost, _ = amplifier.lg_branch(1j * omega * l_pad, 0.0, 1j * omega * l_g, 0.0, 0.0, 1j * omega * c_gate)
     assert boost == pytest.approx(4 / 3, rel=1e-9)
-    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(2e-9 * 200e-15)), rel=1e-12)
+    assert f0 == pytest.approx(1 / (2 * math.pi * math.sqrt(2.45e-9 * 200e-15)), rel=1e-12)
 
 
 def test_lg_boost_at_resonance_is_q():
-    l_g, c_gate, r_g = 2e-9, 200e-15, 5.0
-    f0 = amplifier.lg_resonance(l_g, c_gate)
-    q = 2 * math.pi * f0 * l_g / r_g
-    boost = amplifier.lg_boost(f0, l_g, r_g, 0.0, 1j * 2 * math.pi * f0 * c_gate)
+    l_pad, l_g, c_gate, r_pad, r_g = 0.4e-9, 2.05e-9, 200e-15, 1.0, 4.0
+    f0 = amplifier.lg_resonance(l_pad + l_g, c_gate)
+    omega = 2 * math.pi * f0
+    q = omega * (l_pad + l_g) / (r_pad + r_g)
+    boost, _ = amplifier.lg_branch(r_pad + 1j * omega * l_pad, 0.0, r_g + 1j * omega * l_g, 0.0, 0.0, 1j * omega * c_gate)
     assert boost == pytest.approx(-1j * q, rel=1e-9)
+
+
+def test_lg_branch_admittance_is_the_series_circuit():
+    z_pad, z_g, z_cc = 1 + 1j * OMEGA * 0.4e-9, 4 + 1j * OMEGA * 2.05e-9, amplifier.series_rc(0.5, 2e-12, OMEGA)
+    y_gate = 1e-4 + 1j * OMEGA * 200e-15
+    boost, branch = amplifier.lg_branch(z_pad, 0.0, z_g, 0.0, z_cc, y_gate)
+    assert branch == pytest.approx(1 / (z_pad + z_g + z_cc + 1 / y_gate), rel=1e-12)
+    assert boost == pytest.approx(branch / y_gate, rel=1e-12)
+
+
+def test_lg_branch_bypass_off_doubles_xlgpad():
+    # an off switch that resonates with xlgpad at sqrt(2) f makes it look twice its size at f
+    l_pad, l_g, c_gate = 0.4e-9, 2.05e-9, 200e-15
+    c_bypass = 1 / (2 * OMEGA**2 * l_pad)
+    z_pad = amplifier.bridged_inductor(l_pad, 0.0, 0.0, c_bypass, OMEGA)
+    assert z_pad == pytest.approx(2j * OMEGA * l_pad, rel=1e-12)
+    boost, _ = amplifier.lg_branch(z_pad, 0.0, 1j * OMEGA * l_g, 0.0, 0.0, 1j * OMEGA * c_gate)
+    assert boost == pytest.approx(1 / (1 - OMEGA**2 * (2 * l_pad + l_g) * c_gate), rel=1e-9)
+
+
+def test_lg_branch_shunt_at_lgm():
+    # with xlg and cc shorted, the 8 k at lgm sits beside the gate behind xlgpad
+    l_pad, c_gate, g_lgm = 0.4e-9, 200e-15, 1 / 8000
+    z_pad = 1j * OMEGA * l_pad
+    boost, branch = amplifier.lg_branch(z_pad, g_lgm, 0.0, 0.0, 0.0, 1j * OMEGA * c_gate)
+    y_node = g_lgm + 1j * OMEGA * c_gate
+    assert boost == pytest.approx(1 / (1 + z_pad * y_node), rel=1e-12)
+    assert branch == pytest.approx(1 / (z_pad + 1 / y_node), rel=1e-12)
 
 
 def test_follower_gain_into_50_ohm():
@@ -76,7 +108,7 @@ def test_inverter_gain_pmos_drain_on_a_moving_supply():
 def test_gate_path_without_lo_is_the_cb_divider():
     z_cb = amplifier.series_rc(0.7, 3e-12, OMEGA)
     y_gate = 1e-4 + 1j * OMEGA * 150e-15
-    z_peaking = amplifier.peaking_impedance(0.0, 0.0, 0.0, 0.0, OMEGA)
+    z_peaking = amplifier.bridged_inductor(0.0, 0.0, 0.0, 0.0, OMEGA)
     divider, branch = amplifier.gate_path(z_cb, 0.0, z_peaking, y_gate)
     assert divider == pytest.approx((1 / y_gate) / (z_cb + 1 / y_gate), rel=1e-12)
     assert branch == pytest.approx(1 / (z_cb + 1 / y_gate), rel=1e-12)
@@ -84,7 +116,7 @@ def test_gate_path_without_lo_is_the_cb_divider():
 
 def test_gate_path_series_lc_into_a_capacitor():
     l_o, c_series, c_gate = 2.1e-9, 3e-12, 150e-15
-    z_peaking = amplifier.peaking_impedance(l_o, 0.0, 0.0, 0.0, OMEGA)
+    z_peaking = amplifier.bridged_inductor(l_o, 0.0, 0.0, 0.0, OMEGA)
     divider, _ = amplifier.gate_path(amplifier.series_rc(0.0, c_series, OMEGA), 0.0, z_peaking, 1j * OMEGA * c_gate)
     assert divider == pytest.approx(1 / (1 - OMEGA**2 * l_o * c_gate + c_gate / c_series), rel=1e-12)
 
@@ -93,7 +125,7 @@ def test_gate_path_follows_lo():
     c_series, c_gate = 3e-12, 150e-15
 
     def divider(l_o):
-        z_peaking = amplifier.peaking_impedance(l_o, 0.0, 0.0, 0.0, OMEGA)
+        z_peaking = amplifier.bridged_inductor(l_o, 0.0, 0.0, 0.0, OMEGA)
         return amplifier.gate_path(amplifier.series_rc(0.0, c_series, OMEGA), 0.0, z_peaking, 1j * OMEGA * c_gate)[0]
 
     # 4.2 nH and 150 fF resonate near 6.3 GHz, so the peaking grows
@@ -101,13 +133,13 @@ def test_gate_path_follows_lo():
     assert abs(divider(4.2e-9)) > 1.25 * abs(divider(2.1e-9))
 
 
-def test_peaking_impedance_damped():
+def test_bridged_inductor_damped():
     # omega L equal to R: j R R / (R + j R) = R (1 + j) / 2
     r = 100.0
-    z = amplifier.peaking_impedance(r / OMEGA, 0.0, 1 / r, 0.0, OMEGA)
+    z = amplifier.bridged_inductor(r / OMEGA, 0.0, 1 / r, 0.0, OMEGA)
     assert z == pytest.approx(r * (1 + 1j) / 2, rel=1e-12)
     # the damping and lo's own loss
-    z = amplifier.peaking_impedance(2.1e-9, 6.6, 1 / r, 0.0, OMEGA)
+    z = amplifier.bridged_inductor(2.1e-9, 6.6, 1 / r, 0.0, OMEGA)
     z_inductor = 6.6 + 1j * OMEGA * 2.1e-9
     assert z == pytest.approx(z_inductor * r / (z_inductor + r), rel=1e-12)
 
@@ -123,7 +155,7 @@ def test_gate_path_shunt_at_loi():
 
 def test_gate_path_noise_in_series_with_cb_acts_as_the_output():
     z_cb = amplifier.series_rc(0.7, 3e-12, OMEGA)
-    z_peaking = amplifier.peaking_impedance(2.1e-9, 6.6, 1e-2, 0.0, OMEGA)
+    z_peaking = amplifier.bridged_inductor(2.1e-9, 6.6, 1e-2, 0.0, OMEGA)
     y_loi, y_gate = 1e-5 + 1j * OMEGA * 20e-15, 1e-4 + 1j * OMEGA * 150e-15
     divider, branch = amplifier.gate_path(z_cb, y_loi, z_peaking, y_gate)
     into_output, at_gate = noise.gate_path_sources(z_cb, y_loi, z_peaking, y_gate, in_cb=1)
@@ -134,7 +166,7 @@ def test_gate_path_noise_in_series_with_cb_acts_as_the_output():
 def test_gate_path_noise_in_series_with_lo():
     # lo's source with the output held: loi sees the gate through lo, the gate the rest
     z_cb = amplifier.series_rc(0.0, 3e-12, OMEGA)
-    z_peaking = amplifier.peaking_impedance(2.1e-9, 0.0, 0.0, 0.0, OMEGA)
+    z_peaking = amplifier.bridged_inductor(2.1e-9, 0.0, 0.0, 0.0, OMEGA)
     y_gate = 1j * OMEGA * 150e-15
     _, at_gate = noise.gate_path_sources(z_cb, 0.0, z_peaking, y_gate, in_peaking=1)
     z_gate = 1 / y_gate
@@ -200,14 +232,14 @@ def feedback_amplifier(temp=16.85):
     """Parameters that leave a bare shunt-feedback stage: Rf 500, G 0.1 S, no capacitance.
 
     Lg is left out and the NMOS gate has next to no capacitance, so the gate
-    follows the input; the huge coupling capacitors pass everything.
+    follows the pad; the huge coupling capacitors pass everything.
     """
     p = {name: 0.0 for name in parameters.table()}
     big = 1.0
     p.update(
         temp=temp, vdd=1.2, rf=500.0, gm_n=0.05, gm_p=0.05, g_inv=0.0,
         gm_f=0.05, g_out=0.06, c_cin=big, c_cb=1e-18, c_co=big, c_cc=big,
-        c_ng=1e-21, l_g=1e-15, g_bg_shunt=1e-3, g_nsink=1.0, c_nsink=0.0,
+        c_ng=1e-21, l_g=1e-15, l_g_pad=1e-15, g_bg_shunt=1e-3, g_nsink=1.0, c_nsink=0.0,
     )
     for pin in blocks.supplies():
         p.update({f"g_{pin}_shunt": 1e12, f"r_bond_{pin}": 1.0})
@@ -246,12 +278,28 @@ def test_feedback_noise_figure_input_shunt():
 
 
 def test_feedback_noise_figure_dc_block_loss():
-    # r in series with the source adds r/Rs, and Rf's term sees Rs + r
+    # r in cin feeds the pmos gate alone, the nmos gate sitting on the pad: the
+    # stage draws I = (G vs + gm_p e_r)/D, D = 1 + gm_p r + G Rs, from the source,
+    # and the output is vs + e_r - (Rs + r + Rf) I - Rf i_f
     p = feedback_amplifier()
     p["r_cin"] = 2.0
     response = amplifier.solve(p)
-    rs, rf, g, r = 50.0, 500.0, 0.1, 2.0
-    expected = 1 + r / rs + rf * (1 + g * (rs + r)) ** 2 / ((g * rf - 1) ** 2 * rs)
+    rs, rf, gm_p, g, r = 50.0, 500.0, 0.05, 0.1, 2.0
+    d = 1 + gm_p * r + g * rs
+    source = 1 - (rs + r + rf) * g / d
+    loss = 1 - (rs + r + rf) * gm_p / d
+    expected = 1 + (loss**2 * r + rf) / (source**2 * rs)
+    assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
+
+
+def test_feedback_noise_figure_lgm_shunt():
+    # with lg left out, the 8 k at lgm is a shunt at the input like the level shift
+    p = feedback_amplifier()
+    p["g_lgm_shunt"] = 1 / 8000
+    response = amplifier.solve(p)
+    rs, rf, g, shunt = 50.0, 500.0, 0.1, 1 / 8000
+    feedback = rf * rs * (1 / rs + g + shunt) ** 2 / (g * rf - 1) ** 2
+    expected = 1 + feedback + shunt * rs
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
 
 
@@ -260,7 +308,7 @@ def test_feedback_amplifier_match_and_gain():
     p = feedback_amplifier()
     response = amplifier.solve(p)
     assert response.inverter == pytest.approx(-49.0, abs=1e-2)
-    z_in = 1 / response.nodes["y_in"]
+    z_in = 1 / response.nodes["y_rfin"]
     assert z_in.real == pytest.approx(500 / 50, rel=1e-6)
 
 
@@ -297,9 +345,10 @@ def block_figures():
 
     figures["c_in_inv_0_re"] = -1 / 800
     for series, (a, b) in parameters.SERIES.items():
-        element("p", a, b, 1j * OMEGA * 3e-12)
-    element("p", "loi", "bg", 1 / 100 + 0j)
-    element("lg", *blocks.nets("xlg"), 1 / (7.7 + 1j * OMEGA * 2.45e-9))
+        element("coupling", a, b, 1j * OMEGA * 3e-12)
+    element("coupling", "loi", "bg", 1 / 100 + 0j)
+    element("lgpad", "rfin", "lgm", 1 / (1.3 + 1j * OMEGA * 0.4e-9))
+    element("lg", "lgm", "lgo", 1 / (6.4 + 1j * OMEGA * 2.05e-9))
     element("lo", "loi", "bg", 1 / (6.6 + 1j * OMEGA * 2.1e-9))
     return figures
 
@@ -310,8 +359,10 @@ WHOLE.update({f"{name}_{pin}": value for pin in blocks.supplies() for name, valu
 
 def test_fit_reads_each_inductor_and_the_damping():
     p = parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
-    assert p["l_g"] == pytest.approx(2.45e-9, rel=1e-9)
-    assert p["r_g"] == pytest.approx(7.7, rel=1e-9)
+    assert p["l_g_pad"] == pytest.approx(0.4e-9, rel=1e-9)
+    assert p["r_g_pad"] == pytest.approx(1.3, rel=1e-9)
+    assert p["l_g"] == pytest.approx(2.05e-9, rel=1e-9)
+    assert p["r_g"] == pytest.approx(6.4, rel=1e-9)
     assert p["l_o"] == pytest.approx(2.1e-9, rel=1e-9)
     assert p["r_o"] == pytest.approx(6.6, rel=1e-9)
     assert p["g_rlo"] == pytest.approx(0.01, rel=1e-9)
@@ -321,7 +372,7 @@ def test_fit_reads_each_inductor_and_the_damping():
 
 def test_fit_refuses_a_zero_admittance():
     figures = block_figures()
-    figures["p_inv_loi_1_im"] = 0.0
+    figures["coupling_inv_loi_1_im"] = 0.0
     with pytest.raises(ModelError, match="cb"):
         parameters.fit(WHOLE, figures, 1.2, 27.0)
 
@@ -347,10 +398,10 @@ def test_fit_refuses_a_squarer_without_gm():
         parameters.fit(dict(WHOLE, squarer_gm=0.0), block_figures(), 1.2, 27.0)
 
 
-def test_model_nodes_are_the_schematic_ports():
-    assert set(parameters.MODEL_NODES) <= set(blocks.coupling_ports())
+def test_model_nodes_are_the_schematic_signal_nodes():
+    assert set(parameters.MODEL_NODES) <= set(blocks.signal_nodes())
     assert {"vdd", "vddo"} <= set(blocks.supplies())
-    for name in ("xcore", "xcoupling", "xlg", "xlo"):
+    for name in ("xcore", "xcoupling", "xlgpad", "xlg", "xbypass", "xlo"):
         nodes, model, _ = netlist.instance(blocks.TOP, name)
         assert len(nodes) == len(netlist.ports(f"circuits/{model}.spice", model))
 
@@ -477,11 +528,92 @@ def test_core_grounds_sit_on_ground():
         assert node == ("0" if net.startswith("vss") else f"c_{net}")
 
 
-def test_fit_refuses_a_coupling_without_a_model_node(monkeypatch):
-    ports = tuple(node for node in blocks.coupling_ports() if node != "vddo")
-    monkeypatch.setattr(blocks, "coupling_ports", lambda: ports)
-    with pytest.raises(ModelError, match="no port vddo"):
+def test_fit_refuses_a_top_level_without_a_model_node(monkeypatch):
+    nodes = tuple(node for node in blocks.signal_nodes() if node != "lgm")
+    monkeypatch.setattr(blocks, "signal_nodes", lambda: nodes)
+    with pytest.raises(ModelError, match="no signal node lgm"):
         parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
+
+
+def test_fit_refuses_an_inductor_moved(monkeypatch):
+    nets = blocks.nets
+    monkeypatch.setattr(blocks, "nets", lambda name: ("in", "lgm") if name == "xlgpad" else nets(name))
+    with pytest.raises(ModelError, match="xlgpad joins in and lgm"):
+        parameters.fit(WHOLE, block_figures(), 1.2, 27.0)
+
+
+def test_networks_of_the_top_level():
+    found = blocks.networks()
+    assert found["bypass"] == (("xbypass",), ("rfin", "lgm"))
+    assert found["padin"] == (("xpadin",), ("rfin",))
+    assert found["detector"] == (("xdetector",), ("vdd", "rfout"))
+    assert not {"nbias", "pdb"} & set(found["coupling"][1])
+    assert {"hgon", "nbias", "pdb"} <= set(blocks.held_nets())
+    assert not {"xcore", "xbias", "xswitch", *blocks.INDUCTORS} & {name for names, _ in found.values() for name in names}
+
+
+def test_fit_sums_the_networks_at_the_pad():
+    # 80 fF of pad, 50 fF of cin's bottom plate and 5 fF of the switch's junction
+    figures = block_figures()
+    figures["padin_rfin_rfin_1_im"] = OMEGA * 80e-15
+    figures["coupling_rfin_rfin_1_im"] = OMEGA * (3e-12 + 50e-15)
+    figures["bypass_rfin_rfin_1_im"] = OMEGA * (10e-15 + 5e-15)
+    figures["bypass_rfin_lgm_1_im"] = -OMEGA * 10e-15
+    figures["bypass_lgm_rfin_1_im"] = -OMEGA * 10e-15
+    figures["bypass_lgm_lgm_1_re"] = 1 / 8000
+    figures["bypass_lgm_lgm_1_im"] = OMEGA * (10e-15 + 20e-15)
+    p = parameters.fit(WHOLE, figures, 1.2, 27.0)
+    assert p["c_rfin_shunt"] == pytest.approx(135e-15, rel=1e-9)
+    assert p["c_bypass"] == pytest.approx(10e-15, rel=1e-9)
+    assert p["g_lgm_shunt"] == pytest.approx(1 / 8000, rel=1e-9)
+    assert p["c_lgm_shunt"] == pytest.approx(20e-15, rel=1e-9)
+    assert p["c_cin"] == pytest.approx(3e-12, rel=1e-9)
+
+
+@pytest.fixture
+def stage2_top(monkeypatch):
+    monkeypatch.setattr(blocks, "TOP", str(STAGE2_TOP))
+
+
+def test_an_extra_stage_is_one_network(stage2_top):
+    names, ports = blocks.networks()["stage2"]
+    assert names == ("xstage2", "xlg2", "xlp2", "xloh")
+    assert ports == ("vddo", "inv", "out")
+    assert {"hgon", "hgoff", "stage2_bias"} <= set(blocks.held_nets())
+    assert set(blocks.signal_nodes()) == set(parameters.MODEL_NODES)
+
+
+def test_an_extra_stage_deck_leaves_its_own_nets_free(stage2_top):
+    names, _ = blocks.networks()["stage2"]
+    v = {node: 0.5 for node in blocks.probed_nodes()}
+    deck = blocks.network_deck("stage2", names, v)
+    assert "xstage2 0 stage2_vddo 0 stage2_inv stage2_hgon stage2_stage2_bias" in deck
+    assert "vstage2_inv stage2_inv 0 dc 0.5 ac 0" in deck
+    assert "vstage2_hgon stage2_hgon 0 dc 0.5\n" in deck
+    for net in ("stage2_in", "stage2_gate", "stage2_peak", "loh", "bgh"):
+        assert f"vstage2_{net} " not in deck
+
+
+def test_fit_takes_an_extra_stage_at_inv_and_out(stage2_top):
+    # a tenth of a femtofarad from inv to out stays a shunt at both ends
+    figures = block_figures()
+    figures["coupling_inv_inv_1_im"] = OMEGA * 3e-12
+    figures["coupling_out_out_1_im"] = OMEGA * 3e-12
+    figures["stage2_inv_inv_1_im"] = OMEGA * 100e-15
+    figures["stage2_out_out_1_im"] = OMEGA * 300e-15
+    figures["stage2_out_vddo_1_im"] = -OMEGA * 200e-15
+    figures["stage2_inv_out_1_im"] = -OMEGA * 0.1e-15
+    p = parameters.fit(WHOLE, figures, 1.2, 27.0)
+    assert p["c_inv_shunt"] == pytest.approx(100e-15, rel=1e-9)
+    assert p["c_out_shunt"] == pytest.approx(300e-15, rel=1e-9)
+    assert p["c_iso"] == pytest.approx(200e-15, rel=1e-9)
+
+
+def test_fit_refuses_an_element_the_equations_lack(stage2_top):
+    figures = block_figures()
+    figures["stage2_inv_out_1_im"] = -OMEGA * 10e-15
+    with pytest.raises(ModelError, match="xstage2, xlg2, xlp2, xloh join inv and out"):
+        parameters.fit(WHOLE, figures, 1.2, 27.0)
 
 
 def test_fit_reads_forward_capacitances_apart():
