@@ -1779,16 +1779,16 @@ S11 reached 1.0014 at 10 MHz at tt, with K of -728. The 8 kohm bias outweighs
 it at every resistor corner for about 0.03 dB of noise figure (hand), and
 RFIN is no longer DC-blocked.
 
-The model still places the NMOS branch at the PMOS gate and reads xlg alone,
+The model kept the NMOS branch at the PMOS gate and read xlg alone at first,
 so its S21 error at 4 GHz rose from at most 0.04 dB to 0.27 dB at tt and
 0.22 dB at ss_hot (``signoff sim signoff/lna.toml model --corner CORNER``),
-inside the 0.7 dB row. The model's amplifier equations and its inductor list
-need the branch on the pad and xlgpad.
+inside the 0.7 dB row. It now follows the new network and is back within
+0.012 dB ("Supply domains" under "Model").
 
 Not run: the high-gain figures at ss_hot_lowres, ss_cold and ff_cold, K in
-high-gain mode, the model at ss_hot_lowres, ss_cold and ff_cold, the ground
-bench at the other corners, the noise bench at ss_cold and ff_cold, and any
-transient of the mode change. The switch is schematic and has no drawn layout.
+high-gain mode, the ground bench at the other corners, the noise bench at
+ss_cold and ff_cold, and any transient of the mode change. The switch is
+schematic and has no drawn layout.
 
 Model
 -----
@@ -1800,38 +1800,66 @@ each corner. It simulates the whole circuit for its operating point and its
 S21, then the blocks at that operating point, fits the parameters, writes
 them with the run that gives each (parameters_*.json in the run folder) and
 prints s21_error_db. The block runs are the port admittances of the
-extracted core at 100 MHz and 4 GHz, those of lna_coupling, of each
-lna_ind instance at its own inductance (Lg and Lo), of the pads and of the
-detector input at 4 GHz, the core's short-circuit noise currents at the
-inverter output and the follower output, DC sweeps of the inverter and the
-follower about their operating points, and the squarer's current and gm in
-test mode. The block decks take every instance's nets and parameters from
-circuits/lna.spice. A shunt is fitted at every port of lna_coupling, and a
-node that the equations read but lna_coupling lacks stops the bench.
+extracted core at 100 MHz and 4 GHz, those of each lna_ind instance that
+the equations name (xlgpad, xlg and xlo) at its own inductance, and those of
+every other top-level instance at 4 GHz, the core's short-circuit noise
+currents at the inverter output and the follower output, DC sweeps of the
+inverter and the follower about their operating points, and the squarer's
+current and gm in test mode. The block decks take every instance's nets and
+parameters from circuits/lna.spice.
 
-The equations follow the signal. The Lg branch is a series circuit of Lg,
-its loss, Cc and the NMOS gate, so the gate sees k/(1 - (f/f0)^2 +
-j (f/f0)/Q) when its admittance is a plain capacitance. The inverter gain is
-the sum of gm_p and the boosted gm_n into every admittance at its output,
-with Rf and both gate-drain capacitances. The input admittance is Rf times
-(1 - A) in parallel with the PMOS gate, the Lg branch and the shunt at the
-input, which holds the level-shift resistor, and it sets S11 and the share
-of the source reaching the input. Cb runs from the inverter output to loi,
+The model's signal nodes are the nets of the core and of those three
+inductors, the RF ports and the supplies. The nets of the bias and control
+blocks (xbias and xswitch) and the control and meter pins are held at their
+DC level with no signal, among them hgon, hgoff, nbias and pdb. Every other
+top-level instance is a passive network on the signal nodes, and instances
+that share a net which is neither a signal node nor held form one network,
+whose block run leaves that net free. In normal mode this gives five
+networks, each one instance: xpadin, xpadout, xcoupling, xbypass and
+xdetector. Their admittances are summed at each node. An element that the
+equations place between two nodes is read as -Y of that pair: Cin, Cc, Cb
+and Co, the damping across Lo, and the off bypass switch across xlgpad. The
+elements from out to VDDO enter the follower's drain as well as the shunt at
+out, and the rest of each row is the shunt at its node. An element between
+two signal nodes that the equations do not join is kept as a shunt at both
+ends up to 10 uS at 4 GHz (0.4 fF), and a larger one stops the bench. 10 uS
+at inv and out together moves the model's S21 by 0.005 dB (parameters of the
+tt run under "Supply domains"). A block added on the top level therefore
+enters the fit with no change to the model, and a node that the equations
+read but the top level lacks, or an inductor that is moved off its nodes,
+stops the bench.
+
+The equations follow the signal. Both gates are driven from the pad. Cin
+runs to the PMOS gate, whose admittance is Rf times (1 - A) in parallel with
+the gate and the shunt at the input, which holds the level-shift resistor.
+The Lg branch is a ladder from the pad: xlgpad with the off bypass switch
+across it, the shunt at lgm (the 8 kohm to VSS and the switch's junctions),
+xlg, the shunt at lgo, Cc and the NMOS gate. With no shunts and no bypass it
+is one series circuit of both parts of Lg, so a plain gate capacitance sees
+k/(1 - (f/f0)^2 + j (f/f0)/Q). The pad's admittance is the Cin path, the Lg
+branch and the pad's shunt in parallel, and it sets S11 and the share of
+the source reaching each gate. The inverter gain is the sum of gm_p and the
+boosted gm_n into every admittance at its output, with Rf and both
+gate-drain capacitances, and the boost is taken over the PMOS gate's
+voltage, the gain's input. Cb runs from the inverter output to loi,
 which has its own shunt, and Lo with its loss and its damping resistor in
 parallel runs on to the follower gate. This divider loads the inverter
 output, and the follower's gain into 50 ohm, Co and the detector tap closes
 S21. An element from a signal node to a supply, such as the isolated well's
 junctions at out (139 fF), is a shunt at that node, because that supply's
-bank holds it. Two loops are solved by iteration: the Miller term at the
-NMOS gate, and the bounce of VDD, which moves with the PMOS's signal current
-(below). The noise figure solves the input, the NMOS gate and the inverter output as
-three nodes for the inverter's channel noise, the buffer's noise referred
-back through the divider to the follower gate, and every resistor and loss
-up to that gate (Rf, Cin, Lg, Cc, the shunts at the input and the NMOS gate,
-Cb, Lo and its damping resistor). Compression cascades the third-order terms
-of the two swept stages with that divider between them. The squarer's source
-rises by Ut ln I0(A/(n Ut)) for a gate amplitude A, with n taken as Id over
-gm Ut.
+bank holds it. Two loops are solved by iteration: the Miller terms at the
+NMOS gate and at the PMOS gate, which together set the boost, and the
+bounce of VDD, which moves with the PMOS's signal current (below). The noise
+figure solves the pad, the PMOS gate, lgm, lgo, the NMOS gate and the
+inverter output as six nodes for the inverter's channel noise, the buffer's
+noise referred back through the divider to the follower gate, and every
+resistor and loss up to that gate. Each branch of admittance y adds
+4kT Re(y) across its nodes and each shunt g adds 4kT g into its node: Rf,
+Cin, both parts of Lg with the off switch, Cc, the shunts at the pad, the
+input, lgm, lgo and the NMOS gate, Cb, Lo and its damping resistor.
+Compression cascades the third-order terms of the two swept stages with that
+divider between them. The squarer's source rises by Ut ln I0(A/(n Ut)) for a
+gate amplitude A, with n taken as Id over gm Ut.
 
 On the revision with one supply pin, ``signoff run signoff/lna.toml`` gave a model S21 error of 0.007 dB at tt,
 0.007 dB at ss_hot, 0.006 dB at ss_hot_lowres, 0.005 dB at ss_cold and
@@ -1920,7 +1948,7 @@ from the schematics. A top-level pin whose name begins with vdd is fed
 through its own bond wire, one that begins with vss is grounded, and any
 other pin but the RF ports and the detector outputs is driven through 1 kohm,
 low unless the mode holds it high. Each supply pin has its own bank, fitted
-as the shunt at its port of lna_coupling, and its own bond wire.
+as the networks' shunt at that pin to ground, and its own bond wire.
 
 Each domain's bank and bond wire act on its own devices:
 
@@ -1938,8 +1966,9 @@ Each domain's bank and bond wire act on its own devices:
      - the follower output through y_drain, the follower gate through cgd_f
 
 y_ds_p is the PMOS's gds and drain capacitance, read as Y(vdd, inv) of the
-core, and y_drain is the follower's, read as Y(out, vddo), together with the
-isolated well's junction from out to VDDO in lna_coupling. cgd_f is read as
+core, and y_drain is the follower's, read as Y(out, vddo), together with
+every network's elements from out to VDDO (the isolated well's junctions in
+lna_coupling). cgd_f is read as
 Y(bg, vddo). The output node and VDDO are solved as two nodes, and VDD
 inside the Miller loop, because its bounce depends on the inverter gain. In
 the model at tt and 27 C (the parameters of the run below, each supply held
@@ -2052,6 +2081,100 @@ signoff/lna.toml model --corner tt --samples 0`` on a patched copy with both
 blocks extracted, not kept) fitted a reference current of 41.9 uA against
 96.5 uA, a stack current of 2.86 mA against 5.93 mA and a model S21 of
 10.26 dB against 13.54 dB, 0.041 dB from the transistors' 10.30 dB.
+
+With the input network to 10.6 GHz the model was refitted on this revision
+with the core and the detector extracted and the rest schematic
+(``signoff sim signoff/lna.toml model --corner tt --samples 0 -j 2``, then
+the other four corners in one call with ``--corner
+ss_hot,ss_hot_lowres,ss_cold,ff_cold``). Each corner is at its own supply
+and temperature. The transistor S11 is that of the same whole-circuit run at
+4 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Model S21 (dB)
+     - Transistor S21 (dB)
+     - s21_error_db
+     - Largest error over the five temperatures (dB)
+     - Model S11 (dB)
+     - Transistor S11 (dB)
+   * - tt
+     - 13.686
+     - 13.680
+     - 0.005
+     - 0.006
+     - -11.30
+     - -11.29
+   * - ss_hot
+     - 10.949
+     - 10.960
+     - 0.011
+     - 0.011
+     - -8.33
+     - -8.34
+   * - ss_hot_lowres
+     - 10.710
+     - 10.720
+     - 0.009
+     - 0.009
+     - -9.33
+     - -9.34
+   * - ss_cold
+     - 12.666
+     - 12.668
+     - 0.002
+     - 0.011
+     - -10.17
+     - -10.17
+   * - ff_cold
+     - 14.656
+     - 14.644
+     - 0.012
+     - 0.012
+     - -11.96
+     - -11.95
+
+Before the change the same command at tt gave 13.407 dB against 13.680 dB
+(0.273 dB). At tt and 27 C the off bypass switch reads 14.6 fF across
+xlgpad and the shunt at lgm 110 uS with 22.6 fF. The fit now also counts the
+16 fF wire load at lgo and the detector's load on VDD, which it left out
+before. With the parameters of the tt run, setting the shunt at lgm to zero
+raises the model's S21 by 0.027 dB and lowers its noise figure by 0.029 dB,
+and setting the shunt at lgo to zero lowers its S21 by 0.026 dB. VDD now
+moves by 0.040 of the PMOS gate's voltage and VDDO by 0.25, and holding
+either supply raises the model's S21 by 0.09 dB.
+
+At tt, 1.2 V and 27 C the model's noise figure at 4 GHz is 2.69 dB, against
+2.68 dB at 4 GHz from the noise bench (``signoff sim signoff/lna.toml noise
+--corner tt --samples 0``, core and detector extracted, read from its
+noise.dat, whose band maximum nf_max_db is 2.70 dB). The stretch row
+detector_gain_temperature is still missed, with 1.93 dB at ff_cold in the
+runs above.
+
+Under the planted fault reference_resistor_long the model bench at tt (the
+same command on a patched copy with both blocks extracted, not kept)
+fitted a reference current of 41.9 uA against 96.5 uA, a stack current of
+2.86 mA against 5.93 mA and a model S21 of 10.38 dB against 13.69 dB,
+0.011 dB from the transistors' 10.39 dB.
+
+The networks were tried on a copy of this revision that held lna_stage2 of
+the high-gain work as it stood before its merge, its four top-level
+instances (xstage2, xlg2, xlp2 and xloh) and its changes to lna_bias,
+lna_switch and lna_coupling, with lna_stage2 added to the model bench's
+cells (not kept). The model bench at tt (same command) took the stage and
+its three inductors as one network on inv, out and VDDO with the stage's own
+nets free. In normal mode it reads 15.6 fF and 37 uS at inv, 54.5 fF at
+out, of which 32.3 fF and 0.31 mS run to VDDO through the off buffer H, and
+1.7 uS from inv to out. The transistors' S21 at 4 GHz fell from 13.680 to
+13.466 dB with the stage, and the model gave 13.469 dB (s21_error_db 0.004)
+with no change to the model.
+
+Not run on this revision: ``make model-sweep``, the sign-off run,
+``make compression``, the iip3 bench and ``make detector-spot`` against the
+model's compression, IIP3 and read figures, and the noise bench at any
+corner but tt. The model covers normal mode only.
 
 Mode and high-gain read benches
 -------------------------------
