@@ -52,7 +52,16 @@ NOMINAL_VDD = 1.2
 TT_SUPPLIES = [1.08, 1.32]
 VDD_TOLERANCE = 1e-6
 
-LIMIT_ROWS = {"s21": "min", "s11": "max", "nf": "max", "s22": "max", "detector_gain": "max"}
+LIMIT_ROWS = {
+    "s21": "min", "s11": "max", "nf": "max", "s22": "max", "detector_gain": "max",
+    "hg_s21_typical": "min", "hg_s11": "max", "hg_nf": "max",
+}
+
+# high-gain mode at tt, its benches run with hg high
+HIGH_GAIN_BENCHES = ["sp_hg", "noise_hg"]
+HIGH_GAIN_AT = "hg=1"
+HIGH_GAIN_BAND_HZ = (3.1e9, 10.6e9)
+HIGH_GAIN_SPAN_HZ = (1e9, 14e9)
 
 SWEEP_COLUMNS = [
     "corner", "process", "vdd", "temp", "s21_db", "nf_db", "ip1db_dbm", "detector_dv_mv", "read_error_db",
@@ -99,7 +108,10 @@ def run_folder(out, bench, corner):
 
 def command_line(bench, corner):
     out = RUNS / f"{bench}_{corner}"
-    return out, ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    command = ["signoff", "sim", CONFIG, bench, "--corner", corner, "--samples", "0", "-j", "1", "--out", str(out)]
+    if bench in HIGH_GAIN_BENCHES:
+        command += ["--at", HIGH_GAIN_AT]
+    return out, command
 
 
 def simulate(bench, corner):
@@ -111,7 +123,8 @@ def simulate(bench, corner):
     if result.returncode not in (0, 1):
         raise MeasurementError(f"{' '.join(command)}: exit code {result.returncode}: {result.stderr.strip()}")
     check_extracted(ROOT / out)
-    return run_folder(ROOT / out, bench, corner)
+    where = f"{corner}_{HIGH_GAIN_AT.replace('=', '_')}" if bench in HIGH_GAIN_BENCHES else corner
+    return run_folder(ROOT / out, bench, where)
 
 
 def check_extracted(out):
@@ -123,6 +136,7 @@ def check_extracted(out):
 
 def simulate_corners():
     jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
+    jobs += [(bench, "tt") for bench in HIGH_GAIN_BENCHES]
     for bench, corner in jobs:
         print(" ".join(command_line(bench, corner)[1]), flush=True)
 
@@ -474,6 +488,33 @@ def write_out_of_band(sp_runs, corners):
 
 # main
 
+def plot_high_gain(sp_run, noise_run, limits):
+    frequency, s = sp_run
+    inside = (frequency >= HIGH_GAIN_SPAN_HZ[0]) & (frequency <= HIGH_GAIN_SPAN_HZ[1])
+    noise_frequency, noise_values = noise_run
+    panels = [
+        ("S21 (dB)", frequency[inside], s21_db(frequency, s)[inside], "hg_s21_typical"),
+        ("S11 (dB)", frequency[inside], sparams.magnitude_db(frequency, s[:, 0, 0], "S11")[inside], "hg_s11"),
+        ("NF (dB)", noise_frequency, noise_values, "hg_nf"),
+    ]
+    figure, axes = new_figure(3)
+    figure.set_size_inches(6.4, 6.4)
+    for (label, x, y, row), axis in zip(panels, axes):
+        axis.axvspan(HIGH_GAIN_BAND_HZ[0] / 1e9, HIGH_GAIN_BAND_HZ[1] / 1e9, color="0.92", zorder=0)
+        axis.plot(x / 1e9, y, color=COLOURS["tt"], label="tt")
+        axis.hlines(limits[row], HIGH_GAIN_BAND_HZ[0] / 1e9, HIGH_GAIN_BAND_HZ[1] / 1e9, colors="black",
+                    linestyles="dashed", label=f"row {limits[row]:g} dB")
+        axis.set_ylabel(label)
+        axis.grid(alpha=0.3)
+        axis.legend(fontsize=7)
+    axes[0].set_title("High-gain mode at tt, band 3.1 to 10.6 GHz shaded")
+    axes[-1].set_xlim(HIGH_GAIN_SPAN_HZ[0] / 1e9, HIGH_GAIN_SPAN_HZ[1] / 1e9)
+    axes[-1].set_xlabel("frequency (GHz)")
+    footer = (f"signoff sim sp_hg and noise_hg at tt --at {HIGH_GAIN_AT} (make datasheet),"
+              " lna_core and lna_detector extracted, other blocks schematic")
+    save(figure, "datasheet_high_gain.png", footer, "High-gain mode S21, S11 and noise figure against frequency")
+
+
 def transistor_sheets(limits, corners):
     folders = simulate_corners()
     sp_runs = {corner: read_sp_run(folders[("sp", corner)]) for corner in CORNERS}
@@ -485,6 +526,7 @@ def transistor_sheets(limits, corners):
     frequency, s = sp_runs["tt"]
     plot_curve(detector.read_curve(ROOT / CURVE), s21_db_at(frequency, s, TONE_HZ, "tt"))
     write_out_of_band(sp_runs, corners)
+    plot_high_gain(read_sp_run(folders[("sp_hg", "tt")]), read_noise_run(folders[("noise_hg", "tt")]), limits)
 
 
 def model_sheets(path, limits):
