@@ -24,18 +24,19 @@ turns the output amplitude into a differential DC voltage, so wafer sort can
 read the gain without a network analyser.
 
 ```
-            Cin                  Rf (rppd)
- RFIN ──┤├──●────────────────/\/\/\──────────────┐
- (pad)      │ PMOS gate (self-biased through Rf) │
-            ├── Rsh 1.6 k ── PD switch ── VSS    │   Cb         Lo 2.1 nH     buffer gate        Co
-            │   (level shift of the output)      ●───┤├───●───/\/\/\──●──── SF (NMOS) ──────●──┤├──●── RFOUT (pad, 50 ohm)
-            └── Lg (Q = 10) ──┤├── NMOS gate  inverter    loi   100 ohm   rhigh to VDD  drain   │        │
-                              Cc      │       output            across Lo               on VDDO sink   Cd1, Cd2
-                                    rhigh                                                 on VSSO │        │
-                                      │                                                          │        │
-                                 bias mirror ◄──────── constant-gm bias ─────────────────────────┘     squarer ─► DETP
-                                                       with start-up ─────────────────────────────────► replica ─► DETN
-                 TE, PD pins ─► MOS test-mode switches (detector on and off, whole IP off, shunt open)
+                                       Rf (rppd)
+ RFIN ──●──┤├── Cin ──●──────────────/\/\/\──────────────┐
+ (pad)  │             │ PMOS gate (self-biased, Rf)       │
+        │             ├── Rsh 1.6 k ── PD switch ── VSS   │   Cb        Lo 2.1 nH    buffer gate          Co
+        │             │   (level shift of the output)     ●───┤├───●───/\/\/\──●──── buffer N ──────●──┤├──●── RFOUT (pad, 50 ohm)
+        ├─ Lg 0.4 nH ─┬─ Lg 2.05 nH ──┤├── NMOS gate   inverter   loi  100 ohm   rhigh to hgoff     │        │
+        │   (shorted  │               Cc      │         output │                              out, sink      Cd1, Cd2
+        │   in HG)    8 k to VSS            rhigh              │                                    │        │
+        │                                     │                └─ C1 ─ S_h ─ C2 ─ Lg2 ─ stage 2 ─ Cbh ─ Loh ─ buffer H ─┘
+        │                                bias mirror ◄─── constant-gm bias ───► stage 2 mirror (shut unless HG)
+        │                                                 with start-up ───────────────────────────────► squarer ─► DETP
+        │                                                                                               replica ─► DETN
+   TE, PD, HG pins ─► lna_switch: detector on and off, whole IP off, shunt open, mode by bias (hgon, hgoff)
 
  input domain                     output domain
  VDD ──●─────────●                VDDO ──●─────────●     follower drain, isolated well
@@ -59,6 +60,7 @@ read the gain without a network analyser.
 | lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | yes, layout/lna_detector.py |
 | lna_switch | decode of TE and PD and the mode switches | no |
 | lna_lg_bypass | switch across the pad-side part of Lg in high-gain mode, and the 8 kohm that holds the Lg branch and RFIN at VSS | no |
+| lna_stage2 | high-gain path: the input switch S_h between C1 and C2, the mirror-held second gain stage with its feedback and shunt-peaking load, and buffer H with its gate coupling and bias | no |
 
 ## Pins
 
@@ -74,6 +76,19 @@ read the gain without a network analyser.
 | PD | digital input | high powers the whole IP down, bias and start-up included |
 | HG | digital input | high selects the high-gain mode; PD high overrides it |
 | DETP, DETN | analog outputs | detector voltage and its replica, for a high-impedance DC meter |
+
+## Modes
+
+| PD | HG | TE | Mode |
+|---|---|---|---|
+| high | any | any | power-down: the bias, the start-up, every mirror and the detector are off and the shunt is open |
+| low | low | low | normal mode, 3.1 to 5 GHz: the inverter drives buffer N, and stage 2's mirror is shut |
+| low | high | low | high-gain mode, 3.1 to 10.6 GHz: the inverter drives stage 2 through S_h and stage 2 drives buffer H. Buffer N's gate is pulled to VSS and the pad-side part of Lg is shorted |
+| low | any | high | test mode: the detector is on, in either mode |
+
+The mode is chosen by bias, so no switch sits in series with the
+normal-mode signal. Buffer N and buffer H share the output node and the
+sink, and the idle buffer's gate is pulled to VSS through its bias resistor.
 
 ## Results
 
