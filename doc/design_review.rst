@@ -300,15 +300,17 @@ and every other block is the schematic.
        1 GHz (K -0.81 at tt).
      - serious
      - The output domain has its own supply pin VDDO and bank. Stage 2 and
-       both buffers will sit on it.
-     - not yet covered. The high-gain stability rows of the next stage of
-       work cover it.
+       both buffers sit on it.
+     - own rows hg_k and hg_delta (150 pH in each ground bond, 1 nH and
+       0.3 ohm in each supply) and hg_k_ideal_ground, hg_delta_ideal_ground,
+       at every corner in high-gain mode
    * - E3
      - A self-biased stage 2 has almost no current at the slow corners.
      - serious
-     - Stage 2's current is to be held by a mirror from lna_bias.
-     - not yet covered. Stage 2's current in the op bench and the high-gain
-       S21 rows of the next stage cover it.
+     - Stage 2's current is held by a mirror from lna_bias, shut at its
+       PMOS output in normal mode.
+     - stage2_ma of the op bench (hg = 1) and hg_power at tt; hg_s21_typical
+       at tt, which stands in signoff/pending
    * - E4
      - \|delta\| is 0.999 near 10 MHz at ff_cold, where both DC blocks make
        the ports almost lossless reflections.
@@ -326,31 +328,33 @@ and every other block is the schematic.
      - A series switch in the normal-mode path costs 0.8 to 0.9 dB of S21
        at ss_hot_lowres, more than the margin.
      - serious
-     - The mode is to be chosen by bias, with the one RF switch at stage 2's
-       input.
-     - not yet covered. Normal-mode s21 with the high-gain parts in place
-       and off covers it in the next stage.
+     - The mode is chosen by bias, with the one RF switch at stage 2's
+       input and the idle buffer's gate pulled to VSS.
+     - s21 and every normal-mode row with the high-gain parts in place and
+       off; own row hg_normal_cost, which stands in signoff/pending
    * - H2
      - The Lg resonance lies inside the high-gain band, so S11 at 10.6 GHz
        is -4.4 to -6.9 dB.
      - serious
-     - The input network is to be run to 10.6 GHz before stage 2 is sized.
-     - not yet covered. The high-gain S11 and noise-figure rows cover it in
-       the next stage.
+     - The input network was run to 10.6 GHz before stage 2 was sized, and
+       a switch shorts the pad-side part of Lg in high-gain mode.
+     - hg_s11 and hg_nf at tt, which stand in signoff/pending; lg_resonance
+       in normal mode
    * - H3
      - High-gain targets written at tt miss the slow hot corner by about
        7 dB at 10.6 GHz.
      - serious
-     - The budget is to be written at ss_hot and 10.6 GHz, which puts the
-       design point near 16 dB at tt.
-     - not yet covered. The high-gain S21 rows cover it in the next stage.
+     - The budget is written at ss_hot and 10.6 GHz, which puts the design
+       point near 16 dB at tt.
+     - hg_s21_typical and hg_ripple at tt; the budget in the design notes,
+       "High-gain mode"
    * - H4
      - The high-gain detector read leaves the conversion curve and would
        take the locked detector figures with it.
      - serious
-     - The read is to have its own bench and post script at tt.
-     - not yet covered. The high-gain detector row covers it in the next
-       stage.
+     - The read has its own bench and post script at tt, with a -36 dBm
+       tone.
+     - own row hg_detector at tt
    * - H5
      - The model typed its own pins, so VDDO and VSSO would be undriven in
        its reference run, and its supply-bounce term coupled the buffer
