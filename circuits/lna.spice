@@ -23,7 +23,7 @@ xstage2 vss vddo vsso inv hgon stage2_bias stage2_in stage2_gate stage2_peak loh
 * gate inductor of stage 2, in series resonance with c1, c2 and the gate
 xlg2 stage2_in stage2_gate lna_ind l=2.2n
 * shunt peaking of stage 2's load
-xlp2 stage2_peak vddo lna_ind l=1n
+xlp2 stage2_peak vddo lna_ind l=1.2n
 * series peaking of buffer h's gate, damped in lna_stage2
 xloh loh bgh lna_ind l=1.4n
 xdetector vdd vss rfout detb detp detn lna_detector

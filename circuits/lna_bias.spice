@@ -23,6 +23,10 @@ xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1
 * stage 2 mirror, shut in normal mode
 xmph nhg pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4
 xmphs nstage hgoff nhg vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* inverter mirror boost in high-gain mode, about 1 mA more in the stack
+* ninv is a decoupled dc node, so the shut branch costs normal mode nothing
+xmpih ninvh pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1
+xmpihs ninv hgoff ninvh vdd sg13_lv_pmos w=4u l=0.13u ng=1
 
 * start-up
 * the pull-up, two 20 um devices in series, runs at well under 1% of a

@@ -3,9 +3,11 @@
 
 * switch across xlgpad
 * its channel sits at the pad's dc level, which xrlgm holds at vss, so the gate
-* sees the whole supply. 80 um gives 8 ohm at tt and 12 ohm at ss_hot against
-* the 27 ohm of xlgpad at 10.6 GHz.
-xmbp rfin gate lgm vss sg13_lv_nmos w=80u l=0.13u ng=40
+* sees the whole supply. 60 um gives about 11 ohm at tt and 16 ohm at ss_hot
+* against the 27 ohm of xlgpad at 10.6 GHz. The partial short matches the
+* input better mid-band in high-gain mode than 80 um did, for 0.25 dB of noise
+* figure at 10.6 GHz, and leaves less capacitance at the pad in normal mode.
+xmbp rfin gate lgm vss sg13_lv_nmos w=60u l=0.13u ng=30
 
 * gate drive
 * the gate floats at rf behind rhigh, so the off switch's overlap joins the
