@@ -1536,15 +1536,17 @@ Input network to 10.6 GHz
 
 The NMOS branch of the input network hangs on the pad, ahead of Cin, and Lg
 is split in two: xlgpad (0.4 nH) from the pad and xlg (2.05 nH) on to Cc. In
-high-gain mode an 80 um NMOS switch in lna_lg_bypass shorts xlgpad. Its gate
+high-gain mode a 60 um NMOS switch in lna_lg_bypass shorts xlgpad. Its gate
 is driven from hgon through rhigh, and its channel sits at the pad's DC
 level, which an 8 kohm rhigh from the node between the two parts holds at
 VSS, so the gate sees the whole supply. Cin now carries the PMOS gate alone.
-In normal mode the switch is off and Lg keeps its 2.45 nH. The switch's
-on-resistance is 8.3 ohm at tt and 12.0 ohm at ss_hot, against the 26.6 ohm
-of xlgpad at 10.6 GHz. With the switch on, the peak of v(ng)/v(RFIN) lies at
-9.26 GHz at tt, where the sp bench puts the resonance at 8.54 GHz in normal
-mode.
+In normal mode the switch is off and Lg keeps its 2.45 nH. The switch was
+80 um wide as first landed, with 8.3 ohm at tt and 12.0 ohm at ss_hot against
+the 26.6 ohm of xlgpad at 10.6 GHz, and it was later cut to 60 um (about
+11 ohm and 16 ohm) for the high-gain match (see "Match and noise, further
+attempts" under "High-gain mode"). The studies in this section used 80 um.
+With that switch on, the peak of v(ng)/v(RFIN) lay at 9.26 GHz at tt, where
+the sp bench puts the resonance at 8.54 GHz in normal mode.
 
 The high-gain figures in this section come from study decks that are not
 kept. Each is the sp bench's circuit run with ngspice directly, with lna_core
@@ -2303,12 +2305,18 @@ at tt.
    * - Stage 2 mirror output in lna_bias (PMOS in series, gate on hgoff)
      - shut, input pulled to VSS
      - on
+   * - Inverter mirror boost in lna_bias (PMOS in series, gate on hgoff)
+     - shut
+     - on
    * - Stage 2 current (``signoff sim signoff/lna.toml op``)
      - 0
-     - 5.56 mA
+     - 5.55 mA
+   * - Inverter stack current (op bench)
+     - 5.85 mA
+     - 6.88 mA
    * - Supply power, VDD and VDDO (op bench, hg = 1)
      - 16.60 mW
-     - 23.18 mW
+     - 24.33 mW
 
 PD high forces hgon low, so power-down holds the normal-mode bias with every
 mirror off.
@@ -2320,17 +2328,23 @@ mirror off.
      - Size
      - Reason
    * - C1, C2
-     - 0.29 pF, 0.73 pF (cap_rfcmim)
+     - 0.29 pF, 1.01 pF (cap_rfcmim)
      - with the gate and Lg2 (2.2 nH) a series resonance near 10 GHz
    * - S_h
-     - 12 um, channel at VSS through rhigh
-     - the switch side of C1 is what normal mode sees
+     - 16 um, channel at VSS through rhigh
+     - the switch side of C1 is what normal mode sees, and the width sets the
+       noise figure at 10.6 GHz
    * - Stage 2
-     - 72 um, 5.56 mA, mirror 1:36
-     - 0.6 V across the 110 ohm load at tt, shunt peaked by Lp2 (1 nH)
+     - 72 um, 5.55 mA, mirror 1:36
+     - 0.6 V across the 110 ohm load at tt, shunt peaked by Lp2 (1.2 nH)
    * - Feedback
-     - 2 kohm behind 0.6 pF, drain to the gate inductor's input
-     - lowers the gain below the band more than at 10 GHz
+     - 10 kohm behind 0.6 pF, drain to the gate inductor's input
+     - kept weak, because 2 kohm cost 0.3 dB of mid-band gain for no better
+       match
+   * - Inverter mirror boost
+     - 4 um by 1 um PMOS from pb, behind a 4 um switch on hgoff
+     - about 1 mA more in the inverter in high-gain mode, at a decoupled dc
+       node, so normal mode does not see it
    * - Cbh, Loh
      - 1.9 pF, 1.4 nH with 110 ohm across
      - series peaking of buffer H's gate, damped for K
@@ -2389,11 +2403,13 @@ the width of buffer N (see "Normal-mode cost").
 Results at tt
 ~~~~~~~~~~~~~
 
-Run: ``signoff sim signoff/lna.toml sp_hg noise_hg op sp noise --corner tt
---samples 0 -j 2`` for the figures at tt and ``signoff sim signoff/lna.toml
-ground sp_hg --corner tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0
--j 2`` for the stability rows. The rows set hg = 1 with ``at``, and the
-stability rows hold at every corner.
+Run: ``signoff sim signoff/lna.toml sp_hg noise_hg op --corner tt --samples
+0 -j 2 --at hg=1`` for the figures at tt, and ``signoff sim signoff/lna.toml
+sp_hg ground --corner ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0 -j 2``
+with ``signoff sim signoff/lna.toml ground --corner tt --samples 0 -j 2`` for
+the stability rows. The rows set hg = 1 with ``at``, and the stability rows
+hold at every corner. The first cut's figures are those of attempt 3 under
+"Attempts".
 
 .. list-table::
    :header-rows: 1
@@ -2404,56 +2420,92 @@ stability rows hold at every corner.
      - Status
    * - hg_s21_typical, S21 over 3.1 to 10.6 GHz, tt
      - at least 12 dB
-     - 11.15 dB
-     - missed
+     - 12.18 dB
+     - met
    * - hg_ripple, tt
      - at most 6 dB
-     - 3.87 dB
+     - 3.97 dB
      - met
    * - hg_nf, 290 K, tt
      - at most 5 dB
-     - 5.54 dB
-     - missed
+     - 4.86 dB
+     - met
    * - hg_s11, tt
      - at most -7 dB
-     - -3.72 dB
+     - -5.50 dB
      - missed
    * - hg_power, VDD and VDDO, tt
      - at most 25 mW
-     - 23.18 mW
+     - 24.33 mW
      - met
    * - hg_k, 150 pH in each ground bond
      - at least 1
-     - 1.31 (ff_cold)
+     - 1.19 (ff_cold)
      - met
    * - hg_delta, 150 pH in each ground bond
      - at most 1
-     - 0.9989 (ff_cold)
+     - 0.9928 (ss_cold)
      - met
    * - hg_k_ideal_ground
      - at least 1
-     - 2.00 (ff_cold)
+     - 1.78 (ff_cold)
      - met
    * - hg_delta_ideal_ground
      - at most 1
-     - 0.9989 (ff_cold)
+     - 0.9928 (ss_cold)
      - met
 
-S21 in high-gain mode is 12.9 dB at 3.1 GHz, 11.3 dB at 5 to 6 GHz, 15.0 dB
-at 9 GHz and 11.9 dB at 10.6 GHz, and falls to -1.2 dB at 12.5 GHz. The dip
-near 5.5 GHz is the inverter output: in high-gain mode it lies 3.6 dB below
-its normal-mode value there, because stage 2's input loads it and the off
-buffer N, now coupled to an output in antiphase with inv, pulls its gate
-network. The same loading raises the inverter's input resistance, so S11 is
--6.3 dB at 5 GHz, against -10.9 dB at 5.1 GHz in normal mode (scratch
-sweep). S11 and the noise figure are worst at 10.6 GHz, above the Lg
-resonance, with -3.7 dB and 5.54 dB. The normal-mode chain has 4.9 dB of
-noise figure there in a scratch sweep. At the other corners the high-gain
-S21 over the band is 4.48 dB (ss_hot), 5.12 dB (ss_hot_lowres), 8.17 dB
-(ss_cold) and 13.12 dB (ff_cold). At ss_hot_lowres the sink leaves
-saturation in high-gain mode (sink margin of -2 mV, op bench with hg = 1),
-because buffer H's smaller width and its body effect hold out 0.11 V below
-its normal-mode voltage.
+.. list-table:: High-gain mode at tt, by frequency
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - S21 (dB)
+     - S11 (dB)
+     - Noise figure (dB)
+   * - 3.1
+     - 14.21
+     - -7.94
+     - 3.18
+   * - 5
+     - 12.34
+     - -6.47
+     - 3.65
+   * - 6
+     - 12.22
+     - -5.87
+     - 3.90
+   * - 7
+     - 12.89
+     - -5.53
+     - 4.07
+   * - 8
+     - 14.31
+     - -5.66
+     - 4.14
+   * - 9
+     - 15.84
+     - -6.74
+     - 4.18
+   * - 10
+     - 15.81
+     - -8.47
+     - 4.43
+   * - 10.6
+     - 14.46
+     - -8.26
+     - 4.86
+
+S21 peaks at 16.1 dB near 9.5 GHz and falls to 4.3 dB at 12.5 GHz. Its
+lowest point, near 5.7 GHz, and the worst S11, near 7.3 GHz, both come from
+the load on the inverter output, where buffer N's gate network takes most of
+the current in this mode (see "Match and noise, further attempts"). The
+noise figure is worst at 10.6 GHz, above the Lg resonance. At the other
+corners the high-gain S21 over the band is 6.49 dB (ss_hot), 6.33 dB
+(ss_hot_lowres), 10.68 dB (ss_cold) and 14.32 dB (ff_cold), from the
+stability run. In the first cut the sink left saturation in high-gain mode at
+ss_hot_lowres (sink margin of -2 mV, op bench with hg = 1), because buffer
+H's smaller width and its body effect hold out 0.11 V below its normal-mode
+voltage. That run was not repeated for this revision.
 
 Stability
 ~~~~~~~~~
@@ -2537,16 +2589,209 @@ VSS or VSSO.
      - 10.6 dB over 16 points (scratch sweep)
      - 9.28 dB (scratch sweep), 0.01 dB better than at VSS, not kept
      - scratch sweep
-   * - 3. Buffer H 96 um, channel at VSS (this revision)
+   * - 3. Buffer H 96 um, channel at VSS (the first cut)
      - 11.15 dB, 3.87 dB, -3.72 dB, 5.54 dB
      - 9.23 dB (0.32 dB lost)
      - ``signoff sim signoff/lna.toml sp_hg noise_hg op sp noise --corner tt`` and ``... sp op --corner ss_hot_lowres``
 
-hg_s21_typical, hg_nf and hg_s11 stay open with the figures of attempt 3.
-The normal-mode budget, the inverter's loading in high-gain mode and the
-input network above 8.4 GHz decide them, and the next step is a choice
-among a larger normal-mode budget, a high-gain tap that leaves less
-capacitance at inv, and the input network's own work at 10.6 GHz.
+The first cut left hg_s21_typical, hg_nf and hg_s11 open with the figures
+of attempt 3. The normal-mode budget, the inverter's loading in high-gain
+mode and the input network above 8.4 GHz decided them.
+
+Match and noise, further attempts
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before these attempts the revision gave S11 of -5.30 dB, S21 of 10.78 dB
+and a noise figure of 5.04 dB in high-gain mode at tt (``signoff sim
+signoff/lna.toml sp_hg noise_hg --corner tt --samples 0 -j 2``, core and
+detector extracted, the rest schematic). S11 was worst from 5 to 8 GHz
+(-5.32 dB at 7 GHz), S21 lowest near 6 GHz and the noise figure highest at
+10.6 GHz. Normal-mode S21 at ss_hot_lowres was 9.27 dB and S11 at ss_hot
+-7.65 dB (the sp commands below, on the previous revision).
+
+The studies use the sp_hg netlist of that run with the sizes as parameters,
+driven from 50 ohm as in the noise bench and run with ngspice directly (not
+kept). S11 is read from v(RFIN), S21 from v(RFOUT) into 50 ohm, and the
+noise figure as in the noise bench. The deck gives the figures above to
+0.01 dB. With HG low it gives normal-mode S21 over 3.1 to 5 GHz at tt
+(12.52 dB before).
+
+Current probes in series with C1 and with Cb split the load on the inverter
+output in high-gain mode (study deck, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Frequency (GHz)
+     - Through C1, stage 2's input chain (mS)
+     - Through Cb, buffer N's gate network (mS)
+   * - 5
+     - 1.67 + j3.89
+     - 5.88 + j10.68
+   * - 7
+     - 3.93 + j5.44
+     - 15.28 + j7.55
+   * - 8
+     - 5.79 + j5.57
+     - 16.34 + j1.33
+   * - 10.6
+     - 9.73 + j1.51
+     - 3.34 - j1.35
+
+Buffer N's gate network takes most of the current from 5 to 9 GHz. The off
+follower's gate capacitance to out, which swings in antiphase with inv in
+this mode, is multiplied by the gain of the high-gain chain, and with Lo it
+comes close to a series resonance near 8 GHz that Rlo turns into a
+conductance. With Cb left out of the study deck, S11 reached -8.75 dB, S21
+13.97 dB and the noise figure 4.31 dB, so this network alone would close all
+three rows. With C1 left out instead, the conductance through Cb fell to
+7.0 mS at 7 GHz, because out no longer swings. Moving the follower's gate
+from 0 to 0.7 V in high-gain mode changed S11 by less than 0.05 dB, so the
+capacitance is not a matter of bias.
+
+Any size behind S_h that lifts S21 also raises the output swing and the
+current through buffer N's network, so S11 falls as S21 rises. Changes from
+the revision, one at a time (study deck, tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S11, worst (dB)
+     - S21, lowest (dB)
+     - Noise figure, worst (dB)
+   * - none
+     - -5.30
+     - 10.78
+     - 5.04
+   * - C2 0.73 to 1.35 pF
+     - -5.09
+     - 11.30
+     - 4.99
+   * - Lg2 2.2 to 1.6 nH
+     - -5.65
+     - 10.01
+     - 5.28
+   * - Lg2 2.2 to 3 nH
+     - -4.54
+     - 11.68
+     - 4.98
+   * - Feedback 2 to 10 kohm
+     - -5.37
+     - 11.11
+     - 4.97
+   * - Lp2 1 to 1.5 nH
+     - -5.06
+     - 11.31
+     - 5.01
+   * - Load 110 ohm to about 140 ohm
+     - -5.35
+     - 10.99
+     - 5.05
+   * - S_h 12 to 20 um
+     - -5.22
+     - 10.94
+     - 4.58
+   * - Rlo 100 to about 80 ohm
+     - -5.59
+     - 11.02
+     - 5.06
+   * - Lo shorted (ideal, no device)
+     - -6.89
+     - 12.03
+     - 4.94
+
+The larger load takes stage 2 to 0.47 V of drain voltage at tt and was not
+pursued. Rlo and Lo are normal-mode parts. The parts at the edge of the
+high-gain path trade against normal mode, and their shares were taken on a
+base with C2 at 1.35 pF, 10 kohm of feedback and Lp2 at 1.2 nH (study deck,
+tt):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - S11 (dB)
+     - S21 (dB)
+     - Noise figure (dB)
+     - Normal-mode S21 (dB)
+   * - Lg bypass 80 to 60 um
+     - -0.28
+     - +0.07
+     - +0.25
+     - +0.018
+   * - Lg bypass 80 to 40 um
+     - -0.61
+     - +0.16
+     - +0.64
+     - +0.035
+   * - S_h 12 to 16 um
+     - +0.10
+     - +0.11
+     - -0.29
+     - -0.011
+   * - S_h 12 to 20 um, with the bypass at 40 um
+     - +0.10
+     - +0.15
+     - -0.49
+     - -0.037
+   * - Inverter mirror boost, 4 um
+     - -0.06
+     - +0.31
+     - -0.05
+     - 0 (1.15 mW more in high-gain mode)
+   * - 5 um NMOS across Lo, on in high-gain mode, S_h 16 um
+     - -0.65
+     - +0.47
+     - +0.04
+     - -0.049
+
+A switch across Lo, its gate on hgon through rhigh, acts in high-gain mode
+as damping at 5 um and as a short at 20 um and more. Off, its junctions load
+loi and bg, and normal-mode S21 at tt fell by 0.049 dB at 5 um, 0.120 dB at
+20 um and 0.216 dB at 40 um.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - High-gain S11, S21, NF (tt)
+     - Normal mode
+     - Run
+   * - 1. Behind S_h: C2 1.01 pF, feedback 10 kohm, Lp2 1.2 nH, with the inverter mirror boost (24.33 mW)
+     - -5.27 dB, 12.01 dB, 4.89 dB
+     - unchanged, since every part is behind the off S_h or the shut mirror
+     - study deck
+   * - 2. Attempt 1 with S_h 16 um and the Lg bypass 60 um (kept)
+     - -5.50 dB, 12.18 dB, 4.86 dB, ripple 3.97 dB, 24.33 mW
+     - S21 9.28 dB at ss_hot_lowres, S11 -7.78 dB at ss_hot
+     - ``signoff sim signoff/lna.toml sp_hg noise_hg op --corner tt --samples 0 -j 2 --at hg=1`` and ``signoff sim signoff/lna.toml sp --corner CORNER --samples 0 -j 2``
+   * - 3. A switch across Lo with C2 1.35 pF, feedback 10 kohm, Lp2 1.2 nH and S_h 16 um (no boost), 5 um with the bypass at 80 um, and 10 um with the bypass at 60 um
+     - -5.68 dB, 12.49 dB, 4.68 dB (5 um), -6.23 dB, 12.75 dB, 4.91 dB (10 um)
+     - S21 at tt 0.049 dB lower at 5 um with either bypass (10 um not run), not kept
+     - study deck
+
+Attempt 1 meets S21 by 0.01 dB and leaves S11 where it was. Attempt 2 takes
+the bypass's normal-mode gain and spends it on the wider S_h, which holds the
+noise figure while the partial short of xlgpad improves the match. In
+normal mode S21 at ss_hot_lowres reads 9.28 dB against 9.27 dB, and S11 at
+ss_hot improves by about 0.13 dB.
+Attempt 3 moves S11 furthest, but it costs normal-mode S21 that nothing else
+in the high-gain path gives back, and no width reaches -7 dB. Attempt 2 is
+kept, and its figures are those of "Results at tt". Its stage 2 sits at
+0.57 V of drain voltage at tt (study deck), and the inverter margin is
+216 mV at tt in high-gain mode (op bench).
+
+hg_s11 stays open at -5.50 dB, worst near 7.3 GHz. Closing it needs buffer
+N's gate network out of the high-gain path, or its capacitance to out
+bootstrapped, without the normal-mode cost that every switch at loi or bg
+brings.
+
+Not run: the high-gain noise figure and the op bench with hg = 1 at any
+corner but tt, the mode bench with the new mirror branch (hg_mode), the
+detector_hg bench, the model bench with the narrower bypass, and the noise,
+startup and op benches in normal mode. The ground and sp_hg benches ran at
+all five corners, and sp at ss_hot and ss_hot_lowres.
 
 Runs outside CI
 ---------------
