@@ -1,10 +1,14 @@
 # LNA for the 3.1 to 5 GHz UWB receive path
 
-This revision splits the supplies and grounds into two domains, redraws the
-core on split rails and draws the detector. Its configurations are
-signoff/lna.toml (the whole circuit with lna_core and lna_detector
-extracted), signoff/lna_core.toml and signoff/lna_detector.toml, and each
-ended in SIGNOFF PASS in this revision's runs.
+This revision adds the switchable high-gain mode to 10.6 GHz as a first cut
+at the typical corner, on the two supply and ground domains, the core
+redrawn on split rails and the drawn detector of the revision before. Its
+configurations are signoff/lna.toml (the whole circuit with lna_core and
+lna_detector extracted), signoff/lna_core.toml and signoff/lna_detector.toml.
+The drawn blocks end in SIGNOFF PASS. The whole circuit ends in SIGNOFF
+OPEN: every locked row and every normal-mode row is met, and the two
+figures that fail, the high-gain S11 and the high-gain work's normal-mode
+budget, stand in signoff/pending.
 
 A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
 on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
@@ -95,71 +99,102 @@ sink, and the idle buffer's gate is pulled to VSS through its bias resistor.
 Worst case over the five corners tt (1.2 V, 27 C), ss_hot (1.08 V, 105 C),
 ss_hot_lowres (1.08 V, 105 C, low resistors and capacitors), ss_cold
 (1.08 V, -40 C) and ff_cold (1.32 V, -40 C), from the run
-`signoff run signoff/lna.toml` of this revision, which ended in SIGNOFF
-PASS. In that run lna_core and lna_detector are their extracted layouts
-(capacitance only) and every other block is the schematic with estimated
-wire loads and pad capacitance. VDD and VDDO are each fed through 1 nH and
-0.3 ohm. signoff's own tables label these rows "schematic", because some
-blocks are, and the table of `make` labels them "core and detector
-extracted, rest schematic".
+`signoff run signoff/lna.toml` of this revision. In that run lna_core and
+lna_detector are their extracted layouts (capacitance only) and every other
+block is the schematic with estimated wire loads and pad capacitance. VDD
+and VDDO are each fed through 1 nH and 0.3 ohm. signoff's own tables label
+these rows "schematic", because some blocks are, and the table of `make`
+labels them "core and detector extracted, rest schematic". Normal mode is
+judged with the high-gain parts in place and off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.69 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 9.55 dB | ss_hot_lowres | met |
-| Noise figure, referred to 290 K | at most 5.0 dB | 4.15 dB | ss_hot_lowres | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -7.96 dB | ss_hot | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 4.28 | ss_cold | met |
-| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9989 | ff_cold | met |
-| Current error 1 us after a 10 us ramp of both supplies | at most 5% | 0.0009% | ss_cold | met |
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.53 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 9.28 dB | ss_hot_lowres | met |
+| Noise figure, referred to 290 K | at most 5.0 dB | 4.13 dB | ss_hot_lowres | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.78 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 4.42 | ss_cold | met |
+| \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9933 | ss_cold | met |
+| Current error 1 us after a 10 us ramp of both supplies | at most 5% | 0.0053% | ss_cold | met |
 | Supply power, VDD and VDDO, normal mode | at most 17 mW | 16.60 mW | tt | met |
-| Detector-read gain error, 27 C | at most 1.5 dB | 0.74 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.24 dB | tt | met |
-| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.040 dB | ss_hot | met |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.71 dBm | tt | met |
+| Detector-read gain error, 27 C | at most 1.5 dB | 0.84 dB | ff_cold | met |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.43 dB | tt | met |
+| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.014 dB | ss_hot | met |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.70 dBm | tt | met |
 | S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -4.91 dB | ff_cold | missed |
 | Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 1.94 dB | ff_cold, 105 C | missed |
 
-S21 by corner is 12.69 dB at tt, 9.75 dB at ss_hot, 9.55 dB at ss_hot_lowres,
-11.50 dB at ss_cold and 13.79 dB at ff_cold. This revision's changes (the
-split into two domains, the longer Rf that won back part of its gain, the
-redrawn core and the drawn detector) cost 0.11 dB of S21 at ss_hot_lowres,
-9.55 dB against 9.66 dB in the revision before. The design notes keep every
-attempt and the gain budget by stage.
+S21 by corner is 12.53 dB at tt, 9.44 dB at ss_hot, 9.28 dB at ss_hot_lowres,
+11.26 dB at ss_cold and 13.72 dB at ff_cold. The high-gain work may cost
+normal-mode S21 at most 0.3 dB at ss_hot_lowres against the 9.66 dB of the
+revision before it. The two domains cost 0.11 dB of it, and the off input
+chain of stage 2 at the inverter output and the off buffer H at the output
+node another 0.27 dB, so the own row hg_normal_cost (at least 9.36 dB) is
+missed and stands in signoff/pending. The design notes keep every attempt
+and the gain budget by stage.
 
-The project's own rows in signoff/lna.toml are all met:
+The project's own normal-mode rows in signoff/lna.toml are all met:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, 30 mismatch samples at tt | at least 9 dB | 12.56 dB | sample 20 |
+| S21, 30 mismatch samples at tt | at least 9 dB | 12.42 dB | sample 17 |
 | Inverter NMOS headroom | at least 100 mV | 162 mV | ss_hot_lowres |
 | Buffer sink headroom | at least 100 mV | 111 mV | ss_hot_lowres |
-| Rollett K with 50 pH in each ground bond | at least 1 | 6.30 | ff_cold |
-| \|delta\| with 50 pH in each ground bond | at most 1 | 0.9989 | ff_cold |
-| Rollett K with 150 pH in each ground bond | at least 1 | 2.38 | ff_cold |
-| \|delta\| with 150 pH in each ground bond | at most 1 | 0.9989 | ff_cold |
-| Both supply currents 1 us after the later of two ramps 5 us apart, either order | within 5% | 0.0036% | ss_cold |
+| Rollett K with 50 pH in each ground bond | at least 1 | 6.89 | ff_cold |
+| \|delta\| with 50 pH in each ground bond | at most 1 | 0.9933 | ss_cold |
+| Rollett K with 150 pH in each ground bond | at least 1 | 2.16 | ss_hot |
+| \|delta\| with 150 pH in each ground bond | at most 1 | 0.9933 | ss_cold |
+| Both supply currents 1 us after the later of two ramps 5 us apart, either order | within 5% | 0.012% | ss_cold |
 | Squarer gate's share of the detector tap | at most 8% | 7.8% | ff_cold |
-| Detector drift before the tone | at most 10 uV | 0.00003 uV | ss_hot |
-| Lg resonance with the NMOS gate | at least 8 GHz | 8.25 GHz | ff_cold |
+| Detector drift before the tone | at most 10 uV | 0.00005 uV | ss_hot |
+| Lg resonance with the NMOS gate | at least 8 GHz | 8.35 GHz | ff_cold |
 | Start-up branch current after settling | at most 1% of a branch | 0.23% | ff_cold |
-| Supply current late in the ramp run | within 1% | 0.00002% | ss_cold |
-| Supply current 1 us after PD release | within 5% | 0.76% | ss_cold |
-| Supply current with PD high, both supplies | at most 20 uA | 0.69 uA | ss_hot |
-| Supply current with PD high, fast devices at 105 C | at most 20 uA | 6.81 uA | ff_cold, 105 C |
+| Supply current late in the ramp run | within 1% | 0.00004% | tt |
+| Supply current 1 us after PD release | within 5% | 0.58% | ss_cold |
+| Supply current with PD high, both supplies | at most 20 uA | 0.66 uA | ss_hot |
+| Supply current with PD high, fast devices at 105 C | at most 20 uA | 7.14 uA | ff_cold, 105 C |
 
-With both ground bonds swept together from 50 to 600 pH, the IP stays
-unconditionally stable up to 430 pH at ff_cold, 540 pH at tt and ss_cold,
-550 pH at ss_hot and over the whole sweep at ss_hot_lowres (`make ground`,
-doc/ground.txt, core and detector extracted), so the datasheet asks for at
-most 430 pH in each ground bond. The revision before the split was stable
-with at most 120 pH in its one ground.
+### High-gain mode
+
+The high-gain rows are the project's own, from 3.1 to 10.6 GHz, at tt unless
+stated, from the same run with HG high:
+
+| Own row | Limit | Figure | Where | Status |
+|---|---|---|---|---|
+| S21, lowest | at least 12 dB | 12.18 dB | tt | met |
+| S21 ripple, highest less lowest | at most 6 dB | 3.97 dB | tt | met |
+| Noise figure, referred to 290 K | at most 5 dB | 4.86 dB | tt | met |
+| S11, highest | at most -7 dB | -5.50 dB | tt | pending |
+| Supply power, VDD and VDDO | at most 25 mW | 24.33 mW | tt | met |
+| Rollett K, 10 MHz to 20 GHz, 150 pH in each ground bond | at least 1 | 1.19 | ff_cold | met at every corner |
+| \|delta\|, 150 pH in each ground bond | at most 1 | 0.9928 | ss_cold | met at every corner |
+| Rollett K, ideal grounds | at least 1 | 1.78 | ff_cold | met at every corner |
+| \|delta\|, ideal grounds | at most 1 | 0.9928 | ss_cold | met at every corner |
+| Both supply currents 1 us after HG steps up and down | within 1% | 0.17% | tt | met |
+| Detector read of the high-gain S21 at 4 GHz, -36 dBm tone | within 1.5 dB | 0.41 dB | tt | met |
+| Normal-mode S21 at ss_hot_lowres, high-gain work's budget | at least 9.36 dB | 9.28 dB | ss_hot_lowres | pending |
+
+In high-gain mode the idle buffer N's gate network (Cb, Lo and the off
+follower) loads the inverter output between 5 and 8 GHz, which sets the
+high-gain S11 there. Three recorded attempts on stage 2, its switch and a
+switch across Lo did not reach -7 dB within the normal-mode budget. The
+design notes keep the attempts and the gain budget written at ss_hot and
+10.6 GHz. The high-gain rows other than stability are judged at tt only in
+this revision, and the sink's headroom in high-gain mode at the slow hot
+corners is not yet held by a row.
+
+With both ground bonds swept together from 50 to 600 pH in normal mode,
+`make ground` (doc/ground.txt, core and detector extracted) gives the
+largest inductance in each ground bond for which the IP stays
+unconditionally stable, which the datasheet states as its ground
+requirement.
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
 the gain from the inverter input to the follower output at 4 GHz in the
-whole top level, detector included (at least 9.45 dB at ss_hot_lowres
-against a limit of 8.7 dB). The core is 75.11 um by 21.40 um, with 172.7 fF
+whole top level, detector and high-gain parts included (at least 9.05 dB at
+ss_hot_lowres, against a limit of 8.7 dB; 9.45 dB before the high-gain
+parts loaded its output). The core is 75.11 um by 21.40 um, with 172.7 fF
 of extracted wiring. Its four rails carry their supplies on TopMetal1 and its
 straps are sized for the currents of fast devices at 105 C and 1.32 V.
 
@@ -168,38 +203,40 @@ straps are sized for the currents of fast devices at 105 C and 1.32 V.
 The drawn detector is judged by `signoff run signoff/lna_detector.toml`,
 which ends in SIGNOFF PASS: zero DRC errors, an LVS match, the extraction,
 and its own row, the squarer's rise for 40 mV peak at RFOUT and 4 GHz,
-referred to 27 C, with the other blocks as its load (1.22 mV at ff_cold to
-1.61 mV at ss_hot, within 1.11 to 1.76 mV). It is 57.64 um by 51.90 um,
+referred to 27 C, with the other blocks as its load (at least 1.23 mV, at
+ff_cold, within 1.11 to 1.76 mV). It is 57.64 um by 51.90 um,
 with 64.75 fF of extracted wiring. The detector conversion curve was taken
 again on it (`make curve`).
 
 ![lna_detector layout](doc/lna_detector_layout.png)
 
 The model (lna_model, fitted at each corner to block runs of the extracted
-core) gives at tt, 1.2 V and 27 C an S21 at 4 GHz of 13.54 dB against
-13.56 dB on the transistors, a noise figure at 4 GHz of 2.75 dB against
-2.73 dB (noise bench of `make datasheet`), an input 1 dB compression of
--16.93 dBm against -15.66 dBm (`make compression`) and an IIP3 of -7.29 dBm
-against -5.71 dBm (iip3 bench of the sign-off run). Its S21 stays within
-0.04 dB of the transistors from 1.08 to 1.32 V and -40 to 105 C at every
-corner (`make model-sweep`, doc/model_sweep.txt). Its predicted
-detector-read error over temperature includes a 0.42 dB offset of its own at
-tt and 27 C, and the transistors at tt read 0.91 dB high at -40 C and
-1.01 dB low at 105 C (`make detector-spot`). Every transistor figure in this
-paragraph has the core and the detector extracted. The design notes compare
-the two.
+core and of every other top-level network as it is) follows normal mode with
+the high-gain parts off. At tt, 1.2 V and 27 C it gives an S21 at 4 GHz of
+13.47 dB against 13.47 dB on the transistors and a noise figure at 4 GHz of
+2.68 dB, and its S21 stays within 0.01 dB of the transistors from 1.08 to
+1.32 V and -40 to 105 C at every corner (`make model-sweep`,
+doc/model_sweep.txt, core and detector extracted). Its IIP3 at tt is
+-7.32 dBm against -5.70 dBm in the iip3 bench of the sign-off run. The
+transistor compression and the detector spot checks (`make compression`,
+`make detector-spot`) were last run before the high-gain parts, and the
+design notes give their figures from then. The model does not yet cover
+high-gain mode.
 
-Both planted circuit faults are caught in the sign-off run: the sink mirror
-typed ten times too wide (sink_headroom, -0.17 V at ss_hot_lowres) and the
-bias reference resistor typed at twice its length (s21, 6.32 dB at ss_cold).
-The model follows the second to 10.26 dB of S21 at 4 GHz and tt against
-13.54 dB, within 0.04 dB of the transistors (model bench on a patched copy,
-run once outside CI). The layout fault is caught by LVS in
+The three planted circuit faults are caught in the sign-off run: the sink
+mirror typed ten times too wide (sink_headroom, -0.17 V at ss_hot_lowres),
+the bias reference resistor typed at twice its length (s21, 5.94 dB at
+ss_cold) and buffer N's gate bias wired to the high-gain decode phase
+(s21_typical, -12.2 dB at tt). The model follows the reference fault to
+10.38 dB of S21 at 4 GHz and tt against 13.69 dB, within 0.011 dB of the
+transistors (model bench on a patched copy, run once outside CI, before
+the high-gain sizes were last changed). The layout fault is caught by LVS in
 `signoff run signoff/lna_core.toml`.
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
-signoff/pending is empty: every binding row is met.
+signoff/pending lists the two figures not yet met, hg_s11 and
+hg_normal_cost, each with its best figure and the reason, and CI prints it.
 
 ## Use
 
