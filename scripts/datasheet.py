@@ -123,8 +123,15 @@ def simulate(bench, corner):
     if result.returncode not in (0, 1):
         raise MeasurementError(f"{' '.join(command)}: exit code {result.returncode}: {result.stderr.strip()}")
     check_extracted(ROOT / out)
-    where = f"{corner}_{HIGH_GAIN_AT.replace('=', '_')}" if bench in HIGH_GAIN_BENCHES else corner
-    return run_folder(ROOT / out, bench, where)
+    if bench not in HIGH_GAIN_BENCHES:
+        return run_folder(ROOT / out, bench, corner)
+
+    # signoff names the folder by the value as it prints it (hg_1.0)
+    name = HIGH_GAIN_AT.split("=")[0]
+    folders = sorted((ROOT / out / "spec" / bench).glob(f"{corner}_{name}_*"))
+    if len(folders) != 1:
+        raise MeasurementError(f"{out}: {len(folders)} run folders of {bench} at {corner} with {name} set, 1 expected")
+    return folders[0]
 
 
 def check_extracted(out):
