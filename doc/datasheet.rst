@@ -72,7 +72,7 @@ Supply voltage VDDO      1.08       1.2        1.32       V
 Junction temperature     -40        27         105        C
 Source and load          n/a        50         n/a        ohm
 Detector meter load      10         n/a        n/a        Mohm
-Bond of each ground      n/a        n/a        430        pH
+Bond of each ground      n/a        n/a        410        pH
 ======================== ========== ========== ========== =====
 
 The figures below were simulated with VDD and VDDO each fed through 1 nH in
@@ -90,13 +90,16 @@ and capacitors), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 Typical is tt. The source column names the run:
 
 - A: ``signoff run signoff/lna.toml`` of this revision, which ended in
-  SIGNOFF PASS. lna_core and lna_detector are their extracted layouts
+  SIGNOFF OPEN with every locked and normal-mode row met and the two
+  figures of signoff/pending missed. Normal mode runs with the high-gain
+  parts in place and off. lna_core and lna_detector are their extracted layouts
   (capacitance only) and the other blocks are schematics with estimated
   wire loads. signoff's own tables label these rows "schematic", because
   some blocks are.
 - B: the same run's mismatch samples, 30 with fixed seeds at tt.
-- C: ``make compression`` at tt, a single-tone power sweep on the same
-  netlists as A (doc/compression_tt.txt).
+- C: ``make compression`` at tt, a single-tone power sweep with the core
+  and the detector extracted (doc/compression_tt.txt), last run before the
+  high-gain parts were added.
 - D: ``make datasheet``, sp at the five corners on the same netlists as A
   (doc/datasheet_out_of_band.txt).
 - G: ``make ground``, the ground bench at the five corners with 50 to
@@ -108,46 +111,46 @@ Typical is tt. The source column names the run:
 ================================================ ======= ======= ======= ==== ==== =================
 Parameter                                        Minimum Typical Maximum Unit Src  Limit
 ================================================ ======= ======= ======= ==== ==== =================
-S21, lowest over 3.1 to 5 GHz                    9.55    12.69   13.79   dB   A    at least 9
-S21, lowest over 3.1 to 5 GHz, mismatch          12.56   n/a     12.85   dB   B    at least 9
-S21 at 4 GHz                                     10.63   13.56   14.48   dB   D    n/a
-Noise figure, highest over the band, 290 K       2.02    2.73    4.15    dB   A    at most 5.0
-S11, highest over the band                       -10.25  -10.01  -7.96   dB   A    at most -7
-S22, highest over the band                       -8.19   -6.06   -4.91   dB   A    at most -10 [1]_
-Rollett K, lowest from 10 MHz to 20 GHz          4.28    4.44    5.24         A    above 1
-\|delta\|, highest from 10 MHz to 20 GHz         0.9980  0.9986  0.9989       A    below 1
-Rollett K, lowest, 50 pH in each ground bond     6.30    6.62    7.64         A    above 1
-Rollett K, lowest, 150 pH in each ground bond    2.38    3.06    3.51         A    above 1
-Largest bond in each ground with K above 1       430     540     >600    pH   G    n/a
-IIP3 at 4.0 and 4.1 GHz                          n/a     -5.71   n/a     dBm  A    at least -10 [1]_
+S21, lowest over 3.1 to 5 GHz                    9.28    12.53   13.72   dB   A    at least 9
+S21, lowest over 3.1 to 5 GHz, mismatch          12.42   n/a     12.66   dB   B    at least 9
+S21 at 4 GHz                                     10.44   13.47   14.48   dB   D    n/a
+Noise figure, highest over the band, 290 K       1.98    2.70    4.13    dB   A    at most 5.0
+S11, highest over the band                       -11.95  -11.13  -7.78   dB   A    at most -7
+S22, highest over the band                       -7.76   -6.03   -4.91   dB   A    at most -10 [1]_
+Rollett K, lowest from 10 MHz to 20 GHz          4.42    4.58    5.48         A    above 1
+\|delta\|, highest from 10 MHz to 20 GHz         0.9876  0.9926  0.9933       A    below 1
+Rollett K, lowest, 50 pH in each ground bond     6.89    7.32    8.51         A    above 1
+Rollett K, lowest, 150 pH in each ground bond    2.16    2.75    2.75         A    above 1
+Largest bond in each ground with K above 1       410     410     490     pH   G    n/a
+IIP3 at 4.0 and 4.1 GHz                          n/a     -5.70   n/a     dBm  A    at least -10 [1]_
 Input 1 dB compression at 4 GHz                  n/a     -15.66  n/a     dBm  C    n/a
 Supply power, VDD and VDDO, normal mode, TE low  n/a     16.60   n/a     mW   A    at most 17
-Supply current with PD high, both supplies       0.21    0.30    0.69    uA   A    at most 20
-Supply current with PD high, fast devices, 105 C n/a     n/a     6.81    uA   A    at most 20
-Bias error 1 us after a 10 us supply ramp        <0.0001 <0.0001 0.0009  %    A    at most 5
-Supply current error, supplies ramped 5 us apart 0.0002  0.0004  0.0036  %    A    at most 5
-Supply current error 1 us after PD release       0.008   0.11    0.76    %    A    n/a
-Detector-read gain error, 27 C                   0.12    0.12    0.74    dB   A    at most 1.5
-Detector-read gain error, 27 C, mismatch         0.01    n/a     0.24    dB   B    at most 1.5
-Lg series resonance with the NMOS gate           8.25    8.54    9.05    GHz  A    n/a
-Model S21 error against the transistors, 4 GHz   0.002   0.015   0.040   dB   A, M at most 0.7
+Supply current with PD high, both supplies       0.18    0.27    0.66    uA   A    at most 20
+Supply current with PD high, fast devices, 105 C n/a     n/a     7.14    uA   A    at most 20
+Bias error 1 us after a 10 us supply ramp        0.0002  0.0003  0.0053  %    A    at most 5
+Supply current error, supplies ramped 5 us apart 0.0002  0.0010  0.012   %    A    at most 5
+Supply current error 1 us after PD release       0.008   0.09    0.58    %    A    n/a
+Detector-read gain error, 27 C                   0.13    0.22    0.84    dB   A    at most 1.5
+Detector-read gain error, 27 C, mismatch         0.06    n/a     0.43    dB   B    at most 1.5
+Lg series resonance with the NMOS gate           8.35    8.64    9.05    GHz  A    n/a
+Model S21 error against the transistors, 4 GHz   0.004   0.004   0.014   dB   A, M at most 0.7
 ================================================ ======= ======= ======= ==== ==== =================
 
 .. [1] Stretch goal. S22 misses it at every corner because the follower's
    output resistance is well below 50 ohm.
 
-Gain outside the band is highest near 1 GHz (15.77 dB at 1.03 GHz at tt,
-3.1 dB above its value at 5 GHz), so interferers below the band are
+Gain outside the band is highest near 1 GHz (16.18 dB at 1 GHz at tt,
+3.7 dB above the lowest in-band value), so interferers below the band are
 amplified more than the UWB signal. Run D gives:
 
 ============= ======= ======= ======= =======
 Corner        1 GHz   2.4 GHz 4 GHz   7 GHz
 ============= ======= ======= ======= =======
-tt            15.77   15.01   13.56   11.16
-ss_hot        14.68   13.06   10.89   7.95
-ss_hot_lowres 13.53   12.50   10.63   7.71
-ss_cold       16.04   14.59   12.58   9.79
-ff_cold       15.80   15.51   14.48   12.41
+tt            16.18   15.10   13.47   10.92
+ss_hot        14.91   13.00   10.66   7.54
+ss_hot_lowres 13.83   12.48   10.44   7.33
+ss_cold       16.34   14.59   12.40   9.47
+ff_cold       16.36   15.69   14.48   12.26
 ============= ======= ======= ======= =======
 
 S21 in dB. Touchstone files of every corner are written by
@@ -161,13 +164,13 @@ referred to the matched source voltage.
 ========================================= =======
 Stage at 5 GHz, ss_hot                    dB
 ========================================= =======
-Input match, input node                   1.36
-Inverter, inv over the input node         11.57
-Cb, loi over inv                          -0.54
-Lo and its damping, bg over loi           2.35
-Follower, out over bg                     -4.69
+Input match, input node                   1.46
+Inverter, inv over the input node         11.23
+Cb, loi over inv                          -0.55
+Lo and its damping, bg over loi           2.39
+Follower, out over bg                     -4.79
 Co, pad and detector tap, RFOUT over out  -0.31
-S21                                       9.75
+S21                                       9.44
 ========================================= =======
 
 Supplies and grounds
@@ -182,10 +185,12 @@ domain has its own damped decoupling bank on chip, and a damper of 4 pF and
 closer than the board ground, and VSSO must have its own bond.
 
 Each supply should be brought in through its own bond wire, and each ground
-through its own bond of at most 430 pH. With both ground bonds swept
-together, the IP is unconditionally stable (K above 1, \|delta\| below 1,
-10 MHz to 20 GHz) up to 430 pH at ff_cold, 540 pH at tt and ss_cold, 550 pH
-at ss_hot, and over the whole sweep to 600 pH at ss_hot_lowres (G).
+through its own bond of at most 410 pH. With both ground bonds swept
+together in normal mode, the IP is unconditionally stable (K above 1,
+\|delta\| below 1, 10 MHz to 20 GHz) up to 410 pH at tt and ss_cold,
+420 pH at ss_hot and ff_cold, and 490 pH at ss_hot_lowres (G). In
+high-gain mode K stays above 1 with 150 pH in each ground bond at every
+corner (1.19 at ff_cold, run A); no sweep of the bond was run in that mode.
 
 The supplies can be applied in either order. With one supply ramped over
 10 us and the other ramped 5 us after it, both supply currents are within
@@ -220,6 +225,43 @@ Typical curves
 
    Noise figure at 4 GHz against temperature, from the model (M).
 
+High-gain mode
+--------------
+
+With HG high (and PD low) the inverter drives a second gain stage through
+the switch S_h, and the stage drives buffer H onto the shared output node.
+Buffer N's gate is pulled to VSS, the pad-side part of Lg is shorted and the
+inverter's mirror adds about 1 mA to the stack. This revision holds the mode
+at tt, with its stability at every corner. Figures are from run A with HG
+high unless named.
+
+================================================ ======= ==== =================
+Parameter, 3.1 to 10.6 GHz, tt                   Value   Unit Row
+================================================ ======= ==== =================
+S21, lowest                                      12.18   dB   at least 12
+S21 ripple, highest less lowest                  3.97    dB   at most 6
+Noise figure, highest, 290 K                     4.86    dB   at most 5
+S11, highest (near 7 GHz)                        -5.50   dB   at most -7 [2]_
+Supply power, VDD and VDDO                       24.33   mW   at most 25
+Rollett K, lowest, 150 pH in each ground bond    1.19         above 1 [3]_
+Rollett K, lowest, ideal grounds                 1.78         above 1 [3]_
+Supply current error 1 us after HG steps         0.17    %    at most 1
+Detector-read gain error, 4 GHz, -36 dBm tone    0.41    dB   within 1.5
+================================================ ======= ==== =================
+
+.. [2] Not met, listed in signoff/pending. Between 5 and 8 GHz the idle
+   buffer N's gate network loads the inverter output.
+.. [3] Lowest over the five corners (ff_cold).
+
+The test-mode read in high-gain mode uses a -36 dBm tone, so that the
+output stays inside the conversion curve, and the same curve as normal
+mode.
+
+.. figure:: datasheet_high_gain.png
+
+   S21, S11 and noise figure in high-gain mode at tt (``make datasheet``,
+   sp_hg and noise_hg with HG high, netlists of A).
+
 Test mode and wafer sort
 ------------------------
 
@@ -245,18 +287,21 @@ Wafer sort reads the gain as follows:
 The conversion curve is benches/detector_curve.csv, taken on the transistors
 at tt, 1.2 V and 27 C by ``make curve``, with the core and the detector
 extracted. It maps the rise to output power, linear in log10 of the rise
-between its rows. At the typical gain (13.56 dB at 4 GHz) the curve gives a
+between its rows. At the typical gain (13.47 dB at 4 GHz) the curve gives a
 rise of about 2.1 mV.
 
 .. figure:: datasheet_detector_curve.png
 
    Conversion curve (``make curve``, tt, 1.2 V, 27 C).
 
-The read is accurate to 0.74 dB at 27 C over the corners (run A) and to
-0.24 dB over the mismatch samples (run B). Away from 27 C the rise follows
+The read is accurate to 0.84 dB at 27 C over the corners (run A) and to
+0.43 dB over the mismatch samples (run B). The curve was taken before the
+high-gain parts were added, and the read has moved with them by 0.1 dB at
+tt. Away from 27 C the rise follows
 the thermal voltage, and the read errs by +0.91 dB at -40 C and -1.01 dB at
-105 C at tt (``make detector-spot``, doc/detector_temperature_tt.txt, same
-netlists as A), so sort must be done near 27 C. The model predicts this
+105 C at tt (``make detector-spot``, doc/detector_temperature_tt.txt, core
+and detector extracted, run before the high-gain parts were added), so sort
+must be done near 27 C. The model predicts this
 error over the whole range. It reads 0.42 dB low at tt and 27 C, where the
 curve was taken, and its largest figure is 1.94 dB at ff_cold and 105 C.
 
@@ -292,14 +337,14 @@ clean in DRC and LVS in its own sign-off run, which ended in SIGNOFF PASS:
   is within the process specification's current densities for 11 years at
   105 C, with fast devices at 105 C and 1.32 V (8.4 mA in the stack, 9.6 mA
   in the follower). The gain from the inverter input to the follower output
-  at 4 GHz in the whole circuit is at least 9.45 dB over the corners
+  at 4 GHz in the whole circuit is at least 9.05 dB over the corners
   (ss_hot_lowres), against the run's own limit of 8.7 dB.
 - lna_detector (layout/lna_detector.py, ``signoff run
   signoff/lna_detector.toml``) is 57.64 um by 51.90 um with 64.75 fF of
   extracted wiring. The squarer and the replica are one common-centroid row
   with dummies, their sinks and bias diode another, and Cd1 and Cd2 are the
   same MIM side by side. The squarer's rise for 40 mV peak at RFOUT, 4 GHz,
-  referred to 27 C, is 1.22 to 1.61 mV over the corners, within the run's
+  referred to 27 C, is 1.23 to 1.61 mV over the corners, within the run's
   own limits of 1.11 and 1.76 mV.
 
 Cin, Cc, Cb, Co, the shunt, the decoupling banks, the ground damper, the
@@ -322,11 +367,12 @@ and the detector's rise at 4 GHz. Its parameters are fitted at each corner to
 block runs: the port admittances of the extracted core, of lna_coupling, of
 Lg and Lo each at its own inductance, of the pads and of the detector input,
 the core's noise currents, the operating point and the squarer's slope
-factor. Each supply domain's bank and bond wire enter its supply bounce. The
-model's S21 agrees with the transistors within 0.04 dB at every point of the
-sweep from 1.08 to 1.32 V and -40 to 105 C at the five corners (M). At tt,
-1.2 V and 27 C it gives an S21 at 4 GHz of 13.54 dB against 13.56 dB, a
-noise figure at 4 GHz of 2.75 dB against 2.73 dB on the transistors (noise
-bench of ``make datasheet``, netlists of A), an input 1 dB compression of
--16.93 dBm against -15.66 dBm (C), and an IIP3 of -7.29 dBm against
--5.71 dBm (A).
+factor. Each supply domain's bank and bond wire enter its supply bounce, and
+every other top-level network (the input branch on the pad with its
+bypass switch, the off high-gain path) is fitted from its own block run.
+The model's S21 agrees with the transistors within 0.01 dB at every point
+of the sweep from 1.08 to 1.32 V and -40 to 105 C at the five corners (M).
+At tt, 1.2 V and 27 C it gives an S21 at 4 GHz of 13.47 dB against
+13.47 dB, a noise figure at 4 GHz of 2.68 dB against 2.67 dB on the
+transistors (noise bench of ``make datasheet``, netlists of A), and an
+IIP3 of -7.32 dBm against -5.70 dBm (A). The model covers normal mode only.
