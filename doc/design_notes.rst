@@ -2793,6 +2793,36 @@ detector_hg bench, the model bench with the narrower bypass, and the noise,
 startup and op benches in normal mode. The ground and sp_hg benches ran at
 all five corners, and sp at ss_hot and ss_hot_lowres.
 
+First cut as signed off
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``signoff run signoff/lna.toml`` on the merged circuit (input network on the
+pad, stage 2 after the further attempts, core and detector extracted, rest
+schematic) ends in SIGNOFF OPEN. Every locked row and every normal-mode own
+row is met, the three planted circuit faults are caught, and two figures
+stand in signoff/pending:
+
+- hg_s11, -5.50 dB near 7 GHz at tt against -7 dB, after the three attempts
+  above. Without Cb (a diagnostic copy) the mode reached -8.75 dB, so the
+  next lever is the idle buffer N's gate network in high-gain mode, which
+  must be opened without a switch in the normal-mode path.
+- hg_normal_cost, normal-mode S21 of 9.28 dB at ss_hot_lowres against
+  9.36 dB (9.66 dB before the high-gain work, less 0.3 dB). The two domains
+  took 0.11 dB, the off input chain of stage 2 at inv about 0.18 dB and the
+  off buffer H at out about 0.08 dB, and the input network on the pad gave
+  0.04 dB back.
+
+The other high-gain rows are met at tt (S21 12.18 dB, ripple 3.97 dB, noise
+figure 4.86 dB, power 24.33 mW, mode change 0.17%, detector read 0.41 dB),
+and K stays above 1 at every corner (1.19 at ff_cold with 150 pH in each
+ground bond, 1.78 with ideal grounds). The high-gain parts lowered
+core_gain to 9.05 dB at ss_hot_lowres (9.45 dB before, limit 8.7 dB) and
+the normal-mode ground requirement from 430 to 410 pH in each bond
+(``make ground``, doc/ground.txt). Not yet held by a row, and so not yet
+run at every corner: the sink's and the inverter's headroom in high-gain
+mode at the slow hot corners, where the first sizing left the sink 2 mV
+out of saturation, and the high-gain rows other than stability.
+
 Runs outside CI
 ---------------
 
