@@ -24,10 +24,9 @@ def instance(schematic, name):
     return positional[:-1], positional[-1], " ".join(parameters)
 
 
-def instances(schematic, cell):
-    """Names of the instances in a subcircuit, in the order of the file."""
-    path, fields = lines(schematic)
-    inside, found = False, []
+def cell_instances(fields, cell):
+    """Instance lines (split in fields) inside one subcircuit, in the order of the file."""
+    inside = False
     for line in fields:
         head = line[0].lower() if line else ""
         if head == ".subckt":
@@ -35,7 +34,13 @@ def instances(schematic, cell):
         elif head == ".ends":
             inside = False
         elif inside and head[:1] == "x":
-            found.append(line[0])
+            yield line
+
+
+def instances(schematic, cell):
+    """Names of the instances in a subcircuit, in the order of the file."""
+    path, fields = lines(schematic)
+    found = [line[0] for line in cell_instances(fields, cell)]
     if not found:
         raise ModelError(f"{path}: no instances in {cell}")
     return found
@@ -56,15 +61,8 @@ def device_on(netlist, cell, model, pin, net):
     Extracted netlists renumber their devices, so a device is found by what it joins.
     """
     path, fields = lines(netlist)
-    inside = False
-    for line in fields:
-        head = line[0].lower() if line else ""
-        if head == ".subckt":
-            inside = len(line) > 1 and line[1] == cell
-        elif head == ".ends":
-            inside = False
-        elif inside and head[:1] == "x":
-            positional = [field for field in line[1:] if "=" not in field]
-            if positional and positional[-1] == model and len(positional) > pin + 1 and positional[pin] == net:
-                return head
+    for line in cell_instances(fields, cell):
+        positional = [field for field in line[1:] if "=" not in field]
+        if positional and positional[-1] == model and len(positional) > pin + 1 and positional[pin] == net:
+            return line[0].lower()
     raise ModelError(f"{path}: no {model} in {cell} with node {pin} on {net}")
