@@ -47,8 +47,17 @@ def prepare(tmp_path, wrdata_writer, dv, s21_db, s21_frequency=None):
     return curve
 
 
-def arguments(curve):
-    return ["--curve", curve, "--pin-dbm", -30, "--off", *OFF, "--on", *ON, "--freq", 4e9]
+def arguments(curve, pin_dbm=-30):
+    return ["--curve", curve, "--pin-dbm", pin_dbm, "--off", *OFF, "--on", *ON, "--freq", 4e9]
+
+
+def high_gain_arguments(curve, pin_dbm=-36):
+    return arguments(curve, pin_dbm)
+
+
+def post_arguments(post, curve):
+    """Arguments of either detector post, with its curve."""
+    return high_gain_arguments(curve) if post == "detector_hg_post.py" else arguments(curve)
 
 
 @pytest.mark.parametrize("sign", [1, -1])
@@ -96,12 +105,23 @@ def test_writer_refuses_falling_dv(tmp_path):
         detector.write_curve(tmp_path / "curve.csv", [(-20, 2e-3), (-10, 1e-3)], "gen.py")
 
 
-@pytest.mark.parametrize("dv", [5e-4, 0.2, 0.0, -1e-3], ids=["below", "above", "zero", "negative"])
-def test_dv_outside_curve_fails(tmp_path, wrdata_writer, run_post, dv):
-    curve = prepare(tmp_path, wrdata_writer, dv, 12.0)
-    result = run_post("detector_post.py", *arguments(curve))
+@pytest.mark.parametrize(
+    "post, dv, message",
+    [
+        ("detector_post.py", 5e-4, "dv = "),
+        ("detector_post.py", 0.2, "dv = "),
+        ("detector_post.py", 0.0, "dv = "),
+        ("detector_post.py", -1e-3, "dv = "),
+        ("detector_hg_post.py", 5e-4, "outside the curve"),
+        ("detector_hg_post.py", 0.2, "outside the curve"),
+    ],
+    ids=["below", "above", "zero", "negative", "high_gain_below", "high_gain_above"],
+)
+def test_dv_outside_curve_fails(tmp_path, wrdata_writer, run_post, post, dv, message):
+    curve = prepare(tmp_path, wrdata_writer, dv, 20.0 if post == "detector_hg_post.py" else 12.0)
+    result = run_post(post, *post_arguments(post, curve))
     assert result.returncode != 0
-    assert "dv = " in result.stderr
+    assert message in result.stderr
     assert result.stdout == ""
 
 
@@ -137,8 +157,7 @@ def test_bad_curve_fails(tmp_path, wrdata_writer, run_post, case):
 def test_missing_file_fails(tmp_path, wrdata_writer, run_post, missing, post, gain_db):
     curve = prepare(tmp_path, wrdata_writer, 1e-2, gain_db)
     (tmp_path / missing).unlink()
-    command = arguments(curve) if post == "detector_post.py" else high_gain_arguments(curve)
-    result = run_post(post, *command)
+    result = run_post(post, *post_arguments(post, curve))
     assert result.returncode != 0
     assert missing in result.stderr and "not found" in result.stderr
     assert result.stdout == ""
@@ -168,10 +187,6 @@ def test_garbled_transient_fails(tmp_path, wrdata_writer, run_post):
     assert "det_tran.dat" in result.stderr
 
 
-def high_gain_arguments(curve, pin_dbm=-36):
-    return ["--curve", curve, "--pin-dbm", pin_dbm, "--off", *OFF, "--on", *ON, "--freq", 4e9]
-
-
 def test_high_gain_read_known_answer(tmp_path, wrdata_writer, run_post, read_figures):
     # 2 mV is the curve's -20 dBm row, 5 dB above the lowest row and 20 dB below the top
     curve = prepare(tmp_path, wrdata_writer, 2e-3, 15.0)
@@ -194,15 +209,6 @@ def test_curve_margins_from_both_ends(pout_dbm, floor_db, top_db):
     assert margins["pout_read_dbm"] == pout_dbm
     assert margins["floor_margin_db"] == pytest.approx(floor_db, abs=1e-9)
     assert margins["top_margin_db"] == pytest.approx(top_db, abs=1e-9)
-
-
-@pytest.mark.parametrize("dv", [5e-4, 0.2], ids=["below", "above"])
-def test_high_gain_read_outside_curve_prints_nothing(tmp_path, wrdata_writer, run_post, dv):
-    curve = prepare(tmp_path, wrdata_writer, dv, 20.0)
-    result = run_post("detector_hg_post.py", *high_gain_arguments(curve))
-    assert result.returncode != 0
-    assert "outside the curve" in result.stderr
-    assert result.stdout == ""
 
 
 def test_high_gain_read_needs_the_tone(tmp_path, wrdata_writer, run_post):

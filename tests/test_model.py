@@ -266,12 +266,18 @@ def test_feedback_noise_figure_channel_noise():
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(1 + feedback + channel), abs=1e-4)
 
 
-def test_feedback_noise_figure_input_shunt():
-    # a shunt g at the input: Rf's term grows with (1/Rs + G + g)^2 and the shunt adds g Rs
+@pytest.mark.parametrize(
+    "name, shunt",
+    [("g_in_shunt", 1 / 1600), ("g_lgm_shunt", 1 / 8000)],
+    ids=["level_shift", "lgm_8k"],
+)
+def test_feedback_noise_figure_input_shunt(name, shunt):
+    # a shunt g at the input: Rf's term grows with (1/Rs + G + g)^2 and the shunt
+    # adds g Rs. With lg left out, the 8 k at lgm is such a shunt too.
     p = feedback_amplifier()
-    p["g_in_shunt"] = 1 / 1600
+    p[name] = shunt
     response = amplifier.solve(p)
-    rs, rf, g, shunt = 50.0, 500.0, 0.1, 1 / 1600
+    rs, rf, g = 50.0, 500.0, 0.1
     feedback = rf * rs * (1 / rs + g + shunt) ** 2 / (g * rf - 1) ** 2
     expected = 1 + feedback + shunt * rs
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
@@ -289,17 +295,6 @@ def test_feedback_noise_figure_dc_block_loss():
     source = 1 - (rs + r + rf) * g / d
     loss = 1 - (rs + r + rf) * gm_p / d
     expected = 1 + (loss**2 * r + rf) / (source**2 * rs)
-    assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
-
-
-def test_feedback_noise_figure_lgm_shunt():
-    # with lg left out, the 8 k at lgm is a shunt at the input like the level shift
-    p = feedback_amplifier()
-    p["g_lgm_shunt"] = 1 / 8000
-    response = amplifier.solve(p)
-    rs, rf, g, shunt = 50.0, 500.0, 0.1, 1 / 8000
-    feedback = rf * rs * (1 / rs + g + shunt) ** 2 / (g * rf - 1) ** 2
-    expected = 1 + feedback + shunt * rs
     assert noise.noise_figure(p, response) == pytest.approx(10 * math.log10(expected), abs=1e-4)
 
 
