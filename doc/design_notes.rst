@@ -3199,3 +3199,16 @@ scripts shared one run helper, ``make rfmode`` stopped with signoff's
 refusal of build/rfmode_runs, which an earlier version of the script had
 filled. The helper removes its run folder under build before each run.
 
+
+**High-gain run folder not found.** The first ``make datasheet`` with the
+high-gain plot stopped with "sp.dat: file not found", because the script
+built the run folder's name as tt_hg_1 while signoff names it by the value
+as it prints it, tt_hg_1.0. The script now looks for the one folder of the
+bench at the corner with hg set, and fails when it finds none or more than
+one.
+
+**Normal-mode curve stale after a block was drawn.** The detector conversion
+curve had been taken with the detector as schematic. With the detector
+extracted the read at tt moved 0.13 dB, and ``make curve`` took the curve
+again on the extracted blocks. Its first line now names the netlists that
+made it, and the datasheet's curve figure quotes that line.
