@@ -16,7 +16,7 @@ xbypass vss rfin lgm hgon lna_lg_bypass
 * lo peaks the follower gate at the band edge, damped in lna_coupling
 xlo loi bg lna_ind l=2.1n
 xcore vdd vss vddo vsso in ng inv bg out nbias nsink lna_core
-xbias vdd vss pdi pdb nbias nsink ndet hgoff stage2_bias lna_bias
+xbias vdd vss pdi pdb nbias nsink ndet hgon hgoff stage2_bias lna_bias
 xswitch vdd vss te pd hg pdi pdb ndet detb nbias nsink hgon hgoff stage2_bias lna_switch
 * high-gain path
 xstage2 vss vddo vsso inv hgon stage2_bias stage2_in stage2_gate stage2_peak loh bgh out lna_stage2

@@ -1,5 +1,5 @@
 * constant-gm reference with start-up and power-down, mirror outputs
-.subckt lna_bias vdd vss pdi pdb ninv nsink ndet hgoff nstage
+.subckt lna_bias vdd vss pdi pdb ninv nsink ndet hgon hgoff nstage
 
 * beta multiplier, 96 uA a branch at tt
 * 2 um nmos lengths hold the pair near strong inversion. The 1 um pair of the
@@ -20,9 +20,14 @@ xmpi ninv pb vdd vdd sg13_lv_pmos w=19u l=1u ng=4
 xmps nsink pb vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
 * a few uA for the detector; its value does not enter the read
 xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1
-* stage 2 mirror, shut in normal mode
-xmph nhg pb vdd vdd sg13_lv_pmos w=20u l=1u ng=4
-xmphs nstage hgoff nhg vdd sg13_lv_pmos w=4u l=0.13u ng=1
+* stage 2 mirror, shut at its gate in normal mode
+* a series switch in the drain would set the current itself and let it fall
+* with slow devices, so the transmission gate passes pb and the pull-up holds
+* the gate at vdd
+xmph nstage pbh vdd vdd sg13_lv_pmos w=18u l=1u ng=4
+xmnhg pb hgon pbh vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmphg pb hgoff pbh vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmphu pbh hgon vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * inverter mirror boost in high-gain mode, about 1 mA more in the stack
 * ninv is a decoupled dc node, so the shut branch costs normal mode nothing
 xmpih ninvh pb vdd vdd sg13_lv_pmos w=4u l=1u ng=1

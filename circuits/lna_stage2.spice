@@ -3,18 +3,18 @@
 
 * input switch between two capacitors
 * the channel sits at vss, so the gate sees the whole supply in high-gain
-* mode. Off, the switch side of c1 still loads inv, and 12 um with 0.3 pF
-* costs 0.18 dB of normal-mode s21 at ss_hot_lowres. 16 um takes 0.3 dB
-* off the high-gain noise figure at 10.6 GHz, and the narrower lg bypass pays
-* for its normal-mode share.
-xc1 inv tap vss cap_rfcmim w=14u l=14u
+* mode. Off, the switch side of c1 still loads inv, and 16 um takes 0.3 dB
+* off the high-gain noise figure at 10.6 GHz against 12 um. c1 at 1 pF
+* rather than 0.3 pF lifts high-gain s21 at 4 GHz above normal mode's at
+* the slow hot corner, for 0.08 dB of normal-mode s21 at ss_hot_lowres.
+xc1 inv tap vss cap_rfcmim w=26u l=26u
 xrtap tap vss vss rhigh w=0.5u l=10u
 xrsg hgon switch_gate vss rhigh w=0.5u l=10u
 xmsw tap switch_gate pass vss sg13_lv_nmos w=16u l=0.13u ng=4
 xrpass pass vss vss rhigh w=0.5u l=10u
 xc2 gin pass vss cap_rfcmim w=26u l=26u
 
-* gain stage, 5.5 mA from the mirror (1:36)
+* gain stage, 5.8 mA at tt from the mirror (1:36)
 * c1, c2 and the gate form a series resonance with the gate inductor near
 * 10 GHz, which raises the gain towards the upper band edge
 xmn2 drain gate vsso vss sg13_lv_nmos w=72u l=0.13u ng=36
