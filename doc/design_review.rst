@@ -9,12 +9,22 @@ cases C1 to C7. A reading of the drawn core and the model added cases D1 to
 D6, each shown by one simulation on copies of the blocks, and a reading of
 the planned change from the circuits, with no simulation, added D7 to D12.
 A run of the signed-off revision with bonded grounds and a reading of the
-high-gain plan added E1 to E5 and H1 to H5. The table
-keeps each case that held, its severity, the fix and the run or test that
-covers it. Runs are named as
+high-gain plan added E1 to E5 and H1 to H5. The whole sign-off of the
+high-gain first cut, run again with the op bench in high-gain mode at the
+slow corners and with trials on copies of the blocks that were not kept,
+added G1 to G9. A reading by hand of the plan for the high-gain mode at
+every corner and for the drawn high-gain blocks, against the netlists and
+run folders of that revision, added J1 to J11.
+
+The table keeps each case that held, its severity, the fix and the run or
+test that covers it. The own rows named in the last column are in
+signoff/lna.toml, and signoff/pending lists any that is not yet met. Some
+cases are covered only by the next stage of work, in which lna_stage2,
+lna_lg_bypass and lna_bias are drawn and the model gains the high-gain path.
+Their last column says that they are not yet covered. Runs are named as
 ``signoff sim signoff/lna.toml BENCH --corner CORNER`` or as the whole
-``signoff run signoff/lna.toml``, in which lna_core is the extracted layout
-and every other block is the schematic.
+``signoff run signoff/lna.toml``, in which lna_core and lna_detector are
+the extracted layouts and every other block is the schematic.
 
 .. list-table::
    :header-rows: 1
@@ -310,7 +320,7 @@ and every other block is the schematic.
      - Stage 2's current is held by a mirror from lna_bias, shut at its
        PMOS output in normal mode.
      - stage2_ma of the op bench (hg = 1) and hg_power at tt; hg_s21_typical
-       at tt, which stands in signoff/pending
+       at tt, which is met
    * - E4
      - \|delta\| is 0.999 near 10 MHz at ff_cold, where both DC blocks make
        the ports almost lossless reflections.
@@ -338,16 +348,16 @@ and every other block is the schematic.
      - serious
      - The input network was run to 10.6 GHz before stage 2 was sized, and
        a switch shorts the pad-side part of Lg in high-gain mode.
-     - hg_s11 and hg_nf at tt, which stand in signoff/pending; lg_resonance
-       in normal mode
+     - hg_nf at tt, which is met, and hg_nf_corners; hg_s11 at every corner
+       (G2); lg_resonance in normal mode
    * - H3
      - High-gain targets written at tt miss the slow hot corner by about
        7 dB at 10.6 GHz.
      - serious
      - The budget is written at ss_hot and 10.6 GHz, which puts the design
        point near 16 dB at tt.
-     - hg_s21_typical and hg_ripple at tt; the budget in the design notes,
-       "High-gain mode"
+     - hg_s21_typical at tt, hg_s21 and hg_ripple at every corner; the
+       budget in the design notes, "High-gain mode"
    * - H4
      - The high-gain detector read leaves the conversion curve and would
        take the locked detector figures with it.
@@ -364,7 +374,249 @@ and every other block is the schematic.
        VDDO through its own bond wire, and each domain's bond and bank act
        on its own devices.
      - model_s21 at every corner; tests/test_model.py
+   * - G1
+     - Below 5 GHz the high-gain mode gave no more gain than normal mode.
+       At 4 GHz and tt its S21 was 13.1 dB against 13.5 dB, and at 3.1 GHz
+       and ss_hot 10.0 dB against 11.9 dB (whole sign-off run of the first
+       cut). Stage 2's gain was lost in buffer H, half as wide as buffer N,
+       and in buffer N's gate network, which loads the inverter output in
+       this mode.
+     - serious
+     - Stage 2's gain and the output stage are set so that high-gain mode
+       is a step up wherever both modes work, with a design target of 3 dB
+       at 4 GHz.
+     - own row hg_step at every corner (step bench, high-gain less
+       normal-mode S21 at 4 GHz, one deck running both modes, at least
+       0 dB)
+   * - G2
+     - Buffer N's gate network cannot be switched out. A PMOS switch in
+       series inside it, where the DC level is VDD, took the high-gain S11
+       to -8.1 to -9.6 dB at tt, ss_hot and ss_hot_lowres, but at its best
+       width (80 um) cost normal-mode S21 1.0 dB at tt and 1.35 dB at
+       ss_hot_lowres and left normal-mode S11 at ss_hot at -6.92 dB. Used
+       as the damping of Lo in place of its resistor, it kept normal-mode
+       S21 but K fell below 1 with ideal grounds (trials on copies, not
+       kept).
+     - serious
+     - No switch is placed in buffer N's network. The high-gain match is
+       taken from the input side by a feedback branch beside Rf that is
+       switched in by HG, with a device whose off capacitance is a few fF.
+     - own row hg_s11 at every corner; normal-mode s11 and s21 at every
+       corner
+   * - G3
+     - At the slow corners the high-gain S21 is set at 10.6 GHz by three
+       stages of 0.13 um devices at 105 C. The first cut gave 6.49 dB at
+       ss_hot and 6.33 dB at ss_hot_lowres (whole sign-off run). On copies,
+       stage 2 driving RFOUT itself from a choke, with buffer H removed and
+       the sink shut in this mode, gave 7.22 and 6.72 dB. Stage 2's current
+       held at its tt value added 0.45 to 0.6 dB to the first cut and
+       1.4 dB to the direct drive (8.66 dB at ss_hot). Buffer N's network
+       removed added 0.5 dB, and more inverter current at ss_hot lost
+       0.44 dB and left its NMOS 19 mV of margin.
+     - serious
+     - The levers are taken in that order. Stage 2's current is held over
+       process, and the output stage is chosen on gain at ss_hot and on
+       stability. The row at every corner stays at 9 dB, and if three
+       recorded attempts leave it missed it stands in signoff/pending with
+       its best figure and this analysis.
+     - own rows hg_s21 at every corner (at least 9 dB) and hg_s21_mismatch
+       (30 mismatch samples at tt, at least 12 dB); hg_s21_typical at tt
+   * - G4
+     - In high-gain mode the sink left saturation at ss_hot_lowres (margin
+       -2 mV, 16 mV at ss_hot, inverter NMOS 113 mV, op bench with HG high
+       on the first cut), because buffer H, narrower and with its bulk on
+       VSS, holds the output node lower than buffer N. No row held headroom
+       in this mode.
+     - serious
+     - Headroom in high-gain mode is judged at every corner for the
+       inverter NMOS, the device that carries the output current and
+       stage 2, each at least 100 mV above saturation. The output stage and
+       the headroom are chosen together (J8).
+     - own rows hg_inverter_headroom, hg_output_headroom and
+       hg_stage2_headroom at every corner (op bench, HG high)
+   * - G5
+     - The high-gain parts took most of the normal-mode margin. S21 at
+       ss_hot_lowres fell from 9.66 to 9.28 dB and S11 at ss_hot from
+       -8.45 to -7.78 dB (whole sign-off runs). The S11 share comes from
+       the parts on the pad (the Lg bypass switch, the 8 kohm and the
+       pad-side part of Lg), so a pad a little above its 80 fF estimate
+       leaves little margin.
+     - serious
+     - hg_normal_cost stays, and normal-mode S11 is designed to -8 dB at
+       every corner. lna_lg_bypass is drawn and extracted in the next
+       stage.
+     - s11 and s21 at every corner; own row hg_normal_cost at
+       ss_hot_lowres. The drawn lna_lg_bypass is not yet covered and comes
+       with the next stage.
+   * - G6
+     - Stage 2's current was set by the 4 um series PMOS that shuts its
+       mirror in normal mode, not by the mirror. Widening the mirror source
+       from 20 to 60 um moved stage 2 only from 3.50 to 5.18 mA at ss_hot
+       (trial on a copy).
+     - serious
+     - Either the mirror is shut at its gate (pulled to VDD), so that no
+       switch sits in its current path, or the series switch is sized to
+       drop less than 50 mV at the slow corners.
+     - stage2_ma of the op bench with HG high at every corner; own row
+       hg_stage2_headroom
+   * - G7
+     - High-gain stability has little margin against ground inductance.
+       With 150 pH in each ground bond, hg_k was 1.19 at ff_cold against
+       2.28 in normal mode, held by the damping of Loh (K was -52 near
+       12.6 GHz without it). The direct drive gave 1.04 at tt (trial on a
+       copy).
+     - serious
+     - The high-gain stability rows are judged with 250 pH in each ground
+       bond. ``make ground`` sweeps the ground bonds and the supply bonds
+       (1 to 3 nH) in both modes, and the datasheet gives each mode's
+       requirement.
+     - own rows hg_k_250 and hg_delta_250 at every corner; hg_k and
+       hg_delta (150 pH); ``make ground`` (doc/ground.txt)
+   * - G8
+     - The README began with the news of the revision before it said what
+       the IP is, and this table still gave hg_s21_typical (E3) and hg_nf
+       (H2) as pending, though both are met.
+     - minor
+     - The README opens with the design, its block diagram and its results,
+       with the revision's news under a heading of its own lower down. E3
+       and H2 are mended.
+     - the README and this table (no run)
+   * - G9
+     - ``signoff sim ... --at hg=1,lbond=150p`` is read as a sweep of hg,
+       not as two settings.
+     - minor
+     - None needed in the rows, which set both values themselves. Runs
+       outside CI give each setting its own ``--at`` flag.
+     - hg_k, hg_delta, hg_k_250 and hg_delta_250, each setting hg and
+       lbond in its own row
+   * - J1
+     - A feedback branch beside Rf removes the level shift. At
+       ss_hot_lowres in normal mode the input node sits at 0.276 V and the
+       inverter output at 0.435 V, a shift of 0.159 V that leaves the NMOS
+       162 mV (113 mV in high-gain mode). A DC-coupled branch that brings
+       the feedback to k times Rf scales the shift by k, and the k of 0.7
+       to 0.8 that a high-gain S11 of -7 dB needs takes 28 to 42 mV, which
+       fails the 100 mV row (by hand).
+     - serious
+     - The branch is DC-blocked by a MIM behind its switch, and the
+       switch's channel is held at VSS through rhigh, as S_h's is.
+     - own row hg_inverter_headroom at every corner; inverter_headroom at
+       every corner
+   * - J2
+     - Drawing lna_bias voids two planted faults. sink_mirror_wide and
+       reference_resistor_long patch the schematic of lna_bias, which the
+       extracted netlist replaces once its layout key lands, so neither
+       patch changes what is simulated and the faults check fails. The
+       second is also the fault that moves a figure of the model.
+     - serious
+     - Both faults are planted again on blocks that stay schematic before
+       the layout key lands, one of them still moving a model figure.
+     - not yet covered. The next stage covers it with the faults check of
+       ``signoff run signoff/lna.toml``.
+   * - J3
+     - Drawing renames the devices that benches read, since the extractor
+       numbers devices finger by finger. The startup bench reads xbias.xmna,
+       xmsu2 and xmsi (startup_release), the model's block runs read
+       xbias.xmna as the reference current (model_s21), and the op bench
+       took stage 2's current from xstage2.xmn2.
+     - serious
+     - These figures move to probe copies at labelled nets before the
+       layout keys land, as the op bench does for the inverter and the
+       sink, and the layout scripts label the internal nets.
+     - not yet covered. The next stage covers it with startup_release,
+       model_s21 and the stage-2 rows at every corner with the blocks
+       extracted.
+   * - J4
+     - The high-gain stability rows at 250 pH had no lever. In normal mode
+       K at ff_cold falls roughly as one over the ground inductance (6.89
+       at 50 pH, 2.28 at 150 pH, 1.0 at 410 pH). With HG high the ground
+       bench gave K of 0.79 with 200 pH and 0.54 with 250 pH in each ground
+       bond at ff_cold, and 1.17 and 0.98 at tt (``signoff sim
+       signoff/lna.toml ground --corner ff_cold --samples 0 --at hg=1 --at
+       lbond=250p`` and its 200 pH and tt runs, on the first cut).
+     - serious
+     - ``make ground`` is run in high-gain mode first to give the present
+       limit. The levers are damping at stage 2's output or at buffer H's
+       gate, the damper between VSS and VSSO retuned, and loss above
+       10.6 GHz.
+     - own rows hg_k_250 and hg_delta_250 at every corner; ``make ground``
+   * - J5
+     - The drawn blocks have no CPU budget. The whole circuit holds about
+       204 MOS instances, 146 of them in the extracted core, and drawing
+       lna_stage2, lna_lg_bypass and lna_bias brings it to about 320, since
+       drawn blocks are simulated finger by finger. Each detector transient
+       grows from about 130 to about 205 CPU-seconds (by hand).
+     - serious
+     - One detector transient is timed on the netlist with the three
+       blocks drawn before their layout keys land, and the detector bench's
+       windows are cut to what its settling needs (the hold node settles in
+       12 to 15 ns).
+     - not yet covered. The next stage covers it with the CI time on
+       8 cores, at most 30 minutes.
+   * - J6
+     - The mode row compared the current 1 us after a step with the same
+       state later in the run, so a reference that never starts in the
+       transient would read 0%.
+     - minor
+     - The mode bench judges each supply's current against the operating
+       point of the mode entered, as startup_live does.
+     - own row hg_mode at every corner
+   * - J7
+     - Holding 100 mV of drain margin on stage 2 with its current held
+       costs about 0.3 dB of load at ss_hot (77 mV of margin in the trial).
+     - minor
+     - The 0.3 dB is counted in the high-gain budget at ss_hot, and the
+       stage-2 headroom row stays at 100 mV.
+     - own rows hg_stage2_headroom and hg_s21 at every corner
+   * - J8
+     - Buffer H cannot hold the sink's margin within the normal-mode
+       budget. At 188 um it costs 0.10 dB more of normal-mode S21, which
+       the first cut already exceeds by 0.08 dB.
+     - minor
+     - The output stage and the headroom are chosen together, and the
+       headroom row judges whichever device carries the output current in
+       high-gain mode.
+     - own rows hg_output_headroom at every corner and hg_normal_cost
+   * - J9
+     - A model row at 8 GHz would sit at 0.89 of the high-gain Lg
+       resonance, where 1% of fitted gate capacitance moves the gate boost
+       by about 0.5 dB, and the blocks are fitted at 100 MHz and 4 GHz
+       only.
+     - minor
+     - The model's high-gain row is placed at 6 GHz, with the blocks swept
+       at that frequency.
+     - not yet covered. The next stage covers it with the model's
+       high-gain row at every corner.
+   * - J10
+     - lna_bias's mirror input xmpb has two fingers and feeds six outputs,
+       and xmpd and xmpih are not whole units, so every output cannot be
+       interdigitated with the input.
+     - minor
+     - The mirror is drawn as unit fingers in a common centroid around
+       xmpb, with the partial outputs beside it.
+     - not yet covered. The next stage covers it with the drawn lna_bias
+       in its own configuration (drc, lvs and pex).
+   * - J11
+     - No load stands for the top-level wires from the inverter output and
+       the output node to a drawn lna_stage2, and the inverter output costs
+       about 0.0125 dB of normal-mode S21 per fF.
+     - minor
+     - Those wires get cparasitic estimates in the top level when
+       lna_stage2 is drawn.
+     - not yet covered. The next stage covers it with s21 and
+       hg_normal_cost at every corner with lna_stage2 extracted.
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful
 floating node, compression at -30 dBm, and the CPU time of a whole run.
+
+The high-gain first cut was found sound in the decode of HG with PD
+overriding it, the S_h channel held at VSS between its two capacitors,
+stage 2's mirror shut at its PMOS output in normal mode, the idle buffer's
+gate pulled to VSS through its bias resistor, the 8 kohm that holds the
+Lg branch and RFIN at VSS, and the planted fault on the decode phase. The model's code beyond its netlist reader and the layout scripts
+beyond their pictures were not read for G1 to G9. The reading for J1 to J11
+found sound the one-deck read of the gain step, the -36 dBm high-gain read
+inside the conversion curve, the buffer gate's recovery within 1 us at
+ss_cold, the absence of a path between VDD and VDDO in either power-up
+order, and the direct drive's 0.55 V of headroom at about 24.2 mW at tt.
