@@ -17,7 +17,14 @@ xrref nr vss vss rppd w=2u l=14.5u
 * takes 5.8 mA, not 35 times 180 uA, because its drains sit 0.25 V below the
 * mirror input's
 xmpi ninv pb vdd vdd sg13_lv_pmos w=19u l=1u ng=4
-xmps nsink pb vdd vdd sg13_lv_pmos w=19.8u l=1u ng=4
+xmps nsink pb vdd vdd sg13_lv_pmos w=11.88u l=1u ng=3
+* two fifths of the sink mirror, shut at its gate in high-gain mode
+* buffer h's bulk sits at vss, so out is lower than under buffer n and the
+* full sink current would leave the sink out of saturation at ss_hot
+xmpsh nsink pbs vdd vdd sg13_lv_pmos w=7.92u l=1u ng=2
+xmnsg pb hgoff pbs vss sg13_lv_nmos w=1u l=0.13u ng=1
+xmpsg pb hgon pbs vdd sg13_lv_pmos w=1u l=0.13u ng=1
+xmpsu pbs hgoff vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1
 * a few uA for the detector; its value does not enter the read
 xmpd ndet pb vdd vdd sg13_lv_pmos w=0.4u l=2u ng=1
 * stage 2 mirror, shut at its gate in normal mode
