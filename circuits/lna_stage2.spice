@@ -4,10 +4,11 @@
 * input switch between two capacitors
 * the channel sits at vss, so the gate sees the whole supply in high-gain
 * mode. Off, the switch side of c1 still loads inv, and 16 um takes 0.3 dB
-* off the high-gain noise figure at 10.6 GHz against 12 um. c1 at 1 pF
-* rather than 0.3 pF lifts high-gain s21 at 4 GHz above normal mode's at
-* the slow hot corner, for 0.08 dB of normal-mode s21 at ss_hot_lowres.
-xc1 inv tap vss cap_rfcmim w=26u l=26u
+* off the high-gain noise figure at 10.6 GHz against 12 um. c1 at 0.43 pF
+* lifts high-gain s21 at 4 GHz to normal mode's at tt. More raises the peak
+* near 10 GHz with it, and 0.6 pF takes k below 1 at ff_cold with 150 pH in
+* each ground bond.
+xc1 inv tap vss cap_rfcmim w=17u l=17u
 xrtap tap vss vss rhigh w=0.5u l=10u
 xrsg hgon switch_gate vss rhigh w=0.5u l=10u
 xmsw tap switch_gate pass vss sg13_lv_nmos w=16u l=0.13u ng=4
