@@ -2823,6 +2823,162 @@ run at every corner: the sink's and the inverter's headroom in high-gain
 mode at the slow hot corners, where the first sizing left the sink 2 mV
 out of saturation, and the high-gain rows other than stability.
 
+Feedback branch beside Rf
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+A resistor switched in parallel with Rf in high-gain mode was tried as the
+input-side lever for hg_s11, since buffer N's gate network cannot be
+switched. The branch runs from in through a cap_rfcmim, a small NMOS switch
+and a second cap_rfcmim to an rppd at inv. Both switch terminals are held at
+VSS through rhigh and its gate is driven from hgon through rhigh, as S_h is.
+The two capacitors block DC, because a DC path beside Rf would shrink the
+level shift in proportion, and the inverter margin with hg = 1 stayed at
+216 mV at tt and 113 mV at ss_hot_lowres in every attempt (op bench). The
+rppd sits at inv so that the off switch's junctions, the bottom plate and the
+bias resistors reach inv only through it.
+
+The figures below come from ``signoff sim signoff/lna.toml BENCH --corner
+CORNER --samples 0``, with ``--at hg=1`` for sp_hg and noise_hg, with the
+core and the detector extracted and the rest schematic. Normal-mode S21 and
+S11 are over 3.1 to 5 GHz, high-gain figures over 3.1 to 10.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - High-gain S11, tt / ss_hot / ff_cold (dB)
+     - High-gain S21, tt / ss_hot / ff_cold (dB)
+     - High-gain NF, tt (dB)
+     - Normal-mode S21, tt / ss_hot / ss_hot_lowres (dB)
+     - Normal-mode S11, tt / ss_hot (dB)
+   * - Without the branch
+     - -5.50 / -4.95 / -4.86
+     - 12.18 / 6.49 / 14.32
+     - 4.86
+     - 12.53 / 9.44 / 9.28
+     - -11.13 / -7.78
+   * - 1. 2.8 kohm (rppd 1 um by 10.5 um), switch 4 um, both capacitors 0.29 pF (14 um)
+     - -5.50 / -4.99 / -4.88
+     - 11.91 / 6.48 / 14.05
+     - 4.96
+     - 12.36 / 9.27 / 9.07
+     - -10.74 / -7.51
+   * - 2. 1 kohm (rppd 2 um by 7.42 um), switch 8 um, capacitors as in 1
+     - -5.81 / -5.41 / -4.53
+     - 11.56 / 6.52 / 13.60
+     - 5.00
+     - 12.21 / 9.09 / 8.92
+     - -10.72 / -7.40
+   * - 3. 1 kohm (rppd 1 um by 3.58 um) in series with a 4 nH lna_ind, switch 8 um, capacitors as in 1
+     - -5.83 / -5.37 / -4.55
+     - 11.65 / 6.55 / 13.72
+     - 5.00
+     - 12.18 / 9.07 / 8.89
+     - -10.64 / -7.36
+
+No attempt comes near -7 dB, and each costs high-gain S21 at tt and
+ff_cold and normal-mode S21 at ss_hot_lowres. Attempts 2 and 3 take
+normal-mode S21 at ss_hot_lowres below the specification's 9 dB. The
+inductor of attempt 3 was meant to turn the branch's admittance towards a
+pure susceptance mid-band, and it moved S11 by only 0.02 dB against
+attempt 2. None of the three is kept.
+
+The reason is the phase of the inverter's gain in high-gain mode. From 5 to
+8 GHz at tt, the gain A = v(inv)/v(in) is 2.9 to 4.6 at 111 to 120 degrees,
+60 to 70 degrees behind a plain inversion, because buffer N's network loads
+inv. A branch of admittance Y beside Rf adds Y (1 - A) at in, and for a
+resistor that lies near -50 degrees, mostly conductance. At 7 GHz and tt the
+input admittance is 17.7 mS plus 23.9 mS of capacitive susceptance, so the
+input already has about the conductance a match needs and lacks only the
+cancelling susceptance. At ff_cold the worst S11 lies near 9 GHz, next to
+the Lg resonance, where the input is 13.8 + j4.7 ohm and 1 - A is at -108
+degrees, so any resistor beside Rf makes it worse. A passive branch whose
+admittance grows with frequency is capacitive and adds susceptance of the
+wrong sign. Ideal elements in a copy of the sp_hg deck (ngspice on the
+signoff run folders, not kept) bound what any resistor can do. The copy has
+a resistor and 2 pF between in and inv and no switch:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Ideal resistor beside Rf
+     - tt
+     - ss_hot
+     - ss_hot_lowres
+     - ss_cold
+     - ff_cold
+   * - none
+     - -5.50
+     - -4.95
+     - -5.69
+     - -5.26
+     - -4.86
+   * - 4 kohm
+     - -5.71 (-0.12)
+     - -5.23 (+0.01)
+     - -5.98 (-0.13)
+     - -5.52 (-0.11)
+     - -4.72 (-0.12)
+   * - 2 kohm
+     - -5.89 (-0.24)
+     - -5.50 (+0.02)
+     - -6.27 (-0.26)
+     - -5.78 (-0.24)
+     - -4.53 (-0.25)
+   * - 1 kohm
+     - -6.15 (-0.52)
+     - -6.04 (+0.04)
+     - -6.82 (-0.55)
+     - -6.26 (-0.50)
+     - -4.10 (-0.54)
+   * - 700 ohm
+     - -6.23 (-0.78)
+     - -6.48 (0.00)
+     - -7.27 (-0.82)
+     - -6.61 (-0.75)
+     - -3.72 (-0.82)
+
+Each entry is the high-gain S11 in dB and, in parentheses, the change of
+high-gain S21 in dB. A grid of series R, L and C in the same copy (150 ohm
+to 1.2 kohm, 0 to 4 nH, 0.4 and 2 pF, tt) gave no better S11 than -6.48 dB,
+for 0.57 dB of S21.
+
+Off in normal mode, the branch costs about the same at any switch width from
+2 to 8 um, because the fixed parts of each node (the bottom plate, the bias
+rhigh and 5 fF of wire) outweigh the switch's junctions. The in side and the
+inv side of attempt 1 were taken apart in the same copy:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part in place, off
+     - Normal-mode S21, ss_hot_lowres (dB)
+     - Normal-mode S21, ss_hot (dB)
+     - Normal-mode S11, ss_hot (dB)
+   * - Switch, its bias and the capacitor at in
+     - -0.04
+     - -0.04 to -0.05
+     - +0.14 to +0.17
+   * - Switch, its bias, the capacitor and the rppd at inv
+     - -0.15
+     - -0.12
+     - +0.15
+   * - Whole branch
+     - -0.19 to -0.21
+     - -0.17 to -0.18
+     - +0.27
+
+The off branch also joins in and inv by 14 uS in the model's block runs,
+an element the model's equations lack, so the model bench gave no value
+with attempt 1 (``signoff sim signoff/lna.toml model --corner tt --samples 0``).
+
+With Cb left out of the same copy as a diagnostic, the high-gain S11 is
+-8.41 dB at tt, -8.67 dB at ss_hot, -9.58 dB at ss_hot_lowres, -9.65 dB at
+ss_cold and -6.50 dB at ff_cold, the last at 10.6 GHz. The mid-band miss
+therefore belongs to buffer N's network at inv, and the miss at ff_cold also
+needs the input network above the Lg resonance. hg_s11 stays open at
+-5.50 dB at tt.
+
 Runs outside CI
 ---------------
 
