@@ -4,12 +4,13 @@ lna s-parameters with inductance in the ground, 10 MHz to 20 GHz
 * a bond wire in each ground; the ports and the supplies return to the board ground
 .param lbond=50p
 
-* supply through a bond wire and its pad
+* each supply through a bond wire and its pad
+.param lsupply=1n
 vdd sup 0 {vdd}
-lsup sup sup_r 1n
+lsup sup sup_r {lsupply}
 rsup sup_r vdd 0.3
 vddo supo 0 {vdd}
-lsupo supo supo_r 1n
+lsupo supo supo_r {lsupply}
 rsupo supo_r vddo 0.3
 lvss vss 0 {lbond}
 lvsso vsso 0 {lbond}

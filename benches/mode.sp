@@ -19,29 +19,40 @@ rte tedrv te 1k
 vpd pddrv 0 0
 rpd pddrv pd 1k
 * normal mode to 10 us, high gain to 30 us, normal again to 50 us
-vhg hgdrv 0 pwl(0 0 10u 0 10.001u {vdd} 30u {vdd} 30.001u 0)
+* hgop=1 holds HG high at t = 0 alone, for the high-gain operating point
+.param hgop=0
+vhg hgdrv 0 pwl(0 {hgop*vdd} 10u {hgop*vdd} 10.001u {vdd} 30u {vdd} 30.001u 0)
 rhg hgdrv hg 1k
 rmeter detp detn 10meg
 
 .control
 set wr_singlescale
+
+* live operating point of each mode
+op
+let vdd_low = i(vdd)
+let vddo_low = i(vddo)
+alterparam hgop=1
+reset
+op
+let vdd_high = i(vdd)
+let vddo_high = i(vddo)
+
+* each supply's current 1 us after each step, against the operating point of
+* the mode entered, so a bias that stops in the transient cannot match itself
+alterparam hgop=0
+reset
 save i(vdd) i(vddo)
 tran 5n 50u
-
-* each supply's current 1 us after each step, against the same state's last microsecond
 meas tran vdd_up_early avg i(vdd) from=10.9u to=11u
 meas tran vddo_up_early avg i(vddo) from=10.9u to=11u
-meas tran vdd_high avg i(vdd) from=29u to=30u
-meas tran vddo_high avg i(vddo) from=29u to=30u
 meas tran vdd_down_early avg i(vdd) from=30.9u to=31u
 meas tran vddo_down_early avg i(vddo) from=30.9u to=31u
-meas tran vdd_low avg i(vdd) from=49u to=50u
-meas tran vddo_low avg i(vddo) from=49u to=50u
 
-let up_vdd_pct = 100*abs(vdd_up_early - vdd_high)/abs(vdd_high)
-let up_vddo_pct = 100*abs(vddo_up_early - vddo_high)/abs(vddo_high)
-let down_vdd_pct = 100*abs(vdd_down_early - vdd_low)/abs(vdd_low)
-let down_vddo_pct = 100*abs(vddo_down_early - vddo_low)/abs(vddo_low)
+let up_vdd_pct = 100*abs(vdd_up_early - op2.vdd_high)/abs(op2.vdd_high)
+let up_vddo_pct = 100*abs(vddo_up_early - op2.vddo_high)/abs(op2.vddo_high)
+let down_vdd_pct = 100*abs(vdd_down_early - op1.vdd_low)/abs(op1.vdd_low)
+let down_vddo_pct = 100*abs(vddo_down_early - op1.vddo_low)/abs(op1.vddo_low)
 let mode_error_pct = max(max(up_vdd_pct, up_vddo_pct), max(down_vdd_pct, down_vddo_pct))
 echo "up_vdd_pct = $&up_vdd_pct"
 echo "up_vddo_pct = $&up_vddo_pct"
