@@ -69,7 +69,8 @@ touchstone: venv layout
 model-sweep: venv layout
 	$(BIN)/python scripts/model_sweep.py
 
-# largest inductance in each ground bond, vss and vsso together, for which k stays above 1 at every corner
+# largest inductance in each ground bond, vss and vsso together, for which k stays above 1 and |delta|
+# below 1, in both modes with 1 to 3 nH in each supply bond, by corner
 ground: venv layout
 	$(BIN)/python scripts/ground.py
 

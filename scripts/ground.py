@@ -1,5 +1,7 @@
 #!/usr/bin/env python3
-"""Largest inductance in each ground bond (VSS and VSSO together) for which the amplifier stays unconditionally stable at every corner."""
+"""Largest inductance in each ground bond (VSS and VSSO together) for which the amplifier stays
+unconditionally stable, by mode, corner and supply bond."""
+import argparse
 import os
 import re
 import sys
@@ -14,9 +16,14 @@ CONFIG = "signoff/lna.toml"
 RUNS = "build/ground"
 OUTPUT = "build/ground.txt"
 RECORD = "doc/ground.txt"
-# pH; the rows ground_k and bonded_k hold 50 and 150
-STEPS = list(range(50, 610, 10))
-FOLDER = re.compile(r"^(?P<corner>\w+?)_lbond_(?P<value>\d+)p$")
+
+MODES = {0: "normal", 1: "high-gain"}
+# nH in each supply bond; the benches hold 1
+SUPPLIES = [1, 2, 3]
+# pH in each ground bond; the rows hold 50, 150 and 250
+STEPS = list(range(50, 525, 25))
+
+SETTING = re.compile(r"(hg|lbond|lsupply)_([^_]+)")
 
 
 def corners():
@@ -30,20 +37,42 @@ def corners():
     return names
 
 
-def command_line(names):
-    values = ",".join(f"{step}p" for step in STEPS)
+def command_line(names, jobs):
+    modes = ",".join(str(mode) for mode in MODES)
+    supplies = ",".join(f"{supply}n" for supply in SUPPLIES)
+    steps = ",".join(f"{step}p" for step in STEPS)
     return ["signoff", "sim", CONFIG, "ground", "--corner", ",".join(names), "--samples", "0",
-            "--at", f"lbond={values}", "-j", str(os.cpu_count() or 1), "--out", RUNS]
+            "--at", f"hg={modes}", "--at", f"lsupply={supplies}", "--at", f"lbond={steps}",
+            "-j", str(jobs), "--out", RUNS]
+
+
+def run_key(entry, names):
+    """(corner, mode, supply in nH, ground bond in pH) of a run folder such as tt_hg_1.0_lbond_250p_lsupply_2n."""
+    for corner in sorted(names, key=len, reverse=True):
+        if not entry.startswith(corner + "_"):
+            continue
+        rest = entry[len(corner) + 1:]
+        settings = dict(SETTING.findall(rest))
+        if "_".join(f"{key}_{value}" for key, value in SETTING.findall(rest)) != rest or len(settings) != 3:
+            break
+        try:
+            mode = float(settings["hg"])
+            supply = float(settings["lsupply"].removesuffix("n"))
+            bond = float(settings["lbond"].removesuffix("p"))
+        except ValueError:
+            break
+        if mode not in MODES or not supply.is_integer() or not bond.is_integer():
+            break
+        return corner, int(mode), int(supply), int(bond)
+    raise FigureError(f"{RUNS}: unexpected run {entry}")
 
 
 def read_sweep(names):
-    """K and |delta| by corner and inductance in pH, every run of the sweep required."""
+    """K and |delta| by (corner, mode, supply, ground bond), every run of the sweep required."""
     folder = os.path.join(ROOT, RUNS, "spec", "ground")
     figures = {}
     for entry in sorted(os.listdir(folder)):
-        match = FOLDER.match(entry)
-        if not match:
-            raise FigureError(f"{folder}: unexpected run {entry}")
+        key = run_key(entry, names)
         text = ""
         for log in ("run.log", "post.log"):
             path = os.path.join(folder, entry, log)
@@ -51,10 +80,10 @@ def read_sweep(names):
                 text += stream.read() + "\n"
         if re.search(r"^\s*error\b", text, re.I | re.M):
             raise FigureError(f"{folder}/{entry}: the run failed")
-        key = (match.group("corner"), int(match.group("value")))
         figures[key] = read_figures(text, ["k_min", "delta_max"], f"{folder}/{entry}")
 
-    missing = [f"{corner} {step} pH" for corner in names for step in STEPS if (corner, step) not in figures]
+    missing = [f"{corner} hg={mode} {supply} nH {step} pH" for corner in names for mode in MODES
+               for supply in SUPPLIES for step in STEPS if (corner, mode, supply, step) not in figures]
     if missing:
         raise FigureError(f"{folder}: no run at {', '.join(missing)}")
     try:
@@ -68,56 +97,71 @@ def stable(figures):
     return figures["k_min"] > 1 and abs(figures["delta_max"]) < 1
 
 
-def largest(figures, corner):
+def largest(figures, corner, mode, supply):
     """Largest step below which every step is stable, or None when the first is not."""
     found = None
     for step in STEPS:
-        if not stable(figures[(corner, step)]):
+        if not stable(figures[(corner, mode, supply, step)]):
             break
         found = step
     return found
 
 
-def report(names, figures, simulated):
-    lines = [
-        "K (|delta|) against the inductance in each ground bond, VSS and VSSO, 1 nH and 0.3 ohm in VDD and VDDO",
-        f"netlists: {simulated}",
-        "",
-    ]
+def limit_text(value):
+    if value is None:
+        return "none"
+    return f">={value}" if value == STEPS[-1] else str(value)
+
+
+def sweep_table(names, figures, mode, supply):
+    lines = [f"{MODES[mode]} mode, {supply} nH in each supply bond", ""]
     lines.append("pH    " + "  ".join(f"{corner:>22}" for corner in names))
     for step in STEPS:
         cells = []
         for corner in names:
-            value = figures[(corner, step)]
+            value = figures[(corner, mode, supply, step)]
             mark = "" if stable(value) else " x"
             cells.append(f"{value['k_min']:>10.3f} ({abs(value['delta_max']):.4f}){mark:2}")
         lines.append(f"{step:<5} " + "  ".join(f"{cell:>22}" for cell in cells))
-    lines.append("")
-    limits = {corner: largest(figures, corner) for corner in names}
-    for corner in names:
-        value = limits[corner]
-        if value is None:
-            lines.append(f"{corner}: not stable at {STEPS[0]} pH")
-        elif value == STEPS[-1]:
-            lines.append(f"{corner}: stable over the whole sweep, to {value} pH")
-        else:
-            lines.append(f"{corner}: stable up to {value} pH")
-    worst = list(limits.values())
-    if None in worst:
-        lines.append(f"ground requirement: none found, unstable at {STEPS[0]} pH")
-    else:
-        end = ", the end of the sweep" if min(worst) == STEPS[-1] else ""
-        lines.append(f"ground requirement: at most {min(worst)} pH in each ground bond{end}"
-                     f" (steps of {STEPS[1] - STEPS[0]} pH)")
-    lines += ["", "run:", "  " + " ".join(command_line(names))]
-    return "\n".join(lines) + "\n", None in worst
+    return lines + [""]
+
+
+def report(names, figures, simulated, jobs):
+    lines = [
+        "K (|delta|) against the inductance in each ground bond, VSS and VSSO together, 0.3 ohm in VDD and VDDO",
+        f"netlists: {simulated}",
+        "",
+    ]
+    for mode in MODES:
+        for supply in SUPPLIES:
+            lines += sweep_table(names, figures, mode, supply)
+
+    limits = {(corner, mode, supply): largest(figures, corner, mode, supply)
+              for corner in names for mode in MODES for supply in SUPPLIES}
+    lines.append(f"largest inductance in each ground bond with K above 1 and |delta| below 1, pH"
+                 f" (steps of {STEPS[1] - STEPS[0]} pH from {STEPS[0]}, none: unstable at {STEPS[0]} pH)")
+    header = ["mode", "supply bond", *names, "every corner"]
+    rows = [header]
+    for mode in MODES:
+        for supply in SUPPLIES:
+            values = [limits[(corner, mode, supply)] for corner in names]
+            worst = None if None in values else min(values)
+            rows.append([MODES[mode], f"{supply} nH", *(limit_text(value) for value in values), limit_text(worst)])
+    widths = [max(len(row[index]) for row in rows) for index in range(len(header))]
+    lines += ["  ".join(text.ljust(width) for text, width in zip(row, widths)).rstrip() for row in rows]
+
+    lines += ["", "run:", "  " + " ".join(command_line(names, jobs))]
+    return "\n".join(lines) + "\n", None in limits.values()
 
 
 def main():
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("-j", "--jobs", type=int, default=os.cpu_count() or 1, help="simulations at a time")
+    arguments = parser.parse_args()
     try:
         names = corners()
-        simulate(command_line(names), ROOT)
-        text, unstable = report(names, *read_sweep(names))
+        simulate(command_line(names, arguments.jobs), ROOT)
+        text, unstable = report(names, *read_sweep(names), arguments.jobs)
     except (FigureError, OSError) as error:
         print(f"ground: {error}", file=sys.stderr)
         return 1
