@@ -51,8 +51,11 @@ def load_limits(config=CONFIG):
 
     limits = {}
     for row in rows:
-        figure = row["figure"].partition(".")[2]
-        if figure not in COLUMNS or row.get("stretch") or "corners" in row or "samples" in row:
+        bench, _, figure = row["figure"].partition(".")
+        if bench not in FIGURES or figure not in COLUMNS:
+            continue
+        # high-gain rows and rows at a set bond read the same names under other settings
+        if row.get("stretch") or "corners" in row or "samples" in row or "at" in row:
             continue
         kind = "min" if "min" in row else "max"
         limits[figure] = ("max_abs" if figure in MAGNITUDES else kind, float(row[kind]))
