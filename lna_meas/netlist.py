@@ -95,6 +95,36 @@ def probe_differences(deck=OP_DECK, core=CORE):
     return differences
 
 
+# probes of the high-gain blocks: probe name, netlist, subcircuit, device
+BLOCK_PROBES = {
+    "stage2": ("circuits/lna_stage2.spice", "lna_stage2", "xmn2"),
+    "reference": ("circuits/lna_bias.spice", "lna_bias", "xmna"),
+}
+
+
+def block_probe_differences(deck=OP_DECK, blocks=None):
+    """Every probe size in the deck that differs from the block device it repeats."""
+    probes = parameters(read(deck))
+    differences = []
+    for probe, (path, cell, name) in (blocks or BLOCK_PROBES).items():
+        cells = subcircuits(read(path))
+        if cell not in cells:
+            raise MeasurementError(f"{path}: no subcircuit {cell}")
+        devices = instances(cells[cell])
+        if name not in devices:
+            raise MeasurementError(f"{path}: no instance {name} in {cell}")
+        for size in SIZES:
+            key = f"{probe}_{size}"
+            if key not in probes:
+                raise MeasurementError(f"{deck}: no .param {key}")
+            if size not in devices[name]:
+                raise MeasurementError(f"{path}: {name} has no {size}")
+            drawn = devices[name][size]
+            if not math.isclose(value(probes[key], deck), value(drawn, path), rel_tol=1e-9):
+                differences.append(f"{deck} {key}={probes[key]}, {path} {name} {size}={drawn}")
+    return differences
+
+
 def kind(body, schematic):
     """'schematic' or 'extracted', for a cell's subcircuit body against its schematic's."""
     devices = instances(body)
