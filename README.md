@@ -1,15 +1,5 @@
 # LNA for the 3.1 to 5 GHz UWB receive path
 
-This revision adds the switchable high-gain mode to 10.6 GHz as a first cut
-at the typical corner, on the two supply and ground domains, the core
-redrawn on split rails and the drawn detector of the revision before. Its
-configurations are signoff/lna.toml (the whole circuit with lna_core and
-lna_detector extracted), signoff/lna_core.toml and signoff/lna_detector.toml.
-The drawn blocks end in SIGNOFF PASS. The whole circuit ends in SIGNOFF
-OPEN: every locked row and every normal-mode row is met, and the two
-figures that fail, the high-gain S11 and the high-gain work's normal-mode
-budget, stand in signoff/pending.
-
 A low-noise amplifier for the receive path of an impulse-radio UWB transceiver,
 on IHP SG13G2 with 1.2 V sg13_lv devices. It works from 1.08 to 1.32 V and from
 -40 to 105 C. One resistive-feedback current-reuse inverter gives the gain and
@@ -23,9 +13,11 @@ damped peaking inductor Lo at its gate holds the gain up to 5 GHz. A
 constant-gm bias with start-up feeds every branch. The follower and its sink
 sit on an output domain of their own (VDDO and VSSO), so the output current
 does not return through the ground that references the inverter, and each
-domain has a damped MIM bank. In test mode a squaring detector with a replica
-turns the output amplitude into a differential DC voltage, so wafer sort can
-read the gain without a network analyser.
+domain has a damped MIM bank. With HG high, a second gain stage follows the
+inverter and carries the band to 10.6 GHz in a high-gain mode. In test mode
+a squaring detector with a replica turns the output amplitude into a
+differential DC voltage, so wafer sort can read the gain without a network
+analyser.
 
 ```
                                        Rf (rppd)
@@ -52,47 +44,6 @@ read the gain without a network analyser.
  VSS ──●─────────●──── 4 pF ── 40 ohm ── VSSO ──●──●     sink and its mirror
  (substrate)           ground damper
 ```
-
-## Blocks
-
-| Block | Contents | Drawn |
-|---|---|---|
-| lna_core | inverter NMOS and PMOS, feedback resistor Rf, bias mirror of the NMOS, source follower and its sink | yes, layout/lna_core.py |
-| lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias decoupling, the damped decoupling bank of each domain and the damper between VSS and VSSO | no |
-| lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg in two parts (0.4 nH at the pad and 2.05 nH) and Lo (2.1 nH) | no |
-| lna_bias | constant-gm reference on rppd with start-up and power-down, mirror outputs for the inverter, the sink and the detector | no |
-| lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | yes, layout/lna_detector.py |
-| lna_switch | decode of TE and PD and the mode switches | no |
-| lna_lg_bypass | switch across the pad-side part of Lg in high-gain mode, and the 8 kohm that holds the Lg branch and RFIN at VSS | no |
-| lna_stage2 | high-gain path: the input switch S_h between C1 and C2, the mirror-held second gain stage with its feedback and shunt-peaking load, and buffer H with its gate coupling and bias | no |
-
-## Pins
-
-| Pin | Kind | Function |
-|---|---|---|
-| VDD | supply | 1.08 to 1.32 V, input domain: the input network, the inverter, the bias and the detector |
-| VSS | ground | substrate, and ground of the input domain |
-| VDDO | supply | 1.08 to 1.32 V, output domain: the follower's drain and the isolated well |
-| VSSO | ground | output domain: the sink's source, the output bank and the return of the output current. It is a metal return and taps no substrate. |
-| RFIN | RF input | 50 ohm, held at VSS through 8 kohm on chip |
-| RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
-| TE | digital input | high selects test mode and turns the detector on |
-| PD | digital input | high powers the whole IP down, bias and start-up included |
-| HG | digital input | high selects the high-gain mode; PD high overrides it |
-| DETP, DETN | analog outputs | detector voltage and its replica, for a high-impedance DC meter |
-
-## Modes
-
-| PD | HG | TE | Mode |
-|---|---|---|---|
-| high | any | any | power-down: the bias, the start-up, every mirror and the detector are off and the shunt is open |
-| low | low | low | normal mode, 3.1 to 5 GHz: the inverter drives buffer N, and stage 2's mirror is shut |
-| low | high | low | high-gain mode, 3.1 to 10.6 GHz: the inverter drives stage 2 through S_h and stage 2 drives buffer H. Buffer N's gate is pulled to VSS and the pad-side part of Lg is shorted |
-| low | any | high | test mode: the detector is on, in either mode |
-
-The mode is chosen by bias, so no switch sits in series with the
-normal-mode signal. Buffer N and buffer H share the output node and the
-sink, and the idle buffer's gate is pulled to VSS through its bias resistor.
 
 ## Results
 
@@ -237,6 +188,59 @@ The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
 signoff/pending lists the two figures not yet met, hg_s11 and
 hg_normal_cost, each with its best figure and the reason, and CI prints it.
+
+## Blocks
+
+| Block | Contents | Drawn |
+|---|---|---|
+| lna_core | inverter NMOS and PMOS, feedback resistor Rf, bias mirror of the NMOS, source follower and its sink | yes, layout/lna_core.py |
+| lna_coupling | DC blocks Cin and Co, coupling capacitors Cc and Cb, rhigh gate-bias resistors, the level-shift shunt Rsh with its PD switch, the damping resistor across Lo, the isolated well's junctions, bias decoupling, the damped decoupling bank of each domain and the damper between VSS and VSSO | no |
+| lna_ind | lumped inductor with Q = 10 at 5 GHz, its inductance set on each instance: Lg in two parts (0.4 nH at the pad and 2.05 nH) and Lo (2.1 nH) | no |
+| lna_bias | constant-gm reference on rppd with start-up and power-down, mirror outputs for the inverter, the sink and the detector | no |
+| lna_detector | squarer and replica followers, their sinks and hold capacitors, the tap divider Cd1 and Cd2 | yes, layout/lna_detector.py |
+| lna_switch | decode of TE and PD and the mode switches | no |
+| lna_lg_bypass | switch across the pad-side part of Lg in high-gain mode, and the 8 kohm that holds the Lg branch and RFIN at VSS | no |
+| lna_stage2 | high-gain path: the input switch S_h between C1 and C2, the mirror-held second gain stage with its feedback and shunt-peaking load, and buffer H with its gate coupling and bias | no |
+
+## Pins
+
+| Pin | Kind | Function |
+|---|---|---|
+| VDD | supply | 1.08 to 1.32 V, input domain: the input network, the inverter, the bias and the detector |
+| VSS | ground | substrate, and ground of the input domain |
+| VDDO | supply | 1.08 to 1.32 V, output domain: the follower's drain and the isolated well |
+| VSSO | ground | output domain: the sink's source, the output bank and the return of the output current. It is a metal return and taps no substrate. |
+| RFIN | RF input | 50 ohm, held at VSS through 8 kohm on chip |
+| RFOUT | RF output | drives 50 ohm, DC-blocked on chip |
+| TE | digital input | high selects test mode and turns the detector on |
+| PD | digital input | high powers the whole IP down, bias and start-up included |
+| HG | digital input | high selects the high-gain mode; PD high overrides it |
+| DETP, DETN | analog outputs | detector voltage and its replica, for a high-impedance DC meter |
+
+## Modes
+
+| PD | HG | TE | Mode |
+|---|---|---|---|
+| high | any | any | power-down: the bias, the start-up, every mirror and the detector are off and the shunt is open |
+| low | low | low | normal mode, 3.1 to 5 GHz: the inverter drives buffer N, and stage 2's mirror is shut |
+| low | high | low | high-gain mode, 3.1 to 10.6 GHz: the inverter drives stage 2 through S_h and stage 2 drives buffer H. Buffer N's gate is pulled to VSS and the pad-side part of Lg is shorted |
+| low | any | high | test mode: the detector is on, in either mode |
+
+The mode is chosen by bias, so no switch sits in series with the
+normal-mode signal. Buffer N and buffer H share the output node and the
+sink, and the idle buffer's gate is pulled to VSS through its bias resistor.
+
+## Revision
+
+This revision adds the switchable high-gain mode to 10.6 GHz as a first cut
+at the typical corner, on the two supply and ground domains, the core
+redrawn on split rails and the drawn detector of the revision before. Its
+configurations are signoff/lna.toml (the whole circuit with lna_core and
+lna_detector extracted), signoff/lna_core.toml and signoff/lna_detector.toml.
+The drawn blocks end in SIGNOFF PASS. The whole circuit ends in SIGNOFF
+OPEN: every locked row and every normal-mode row is met, and the two
+figures that fail, the high-gain S11 and the high-gain work's normal-mode
+budget, stand in signoff/pending.
 
 ## Use
 
