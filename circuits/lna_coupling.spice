@@ -15,8 +15,11 @@ xrng nbias ng vss rhigh w=0.5u l=5u
 
 * buffer gate coupling, 3 pF, and bias at vdd in normal mode and at vss in
 * high-gain mode, where buffer h drives the output
+* rbg about 25 kohm: with 3 pF the gate comes back from high-gain mode within
+* 1 us at ss_cold (49 kohm left the sink out of saturation there after 1 us);
+* it is about 100 times the gate network's impedance in band
 xcb inv loi vss cap_rfcmim w=45u l=45u
-xrbg hgoff bg vss rhigh w=0.5u l=18u
+xrbg hgoff bg vss rhigh w=0.5u l=9u
 
 * damping across lo, 100 ohm
 * lo with the follower's input lifts the gain above the band too, where a
