@@ -102,8 +102,14 @@ Typical is tt. The source column names the run:
   high-gain parts were added.
 - D: ``make datasheet``, sp at the five corners on the same netlists as A
   (doc/datasheet_out_of_band.txt).
-- G: ``make ground``, the ground bench at the five corners with 50 to
-  600 pH in each ground bond, VSS and VSSO together (doc/ground.txt).
+- G: ``make ground``, the ground bench at the five corners in both modes,
+  with 50 to 500 pH in each ground bond, VSS and VSSO together, and 1, 2
+  and 3 nH in each supply bond (doc/ground.txt).
+- H: single-bench runs of this revision with HG high, on the same netlists
+  as A: ``signoff sim signoff/lna.toml sp_hg noise_hg op --corner
+  tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0 --at hg=1``, the step
+  and mode benches at the five corners, and the ground bench at the five
+  corners with ``--at hg=1 --at lbond=150p,250p``.
 - M: the Python model, fitted at each corner to block runs of the extracted
   core, its transistor S21 from the whole circuit with both drawn blocks
   extracted (``make model-sweep``, doc/model_sweep.txt).
@@ -185,12 +191,25 @@ domain has its own damped decoupling bank on chip, and a damper of 4 pF and
 closer than the board ground, and VSSO must have its own bond.
 
 Each supply should be brought in through its own bond wire, and each ground
-through its own bond of at most 410 pH. With both ground bonds swept
-together in normal mode, the IP is unconditionally stable (K above 1,
-\|delta\| below 1, 10 MHz to 20 GHz) up to 410 pH at tt and ss_cold,
-420 pH at ss_hot and ff_cold, and 490 pH at ss_hot_lowres (G). In
-high-gain mode K stays above 1 with 150 pH in each ground bond at every
-corner (1.19 at ff_cold, run A); no sweep of the bond was run in that mode.
+through its own bond. With both ground bonds swept together, the IP is
+unconditionally stable (K above 1, \|delta\| below 1, 10 MHz to 20 GHz) at
+every corner up to the ground inductance below (G):
+
+========================= =========== ===============
+Inductance in each supply Normal mode High-gain mode
+========================= =========== ===============
+1 nH                      400 pH      150 pH
+2 nH                      325 pH      150 pH
+3 nH                      300 pH      125 pH
+========================= =========== ===============
+
+In normal mode with 1 nH in each supply the limit is 400 pH at tt, ss_hot
+and ss_cold, 425 pH at ff_cold and above 500 pH at ss_hot_lowres. In
+high-gain mode it is set at ff_cold (225 pH at tt), where K dips near
+10 GHz inside the band; with 250 pH in each ground bond K is 0.977 at tt and
+0.872 at ff_cold (H), which the own row hg_k_250 misses (signoff/pending).
+A board for the high-gain mode must therefore hold each ground bond to
+150 pH and each supply bond to 2 nH.
 
 The supplies can be applied in either order. With one supply ramped over
 10 us and the other ramped 5 us after it, both supply currents are within
@@ -230,37 +249,50 @@ High-gain mode
 
 With HG high (and PD low) the inverter drives a second gain stage through
 the switch S_h, and the stage drives buffer H onto the shared output node.
-Buffer N's gate is pulled to VSS, the pad-side part of Lg is shorted and the
-inverter's mirror adds about 1 mA to the stack. This revision holds the mode
-at tt, with its stability at every corner. Figures are from run A with HG
-high unless named.
+Buffer N's gate is pulled to VSS, the pad-side part of Lg is shorted, the
+inverter's mirror adds about 1 mA to the stack and two fifths of the sink
+mirror are shut. Figures are from H at each corner, over 3.1 to 10.6 GHz.
 
-================================================ ======= ==== =================
-Parameter, 3.1 to 10.6 GHz, tt                   Value   Unit Row
-================================================ ======= ==== =================
-S21, lowest                                      12.18   dB   at least 12
-S21 ripple, highest less lowest                  3.97    dB   at most 6
-Noise figure, highest, 290 K                     4.86    dB   at most 5
-S11, highest (near 7 GHz)                        -5.50   dB   at most -7 [2]_
-Supply power, VDD and VDDO                       24.33   mW   at most 25
-Rollett K, lowest, 150 pH in each ground bond    1.19         above 1 [3]_
-Rollett K, lowest, ideal grounds                 1.78         above 1 [3]_
-Supply current error 1 us after HG steps         0.17    %    at most 1
-Detector-read gain error, 4 GHz, -36 dBm tone    0.41    dB   within 1.5
-================================================ ======= ==== =================
+=============================================== ====== ====== ============= ======= ======= ====== ==================
+Parameter                                       tt     ss_hot ss_hot_lowres ss_cold ff_cold Unit   Own row
+=============================================== ====== ====== ============= ======= ======= ====== ==================
+S21, lowest                                     12.59  5.67   6.58          9.50    14.94   dB     at least 9 [2]_;
+                                                                                                   12 at tt
+S21 ripple, highest less lowest                 3.39   4.71   2.54          4.07    5.00    dB     at most 6
+Noise figure, highest, 290 K                    4.74   7.28   7.17          4.80    3.36    dB     at most 6 [2]_;
+                                                                                                   5 at tt
+S11, highest                                    -5.22  -4.82  -5.49         -5.11   -4.42   dB     at most -7 [2]_
+S21 at 4 GHz less normal-mode S21 at 4 GHz      -0.002 -1.66  -2.46         -0.15   +1.02   dB     at least 0 [2]_
+Supply power, VDD and VDDO                      21.50  12.37  13.19         12.55   29.71   mW     at most 25 at tt
+Stage 2 current                                 5.80   3.87   4.17          3.94    7.08    mA     n/a
+Inverter NMOS margin above saturation           216    134    113           121     393     mV     at least 100
+Sink margin above saturation                    220    121    106           156     361     mV     at least 100
+Stage 2 drain margin above saturation           265    348    383           370     292     mV     at least 100
+Rollett K, lowest, ideal grounds                2.10   3.90   4.27          2.70    1.40           above 1
+Rollett K, lowest, 150 pH in each ground bond   1.229  1.782  2.065         1.377   1.053          above 1
+Rollett K, lowest, 250 pH in each ground bond   0.977  1.269  1.472         1.046   0.872          above 1 [2]_
+\|delta\|, highest, 250 pH in each ground bond  0.9921 0.9903 0.9870        0.9926  0.9922         below 1
+Supply current error 1 us after HG steps        0.014  0.033  0.00004       0.33    0.0018  %      at most 1
+=============================================== ====== ====== ============= ======= ======= ====== ==================
 
-.. [2] Not met, listed in signoff/pending. Between 5 and 8 GHz the idle
-   buffer N's gate network loads the inverter output.
-.. [3] Lowest over the five corners (ff_cold).
+.. [2] Not met where the figure is outside the row, listed in
+   signoff/pending with the reason. At the slow hot corners the switch S_h,
+   stage 2's gm and buffer H lose the gain at 10.6 GHz, and the noise
+   figure there follows it. Between 5 and 8 GHz the idle buffer N's gate
+   network loads the inverter output, which sets S11. K with 250 pH dips
+   near 10 GHz at tt and ff_cold.
 
-The test-mode read in high-gain mode uses a -36 dBm tone, so that the
-output stays inside the conversion curve, and the same curve as normal
-mode.
+Over 30 mismatch samples at tt the lowest high-gain S21 is 12.41 dB (own
+row at least 12 dB), and the test-mode read of the high-gain S21 at 4 GHz
+with a -36 dBm tone errs by 0.40 dB at tt (within 1.5 dB), both from the
+whole sign-off run before buffer N's gate resistor was halved. The -36 dBm
+tone keeps the output inside the conversion curve, which is the same as
+normal mode's.
 
 .. figure:: datasheet_high_gain.png
 
-   S21, S11 and noise figure in high-gain mode at tt (``make datasheet``,
-   sp_hg and noise_hg with HG high, netlists of A).
+   S21, S11 and noise figure in high-gain mode at the five corners (``make
+   datasheet``, sp_hg and noise_hg with HG high, netlists of A).
 
 Test mode and wafer sort
 ------------------------

@@ -2979,6 +2979,386 @@ therefore belongs to buffer N's network at inv, and the miss at ff_cold also
 needs the input network above the Lg resonance. hg_s11 stays open at
 -5.50 dB at tt.
 
+High-gain mode at every corner
+------------------------------
+
+This section takes the high-gain mode from the typical corner to the five
+sign-off corners. Unless a paragraph says otherwise, each figure is from
+``signoff sim signoff/lna.toml BENCH --corner CORNER --samples 0`` with
+``--at hg=1`` for the high-gain benches, on the core and the detector
+extracted and every other block schematic. The rows are in
+signoff/lna.toml: hg_s21 (at least 9 dB at every corner), hg_s21_mismatch
+(30 samples at tt, at least 12 dB), hg_step, hg_ripple, hg_s11 and hg_mode
+at every corner, hg_nf_corners (at most 6 dB), the three headroom rows and
+the stability rows with 250 pH in each ground bond beside those with
+150 pH.
+
+Circuit changes
+~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Reason
+     - Run and figure
+   * - Stage 2's mirror output (18 um by 1 um) shut at its gate: a
+       transmission gate passes pb in high-gain mode and a 1 um pull-up holds
+       the gate at VDD in normal mode; the 4 um series switch is gone
+     - the series switch set stage 2's current and let it fall with slow
+       devices
+     - op with hg = 1: 3.87 mA at ss_hot against 3.50 mA with the series
+       switch, 5.80 mA at tt
+   * - Two fifths of the sink mirror (7.92 of 19.8 um) shut at its gate in
+       high-gain mode, by the same kind of switch
+     - buffer H, narrower than buffer N and with its bulk on VSS, holds out
+       lower, and the whole sink left saturation at ss_hot_lowres
+     - op with hg = 1: sink margin 106 mV at ss_hot_lowres against -4 mV
+       with the whole sink on
+   * - C1 from 0.29 pF to 0.43 pF (17 um square)
+     - lifts the high-gain S21 at 4 GHz to normal mode's at tt (step bench)
+     - step -0.002 dB at tt; K with 150 pH 1.053 at ff_cold
+   * - Buffer N's gate resistor rbg from 49 to 25 kohm (rhigh 0.5 um by
+       9 um)
+     - with 3 pF of Cb the gate took more than 1 us to come back from
+       high-gain mode at ss_cold, and the sink was briefly out of saturation
+     - mode at ss_cold: 1.52% of the VDDO current 1 us after HG falls, then
+       0.33%; normal-mode S21 at ss_hot_lowres 9.272 then 9.265 dB, S11 at
+       ss_hot -7.764 then -7.771 dB (sp)
+
+The step bench runs the S-parameters once with HG low and once with HG
+high in one deck, its source altered between the two, and reads the
+difference at 4 GHz. The op bench reads stage 2's current and drain margin
+from probe copies of xmn2 and of the reference at labelled nets, as it does
+for the inverter and the sink. The mode bench judges each supply's current
+1 us after each step against the operating point of the mode entered.
+
+Figures at every corner
+~~~~~~~~~~~~~~~~~~~~~~~
+
+Runs: ``signoff sim signoff/lna.toml sp_hg noise_hg op --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0 --at hg=1 -j 4``;
+``signoff sim signoff/lna.toml step sp op mode --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0 -j 4``;
+``signoff sim signoff/lna.toml ground --corner
+tt,ss_hot,ss_hot_lowres,ss_cold,ff_cold --samples 0 --at hg=1 --at
+lbond=150p,250p -j 4``. High-gain figures are over 3.1 to 10.6 GHz.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (limit)
+     - tt
+     - ss_hot
+     - ss_hot_lowres
+     - ss_cold
+     - ff_cold
+   * - S21, lowest, dB (at least 9; 12 at tt)
+     - 12.59
+     - 5.67
+     - 6.58
+     - 9.50
+     - 14.94
+   * - Ripple, dB (at most 6)
+     - 3.39
+     - 4.71
+     - 2.54
+     - 4.07
+     - 5.00
+   * - S11, highest, dB (at most -7)
+     - -5.22
+     - -4.82
+     - -5.49
+     - -5.11
+     - -4.42
+   * - Noise figure, highest, dB (at most 6; 5 at tt)
+     - 4.74
+     - 7.28
+     - 7.17
+     - 4.80
+     - 3.36
+   * - Step at 4 GHz, high-gain less normal-mode S21, dB (at least 0)
+     - -0.002
+     - -1.66
+     - -2.46
+     - -0.15
+     - +1.02
+   * - Inverter NMOS margin, mV (at least 100)
+     - 216
+     - 134
+     - 113
+     - 121
+     - 393
+   * - Sink margin, mV (at least 100)
+     - 220
+     - 121
+     - 106
+     - 156
+     - 361
+   * - Stage 2 drain margin, mV (at least 100)
+     - 265
+     - 348
+     - 383
+     - 370
+     - 292
+   * - Stage 2 current, mA
+     - 5.80
+     - 3.87
+     - 4.17
+     - 3.94
+     - 7.08
+   * - Supply power, mW (at most 25 at tt)
+     - 21.50
+     - 12.37
+     - 13.19
+     - 12.55
+     - 29.71
+   * - K, ideal grounds (at least 1)
+     - 2.10
+     - 3.90
+     - 4.27
+     - 2.70
+     - 1.40
+   * - K, 150 pH in each ground bond (at least 1)
+     - 1.229
+     - 1.782
+     - 2.065
+     - 1.377
+     - 1.053
+   * - K, 250 pH in each ground bond (at least 1)
+     - 0.977
+     - 1.269
+     - 1.472
+     - 1.046
+     - 0.872
+   * - \|delta\|, 250 pH in each ground bond (at most 1)
+     - 0.9921
+     - 0.9903
+     - 0.9870
+     - 0.9926
+     - 0.9922
+   * - Supply current error 1 us after HG steps, % (at most 1)
+     - 0.014
+     - 0.033
+     - 0.00004
+     - 0.33
+     - 0.0018
+
+Normal-mode S21 in the same runs is 12.52, 9.44, 9.27, 11.26 and 13.71 dB,
+and normal-mode S11 -11.10, -7.77, -8.78, -9.56 and -11.93 dB, in the
+order of the table. hg_s21_mismatch gave 12.41 dB over 30 samples at tt in
+``signoff run signoff/lna.toml`` before rbg was halved.
+
+Met: hg_s21_typical, hg_ripple, hg_nf, hg_power, the three headroom rows,
+hg_mode, hg_k and hg_delta (150 pH), hg_delta_250, the ideal-ground rows and
+hg_s21_mismatch. Missed, in signoff/pending with these figures: hg_s21 at
+ss_hot and ss_hot_lowres, hg_step at every corner but ff_cold (tt by
+0.002 dB), hg_nf_corners at ss_hot and ss_hot_lowres, hg_k_250 at tt and
+ff_cold, hg_s11 at every corner, and hg_normal_cost.
+
+Output stage and stage 2's current (hg_s21, hg_nf_corners)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The gain budget at 10.6 GHz (above) loses 7.4 dB from tt to ss_hot, most
+of it in C1 and S_h (4.5 dB), in stage 2's gm and in buffer H. The levers
+were taken in the order of the design review (G3, G6, J8). The attempts
+below were run as copies of the circuit in scratch worktrees of the
+repository, each a single bench at the corners named. Figures marked "not
+kept" come from a scratch record that was lost when the machine was shut
+down during the runs; only what the commit messages and the surviving
+notes hold is given for them.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - High-gain S21 (dB)
+     - Other figures
+     - Outcome
+   * - 1. Stage 2 drives RFOUT itself through its own DC block from a
+       choke, buffer H removed, sink shut in this mode, 144 um
+     - 8.77 at tt, 3.68 at ss_hot, 4.19 at ss_hot_lowres
+     - -
+     - not kept: below the first cut at every corner
+   * - 2. The same direct drive at 72 um
+     - 0.7 at 10.6 GHz and ss_hot
+     - -
+     - not kept
+   * - 3. Stage 2's current raised by an ideal +57 uA reference of its own
+     - +0.6 to +0.9 dB at ss_hot
+     - stage 2 reached 4.81 mA at ss_hot, capped by the drop across its
+       load at 1.08 V
+     - not kept: the load, not the reference, caps the current
+   * - 4. Stage 2's mirror output 24 um (from 18 um), this revision
+       otherwise
+     - 5.95 at ss_hot, 6.89 at ss_hot_lowres
+     - stage 2 4.69 mA at ss_hot, drain margin 229 mV; NF 7.25 and 7.13 dB
+     - not kept: +0.29 dB for 0.8 mA
+   * - 5. The whole sink on in high-gain mode, this revision otherwise
+     - 7.06 at ss_hot, 7.56 at ss_hot_lowres
+     - sink margin 13 mV at ss_hot and -4 mV at ss_hot_lowres; NF 7.36 and
+       7.24 dB
+     - not kept: fails hg_output_headroom
+   * - 6. S_h 32 um (from 16 um), this revision otherwise
+     - 7.74 at ss_hot, 7.04 at ss_hot_lowres
+     - NF 6.54 and 6.46 dB; normal-mode S21 at ss_hot_lowres 9.17 dB
+       (-0.09 dB), S11 -8.67 dB
+     - not kept: a third of normal mode's remaining 0.27 dB at
+       ss_hot_lowres, which the drawn stage 2's wires at inv still need
+       (J11), for a row that stays missed
+
+The runs of attempts 4 to 6: ``signoff sim signoff/lna.toml sp_hg noise_hg
+op --corner ss_hot,ss_hot_lowres --samples 0 --at hg=1 -j 2`` and
+``signoff sim signoff/lna.toml sp --corner ss_hot_lowres --samples 0`` in
+each copy. Buffer H was also tried with its own isolated well (the sink's
+headroom held, normal mode cost 0.14 dB more), at 144 um with the sink cut
+by 23%, and the sink cut by 23% alone; the cut by two fifths was kept as the
+one that holds 100 mV at ss_hot_lowres with no part added at out. Raising
+the inverter's current at ss_hot was not tried again: the review found it
+leaves the NMOS 19 mV of margin and loses gain.
+
+The sink cut costs the high-gain S21 1.4 dB at ss_hot (attempt 5), and
+S_h's channel resistance at 105 C with slow devices is the largest single
+loss (attempt 6). Neither closes the 9 dB row, and together they would take
+the normal-mode margin at ss_hot_lowres and the output headroom. The noise
+figure at 10.6 GHz follows the same losses before stage 2. hg_s21 and
+hg_nf_corners stay in signoff/pending with this revision's figures.
+
+The step at 4 GHz (hg_step)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With stage 2's mirror shut at its gate, C1 was swept. The runs for 0.6 and
+1 pF are copies with only C1 changed: ``signoff sim signoff/lna.toml step
+--corner tt,ss_hot,ss_hot_lowres --samples 0`` and ``signoff sim
+signoff/lna.toml ground --corner ff_cold,tt --samples 0 --at hg=1 --at
+lbond=150p``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - C1
+     - Step at 4 GHz, tt / ss_hot / ss_hot_lowres (dB)
+     - K with 150 pH in each ground bond, tt / ff_cold
+     - Outcome
+   * - 0.29 pF (the first cut, series switch in stage 2's mirror)
+     - -0.4 at tt (13.1 against 13.5 dB, design review, G1)
+     - 1.19 at ff_cold
+     - replaced
+   * - 0.43 pF
+     - -0.002 / -1.66 / -2.46
+     - 1.229 / 1.053
+     - kept
+   * - 0.6 pF
+     - +0.62 / -1.14 / -1.86
+     - 1.126 / 0.955
+     - not kept: hg_k at ff_cold
+   * - 1 pF
+     - +1.33 / -0.55 / -1.16
+     - 1.021 / 0.857
+     - not kept: hg_k at ff_cold
+
+A larger C1 raises the high-gain peak near 10 GHz with the gain at 4 GHz,
+and that peak is what K with ground inductance at ff_cold cannot carry. At
+the slow corners the step also carries the losses of the previous
+subsection, so attempts 4 to 6 move it by the same amounts. hg_step stays in
+signoff/pending.
+
+Stability with 250 pH in each ground bond (hg_k_250)
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Before this revision's changes the ground bench with HG high gave K of 0.54
+at ff_cold and 0.98 at tt with 250 pH in each ground bond (design review,
+J4). This revision gives 0.872 at ff_cold and 0.977 at tt, and \|delta\|
+stays below 1 at every corner, so hg_delta_250 is met. The levers of the
+design review were tried on copies, each with only the part named changed,
+by ``signoff sim signoff/lna.toml ground --corner tt,ff_cold --samples 0
+--at hg=1 --at lbond=250p``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - K at tt / ff_cold, 250 pH
+     - Outcome
+   * - This revision
+     - 0.977 / 0.872
+     - kept
+   * - 1. Damping across Loh 60 ohm (from 110 ohm)
+     - 1.010 / 0.899
+     - not kept: hg_s21_typical 11.98 dB, below 12 (sp_hg at tt)
+   * - 2. Damper between VSS and VSSO at 8 pF with 20 ohm (from 4 pF with
+       40 ohm)
+     - 1.045 / 0.871
+     - not kept: ff_cold unchanged, K with 150 pH at ff_cold 1.036 (from
+       1.053), and normal mode no longer stable with 400 pH at tt and
+       ss_cold (K 0.970 and 0.984; ground bench with hg = 0 and 1 and
+       lbond = 150p, 250p and 400p at the five corners)
+   * - 3. The same damper at 3 pF with 60 ohm
+     - 0.938 / 0.871, \|delta\| 1.0007 at ff_cold
+     - not kept
+   * - 4. Stage 2's source on VSS rather than VSSO
+     - 0.537 / 0.139
+     - not kept
+   * - 5. C1 at 1 pF (previous subsection)
+     - 0.857 at ff_cold with 150 pH
+     - not kept
+
+Stage 2's feedback at 3 kohm, the Lg bypass off or across the whole of Lg,
+no damper and a 2 kohm branch always on beside Rf were also tried in the
+same way, and none lifted K at ff_cold above 1; their figures were in the
+scratch record that was lost.
+
+K is lowest at 10.1 GHz at ff_cold, inside the band, where S21 is 13.8 dB,
+S12 -14.9 dB and S11 -4.7 dB with 250 pH in each ground bond (the ground
+bench's Touchstone file, read with scikit-rf). The ground bonds carry the
+output current's return and the input's reference together, so the
+reverse transmission rises with the bond, and the high-gain peak near
+10 GHz and the poor input match there leave K no margin. Above 12 GHz K is
+above 1.1 at every corner. Loss above 10.6 GHz does not reach the dip.
+Damping at buffer H's gate and a tighter damper move K at tt above 1, but
+nothing tried moves it at ff_cold, where the dip follows the gain and the
+input match at 10 GHz. hg_k_250 stays in signoff/pending; the datasheet states 150 pH in
+each ground bond as the high-gain requirement. ``make ground``
+(doc/ground.txt) gives the limit in both modes and for 1 to 3 nH in each
+supply bond.
+
+The input match (hg_s11)
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The feedback branch beside Rf (previous section) is the input-side lever
+of the design review (G2, J1), and its three attempts stand. With this
+revision's changes the high-gain S11 is -5.22 dB at tt and -4.42 dB at
+ff_cold, the latter near 10.6 GHz above the Lg resonance.
+
+Ground and supply requirement in both modes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``make ground`` (2 minutes 42 seconds on 8 cores, 570 runs) sweeps both
+ground bonds together from 50 to 500 pH in steps of 25 pH, in both modes,
+with 1, 2 and 3 nH (and 0.3 ohm) in each supply bond, at the five corners,
+and records doc/ground.txt. The largest inductance in each ground bond with
+K above 1 and \|delta\| below 1 from 10 MHz to 20 GHz at every corner is:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply bond
+     - Normal mode
+     - High-gain mode
+   * - 1 nH
+     - 400 pH (tt, ss_hot, ss_cold)
+     - 150 pH (ff_cold; 225 pH at tt)
+   * - 2 nH
+     - 325 pH
+     - 150 pH
+   * - 3 nH
+     - 300 pH
+     - 125 pH
+
+In normal mode the limit was 410 pH before this revision's high-gain
+changes, in steps of 10 pH. The high-gain limit is set at ff_cold and tt,
+where K dips near 10 GHz (above).
+
 Runs outside CI
 ---------------
 
@@ -2994,9 +3374,10 @@ set beside the model above.
 supplies at every corner (doc/model_sweep.txt), and ``make datasheet`` plots
 it.
 
-**Ground.** ``make ground`` sweeps the inductance between VSS and the board
-ground at the five corners and records doc/ground.txt ("Ground
-inductance").
+**Ground.** ``make ground`` sweeps the inductance in each ground bond, VSS
+and VSSO together, in both modes and with 1, 2 and 3 nH in each supply bond,
+at the five corners, and records doc/ground.txt ("Ground inductance", and
+"Ground and supply requirement in both modes").
 
 **Gate resistance.** ``make gate-resistance`` runs sp and noise at tt and
 ss_hot on the schematic with and without the drawn gates' resistance
@@ -3241,6 +3622,13 @@ rails with a via stack at every landing strip, Metal2 over the source
 strips, two inv links and straps stepped to their current, for 27 fF more
 wiring and 0.11 to 0.17 dB of S21 ("Gates and current density").
 
+**Buffer N's gate slow to return from high-gain mode.** With rbg at
+49 kohm and Cb at 3 pF, the VDDO current 1 us after HG fell was 1.52% off
+its normal-mode operating point at ss_cold (mode), because buffer N's gate
+had reached only 96% of VDD and the output node sat 44 mV low, which took
+the sink out of saturation for a while. Fix: rbg at 25 kohm, 0.33% at
+ss_cold, for 0.007 dB of normal-mode S21 at ss_hot_lowres.
+
 **Still open.** S22, a stretch row, is -3.97 dB at ff_cold, because the
 7 mA isolated follower's output resistance is well below 50 ohm. The
 model's own stretch row detector_gain_temperature is missed at ff_cold
@@ -3252,6 +3640,13 @@ Testbench and fault failures
 **Sweep short of 20 GHz.** A logarithmic sweep of 40 points a decade from
 10 MHz ends at 19.95 GHz, and the post script refused it. The sp bench
 sweeps 2000 linear points from 10 MHz to 20 GHz instead.
+
+**Planted sink fault no longer applied.** When two fifths of the sink
+mirror were given their own switched gate, the planted fault
+sink_mirror_wide still patched the old single line, and the fault check
+gave an error (``signoff run signoff/lna.toml``). Fix: the patch widens the
+always-on part of the mirror ten times; the fault check catches it on
+sink_headroom.
 
 **Eleven digits in the data files.** The sign-off start-up file sets numdgt
 to 10, which leaves wrdata eleven significant digits, short of the double

@@ -387,7 +387,9 @@ the extracted layouts and every other block is the schematic.
        at 4 GHz.
      - own row hg_step at every corner (step bench, high-gain less
        normal-mode S21 at 4 GHz, one deck running both modes, at least
-       0 dB)
+       0 dB). Missed and pending: -0.002 dB at tt, -2.46 dB at
+       ss_hot_lowres, +1.02 dB at ff_cold (design notes, "High-gain mode
+       at every corner")
    * - G2
      - Buffer N's gate network cannot be switched out. A PMOS switch in
        series inside it, where the DC level is VDD, took the high-gain S11
@@ -402,7 +404,9 @@ the extracted layouts and every other block is the schematic.
        taken from the input side by a feedback branch beside Rf that is
        switched in by HG, with a device whose off capacitance is a few fF.
      - own row hg_s11 at every corner; normal-mode s11 and s21 at every
-       corner
+       corner. The branch was tried three times and not kept (design notes,
+       "Feedback branch beside Rf"); hg_s11 is pending at -4.42 dB
+       (ff_cold) to -5.49 dB
    * - G3
      - At the slow corners the high-gain S21 is set at 10.6 GHz by three
        stages of 0.13 um devices at 105 C. The first cut gave 6.49 dB at
@@ -420,7 +424,10 @@ the extracted layouts and every other block is the schematic.
        recorded attempts leave it missed it stands in signoff/pending with
        its best figure and this analysis.
      - own rows hg_s21 at every corner (at least 9 dB) and hg_s21_mismatch
-       (30 mismatch samples at tt, at least 12 dB); hg_s21_typical at tt
+       (30 mismatch samples at tt, at least 12 dB); hg_s21_typical at tt.
+       hg_s21_typical (12.59 dB) and hg_s21_mismatch (12.41 dB) are met;
+       hg_s21 is pending at 5.67 dB (ss_hot) and 6.58 dB (ss_hot_lowres)
+       after six recorded attempts
    * - G4
      - In high-gain mode the sink left saturation at ss_hot_lowres (margin
        -2 mV, 16 mV at ss_hot, inverter NMOS 113 mV, op bench with HG high
@@ -433,7 +440,9 @@ the extracted layouts and every other block is the schematic.
        stage 2, each at least 100 mV above saturation. The output stage and
        the headroom are chosen together (J8).
      - own rows hg_inverter_headroom, hg_output_headroom and
-       hg_stage2_headroom at every corner (op bench, HG high)
+       hg_stage2_headroom at every corner (op bench, HG high). Met: 113, 106
+       and 265 mV at their worst corners, with two fifths of the sink
+       mirror shut in this mode
    * - G5
      - The high-gain parts took most of the normal-mode margin. S21 at
        ss_hot_lowres fell from 9.66 to 9.28 dB and S11 at ss_hot from
@@ -447,7 +456,9 @@ the extracted layouts and every other block is the schematic.
        stage.
      - s11 and s21 at every corner; own row hg_normal_cost at
        ss_hot_lowres. The drawn lna_lg_bypass is not yet covered and comes
-       with the next stage.
+       with the next stage. Normal-mode S11 at ss_hot is -7.77 dB, met
+       against -7 dB but short of the -8 dB target; hg_normal_cost is
+       pending at 9.27 dB
    * - G6
      - Stage 2's current was set by the 4 um series PMOS that shuts its
        mirror in normal mode, not by the mirror. Widening the mirror source
@@ -458,7 +469,9 @@ the extracted layouts and every other block is the schematic.
        switch sits in its current path, or the series switch is sized to
        drop less than 50 mV at the slow corners.
      - stage2_ma of the op bench with HG high at every corner; own row
-       hg_stage2_headroom
+       hg_stage2_headroom. The mirror is shut at its gate: 3.87 mA at
+       ss_hot against 3.50 mA, 5.80 mA at tt, drain margin at least
+       265 mV
    * - G7
      - High-gain stability has little margin against ground inductance.
        With 150 pH in each ground bond, hg_k was 1.19 at ff_cold against
@@ -471,7 +484,10 @@ the extracted layouts and every other block is the schematic.
        (1 to 3 nH) in both modes, and the datasheet gives each mode's
        requirement.
      - own rows hg_k_250 and hg_delta_250 at every corner; hg_k and
-       hg_delta (150 pH); ``make ground`` (doc/ground.txt)
+       hg_delta (150 pH); ``make ground`` (doc/ground.txt). hg_k (1.053 at
+       ff_cold), hg_delta and hg_delta_250 are met; hg_k_250 is pending at
+       0.977 (tt) and 0.872 (ff_cold). The high-gain requirement is
+       150 pH in each ground bond with up to 2 nH in each supply bond
    * - G8
      - The README began with the news of the revision before it said what
        the IP is, and this table still gave hg_s21_typical (E3) and hg_nf
@@ -480,7 +496,7 @@ the extracted layouts and every other block is the schematic.
      - The README opens with the design, its block diagram and its results,
        with the revision's news under a heading of its own lower down. E3
        and H2 are mended.
-     - the README and this table (no run)
+     - the README and this table (no run). Done
    * - G9
      - ``signoff sim ... --at hg=1,lbond=150p`` is read as a sweep of hg,
        not as two settings.
@@ -488,7 +504,7 @@ the extracted layouts and every other block is the schematic.
      - None needed in the rows, which set both values themselves. Runs
        outside CI give each setting its own ``--at`` flag.
      - hg_k, hg_delta, hg_k_250 and hg_delta_250, each setting hg and
-       lbond in its own row
+       lbond in its own row. Done
    * - J1
      - A feedback branch beside Rf removes the level shift. At
        ss_hot_lowres in normal mode the input node sits at 0.276 V and the
@@ -501,7 +517,9 @@ the extracted layouts and every other block is the schematic.
      - The branch is DC-blocked by a MIM behind its switch, and the
        switch's channel is held at VSS through rhigh, as S_h's is.
      - own row hg_inverter_headroom at every corner; inverter_headroom at
-       every corner
+       every corner. The three attempts were built this way and kept the
+       inverter margin at 216 mV (tt) and 113 mV (ss_hot_lowres); none was
+       kept, for S11
    * - J2
      - Drawing lna_bias voids two planted faults. sink_mirror_wide and
        reference_resistor_long patch the schematic of lna_bias, which the
@@ -523,9 +541,11 @@ the extracted layouts and every other block is the schematic.
      - These figures move to probe copies at labelled nets before the
        layout keys land, as the op bench does for the inverter and the
        sink, and the layout scripts label the internal nets.
-     - not yet covered. The next stage covers it with startup_release,
-       model_s21 and the stage-2 rows at every corner with the blocks
-       extracted.
+     - partly covered. The op bench reads stage 2's current and drain
+       margin from probe copies at labelled nets (tests/test_probe_sizes.py
+       checks their sizes against the blocks). The next stage covers
+       startup_release, model_s21 and the stage-2 rows at every corner with
+       the blocks extracted.
    * - J4
      - The high-gain stability rows at 250 pH had no lever. In normal mode
        K at ff_cold falls roughly as one over the ground inductance (6.89
@@ -539,7 +559,10 @@ the extracted layouts and every other block is the schematic.
        limit. The levers are damping at stage 2's output or at buffer H's
        gate, the damper between VSS and VSSO retuned, and loss above
        10.6 GHz.
-     - own rows hg_k_250 and hg_delta_250 at every corner; ``make ground``
+     - own rows hg_k_250 and hg_delta_250 at every corner; ``make ground``.
+       ``make ground`` gives 150 pH in high-gain mode with 1 nH in each
+       supply bond; hg_k_250 is pending at 0.872 (ff_cold) after five
+       recorded attempts, hg_delta_250 is met
    * - J5
      - The drawn blocks have no CPU budget. The whole circuit holds about
        204 MOS instances, 146 of them in the extracted core, and drawing
@@ -560,14 +583,17 @@ the extracted layouts and every other block is the schematic.
      - minor
      - The mode bench judges each supply's current against the operating
        point of the mode entered, as startup_live does.
-     - own row hg_mode at every corner
+     - own row hg_mode at every corner. Met, 0.33% at ss_cold after buffer
+       N's gate resistor was halved
    * - J7
      - Holding 100 mV of drain margin on stage 2 with its current held
        costs about 0.3 dB of load at ss_hot (77 mV of margin in the trial).
      - minor
      - The 0.3 dB is counted in the high-gain budget at ss_hot, and the
        stage-2 headroom row stays at 100 mV.
-     - own rows hg_stage2_headroom and hg_s21 at every corner
+     - own rows hg_stage2_headroom and hg_s21 at every corner. Stage 2's
+       current was not raised to its tt value (the drop across its load
+       caps it), and its drain margin is at least 265 mV
    * - J8
      - Buffer H cannot hold the sink's margin within the normal-mode
        budget. At 188 um it costs 0.10 dB more of normal-mode S21, which
@@ -576,7 +602,9 @@ the extracted layouts and every other block is the schematic.
      - The output stage and the headroom are chosen together, and the
        headroom row judges whichever device carries the output current in
        high-gain mode.
-     - own rows hg_output_headroom at every corner and hg_normal_cost
+     - own rows hg_output_headroom at every corner and hg_normal_cost.
+       Buffer H stays at 96 um and the sink is cut by two fifths in this
+       mode: 106 mV at ss_hot_lowres
    * - J9
      - A model row at 8 GHz would sit at 0.89 of the high-gain Lg
        resonance, where 1% of fitted gate capacitance moves the gate boost

@@ -54,10 +54,10 @@ VDD_TOLERANCE = 1e-6
 
 LIMIT_ROWS = {
     "s21": "min", "s11": "max", "nf": "max", "s22": "max", "detector_gain": "max",
-    "hg_s21_typical": "min", "hg_s11": "max", "hg_nf": "max",
+    "hg_s21_typical": "min", "hg_s21": "min", "hg_s11": "max", "hg_nf": "max", "hg_nf_corners": "max",
 }
 
-# high-gain mode at tt, its benches run with hg high
+# high-gain mode at the five corners, its benches run with hg high
 HIGH_GAIN_BENCHES = ["sp_hg", "noise_hg"]
 HIGH_GAIN_AT = "hg=1"
 HIGH_GAIN_BAND_HZ = (3.1e9, 10.6e9)
@@ -143,7 +143,7 @@ def check_extracted(out):
 
 def simulate_corners():
     jobs = [(bench, corner) for corner in CORNERS for bench in BENCHES]
-    jobs += [(bench, "tt") for bench in HIGH_GAIN_BENCHES]
+    jobs += [(bench, corner) for corner in CORNERS for bench in HIGH_GAIN_BENCHES]
     for bench, corner in jobs:
         print(" ".join(command_line(bench, corner)[1]), flush=True)
 
@@ -495,30 +495,42 @@ def write_out_of_band(sp_runs, corners):
 
 # main
 
-def plot_high_gain(sp_run, noise_run, limits):
-    frequency, s = sp_run
-    inside = (frequency >= HIGH_GAIN_SPAN_HZ[0]) & (frequency <= HIGH_GAIN_SPAN_HZ[1])
-    noise_frequency, noise_values = noise_run
-    panels = [
-        ("S21 (dB)", frequency[inside], s21_db(frequency, s)[inside], "hg_s21_typical"),
-        ("S11 (dB)", frequency[inside], sparams.magnitude_db(frequency, s[:, 0, 0], "S11")[inside], "hg_s11"),
-        ("NF (dB)", noise_frequency, noise_values, "hg_nf"),
-    ]
+def plot_high_gain(sp_runs, noise_runs, limits):
+    """S21, S11 and noise figure with hg high at every corner, with the rows at every corner and at tt."""
     figure, axes = new_figure(3)
-    figure.set_size_inches(6.4, 6.4)
-    for (label, x, y, row), axis in zip(panels, axes):
+    figure.set_size_inches(6.4, 7.2)
+    for corner in sp_runs:
+        frequency, s = sp_runs[corner]
+        inside = (frequency >= HIGH_GAIN_SPAN_HZ[0]) & (frequency <= HIGH_GAIN_SPAN_HZ[1])
+        noise_frequency, noise_values = noise_runs[corner]
+        curves = [
+            (frequency[inside], s21_db(frequency, s)[inside]),
+            (frequency[inside], sparams.magnitude_db(frequency, s[:, 0, 0], "S11")[inside]),
+            (noise_frequency, noise_values),
+        ]
+        for (x, y), axis in zip(curves, axes):
+            axis.plot(x / 1e9, y, color=colour(corner, list(sp_runs)), label=corner)
+    rows = [
+        ("S21 (dB)", [("hg_s21", "dashed"), ("hg_s21_typical", "dotted")]),
+        ("S11 (dB)", [("hg_s11", "dashed")]),
+        ("NF (dB)", [("hg_nf_corners", "dashed"), ("hg_nf", "dotted")]),
+    ]
+    for (label, lines), axis in zip(rows, axes):
         axis.axvspan(HIGH_GAIN_BAND_HZ[0] / 1e9, HIGH_GAIN_BAND_HZ[1] / 1e9, color="0.92", zorder=0)
-        axis.plot(x / 1e9, y, color=COLOURS["tt"], label="tt")
-        axis.hlines(limits[row], HIGH_GAIN_BAND_HZ[0] / 1e9, HIGH_GAIN_BAND_HZ[1] / 1e9, colors="black",
-                    linestyles="dashed", label=f"row {limits[row]:g} dB")
+        for row, style in lines:
+            where = " at tt" if row in ("hg_s21_typical", "hg_nf") else ""
+            axis.hlines(limits[row], HIGH_GAIN_BAND_HZ[0] / 1e9, HIGH_GAIN_BAND_HZ[1] / 1e9, colors="black",
+                        linestyles=style, label=f"{row} {limits[row]:g} dB{where}")
         axis.set_ylabel(label)
         axis.grid(alpha=0.3)
-        axis.legend(fontsize=7)
-    axes[0].set_title("High-gain mode at tt, band 3.1 to 10.6 GHz shaded")
+    axes[0].legend(fontsize=6, ncol=2)
+    axes[1].legend(handles=axes[1].get_legend_handles_labels()[0][-1:], fontsize=6)
+    axes[2].legend(handles=axes[2].get_legend_handles_labels()[0][-2:], fontsize=6)
+    axes[0].set_title("High-gain mode at the five corners, band 3.1 to 10.6 GHz shaded")
     axes[-1].set_xlim(HIGH_GAIN_SPAN_HZ[0] / 1e9, HIGH_GAIN_SPAN_HZ[1] / 1e9)
     axes[-1].set_xlabel("frequency (GHz)")
-    footer = (f"signoff sim sp_hg and noise_hg at tt --at {HIGH_GAIN_AT} (make datasheet),"
-              " lna_core and lna_detector extracted, other blocks schematic")
+    footer = (f"signoff sim sp_hg, noise_hg --at {HIGH_GAIN_AT} (make datasheet),"
+              " lna_core, lna_detector extracted, rest schematic")
     save(figure, "datasheet_high_gain.png", footer, "High-gain mode S21, S11 and noise figure against frequency")
 
 
@@ -533,7 +545,8 @@ def transistor_sheets(limits, corners):
     frequency, s = sp_runs["tt"]
     plot_curve(detector.read_curve(ROOT / CURVE), s21_db_at(frequency, s, TONE_HZ, "tt"))
     write_out_of_band(sp_runs, corners)
-    plot_high_gain(read_sp_run(folders[("sp_hg", "tt")]), read_noise_run(folders[("noise_hg", "tt")]), limits)
+    plot_high_gain({corner: read_sp_run(folders[("sp_hg", corner)]) for corner in CORNERS},
+                   {corner: read_noise_run(folders[("noise_hg", corner)]) for corner in CORNERS}, limits)
 
 
 def model_sheets(path, limits):

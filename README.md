@@ -107,38 +107,57 @@ The project's own normal-mode rows in signoff/lna.toml are all met:
 
 ### High-gain mode
 
-The high-gain rows are the project's own, from 3.1 to 10.6 GHz, at tt unless
-stated, from the same run with HG high:
+The high-gain rows are the project's own, from 3.1 to 10.6 GHz with HG
+high, at every corner unless stated. The figures come from single-bench
+runs of this revision (`signoff sim signoff/lna.toml sp_hg noise_hg op
+--corner ... --at hg=1`, `... step sp op mode --corner ...` and `... ground
+--corner ... --at hg=1 --at lbond=150p,250p`), with the core and the
+detector extracted and the rest schematic; the design notes ("High-gain
+mode at every corner") give the command lines.
 
-| Own row | Limit | Figure | Where | Status |
-|---|---|---|---|---|
-| S21, lowest | at least 12 dB | 12.18 dB | tt | met |
-| S21 ripple, highest less lowest | at most 6 dB | 3.97 dB | tt | met |
-| Noise figure, referred to 290 K | at most 5 dB | 4.86 dB | tt | met |
-| S11, highest | at most -7 dB | -5.50 dB | tt | pending |
-| Supply power, VDD and VDDO | at most 25 mW | 24.33 mW | tt | met |
-| Rollett K, 10 MHz to 20 GHz, 150 pH in each ground bond | at least 1 | 1.19 | ff_cold | met at every corner |
-| \|delta\|, 150 pH in each ground bond | at most 1 | 0.9928 | ss_cold | met at every corner |
-| Rollett K, ideal grounds | at least 1 | 1.78 | ff_cold | met at every corner |
-| \|delta\|, ideal grounds | at most 1 | 0.9928 | ss_cold | met at every corner |
-| Both supply currents 1 us after HG steps up and down | within 1% | 0.17% | tt | met |
-| Detector read of the high-gain S21 at 4 GHz, -36 dBm tone | within 1.5 dB | 0.41 dB | tt | met |
-| Normal-mode S21 at ss_hot_lowres, high-gain work's budget | at least 9.36 dB | 9.28 dB | ss_hot_lowres | pending |
+| Figure (own row, limit) | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | Status |
+|---|---|---|---|---|---|---|
+| S21, lowest (hg_s21, at least 9 dB; hg_s21_typical, 12 dB at tt) | 12.59 | 5.67 | 6.58 | 9.50 | 14.94 | pending at ss_hot, ss_hot_lowres |
+| S21 ripple (hg_ripple, at most 6 dB) | 3.39 | 4.71 | 2.54 | 4.07 | 5.00 | met |
+| S11, highest (hg_s11, at most -7 dB) | -5.22 | -4.82 | -5.49 | -5.11 | -4.42 | pending |
+| Noise figure, 290 K (hg_nf_corners, at most 6 dB; hg_nf, 5 dB at tt) | 4.74 | 7.28 | 7.17 | 4.80 | 3.36 | pending at ss_hot, ss_hot_lowres |
+| Step at 4 GHz, high-gain less normal-mode S21 (hg_step, at least 0 dB) | -0.002 | -1.66 | -2.46 | -0.15 | +1.02 | pending |
+| Inverter NMOS margin (hg_inverter_headroom, at least 100 mV) | 216 | 134 | 113 | 121 | 393 | met |
+| Sink margin (hg_output_headroom, at least 100 mV) | 220 | 121 | 106 | 156 | 361 | met |
+| Stage 2 drain margin (hg_stage2_headroom, at least 100 mV) | 265 | 348 | 383 | 370 | 292 | met |
+| Supply power, VDD and VDDO, mW (hg_power, at most 25 mW at tt) | 21.50 | 12.37 | 13.19 | 12.55 | 29.71 | met |
+| Rollett K, ideal grounds (hg_k_ideal_ground, at least 1) | 2.10 | 3.90 | 4.27 | 2.70 | 1.40 | met |
+| Rollett K, 150 pH in each ground bond (hg_k, at least 1) | 1.229 | 1.782 | 2.065 | 1.377 | 1.053 | met |
+| Rollett K, 250 pH in each ground bond (hg_k_250, at least 1) | 0.977 | 1.269 | 1.472 | 1.046 | 0.872 | pending at tt, ff_cold |
+| \|delta\|, 250 pH in each ground bond (hg_delta_250, at most 1) | 0.9921 | 0.9903 | 0.9870 | 0.9926 | 0.9922 | met |
+| Supply current error 1 us after HG steps, % (hg_mode, at most 1) | 0.014 | 0.033 | 0.00004 | 0.33 | 0.0018 | met |
 
-In high-gain mode the idle buffer N's gate network (Cb, Lo and the off
-follower) loads the inverter output between 5 and 8 GHz, which sets the
-high-gain S11 there. Three recorded attempts on stage 2, its switch and a
-switch across Lo did not reach -7 dB within the normal-mode budget. The
-design notes keep the attempts and the gain budget written at ss_hot and
-10.6 GHz. The high-gain rows other than stability are judged at tt only in
-this revision, and the sink's headroom in high-gain mode at the slow hot
-corners is not yet held by a row.
+\|delta\| with 150 pH and with ideal grounds stays below 0.993 at every
+corner (hg_delta, hg_delta_ideal_ground). Over 30 mismatch samples at tt the
+lowest high-gain S21 is 12.41 dB (hg_s21_mismatch, at least 12 dB, met), and
+the detector read of the high-gain S21 at 4 GHz with a -36 dBm tone errs by
+0.40 dB at tt (hg_detector, within 1.5 dB, met), both from the whole
+sign-off run before buffer N's gate resistor was halved. The high-gain work's
+normal-mode budget, hg_normal_cost, is missed: normal-mode S21 at
+ss_hot_lowres is 9.27 dB against 9.36 dB.
 
-With both ground bonds swept together from 50 to 600 pH in normal mode,
-`make ground` (doc/ground.txt, core and detector extracted) gives the
-largest inductance in each ground bond for which the IP stays
-unconditionally stable, which the datasheet states as its ground
-requirement.
+At the slow hot corners the high-gain chain loses most of its gain at
+10.6 GHz in the input switch S_h, in stage 2's gm and in buffer H, whose
+share of the sink is cut by two fifths in this mode to keep the sink in
+saturation. The attempts that win those dB back (S_h at 32 um, 7.74 dB at
+ss_hot; the whole sink on, 7.06 dB) cost normal-mode S21 at ss_hot_lowres
+or the sink's headroom and still miss 9 dB, so hg_s21, hg_nf_corners and
+hg_step stand in signoff/pending. Between 5 and 8 GHz the idle buffer N's
+gate network loads the inverter output, which sets the high-gain S11. With
+250 pH in each ground bond K falls below 1 at tt and ff_cold; damping
+across Loh that lifts it costs the typical gain below 12 dB. The design
+notes keep every attempt with its figure.
+
+`make ground` (doc/ground.txt, core and detector extracted) sweeps both
+ground bonds together from 50 to 500 pH in both modes, with 1, 2 and 3 nH in
+each supply bond, and gives the largest inductance in each ground bond for
+which the IP stays unconditionally stable. The datasheet states it as each
+mode's ground and supply requirement.
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
@@ -186,8 +205,12 @@ the high-gain sizes were last changed). The layout fault is caught by LVS in
 
 The datasheet is [doc/datasheet.rst](doc/datasheet.rst).
 
-signoff/pending lists the two figures not yet met, hg_s11 and
-hg_normal_cost, each with its best figure and the reason, and CI prints it.
+signoff/pending lists the figures not yet met (hg_s21, hg_step,
+hg_nf_corners, hg_k_250, hg_s11 and hg_normal_cost), each with its best
+figure and the reason, and the blocks and checks of the next revision not
+yet built (lna_stage2, lna_lg_bypass and lna_bias drawn, probes that
+survive drawing, the CPU time of the drawn blocks and the model's
+high-gain row). CI prints it.
 
 ## Blocks
 
@@ -232,15 +255,22 @@ sink, and the idle buffer's gate is pulled to VSS through its bias resistor.
 
 ## Revision
 
-This revision adds the switchable high-gain mode to 10.6 GHz as a first cut
-at the typical corner, on the two supply and ground domains, the core
-redrawn on split rails and the drawn detector of the revision before. Its
-configurations are signoff/lna.toml (the whole circuit with lna_core and
-lna_detector extracted), signoff/lna_core.toml and signoff/lna_detector.toml.
-The drawn blocks end in SIGNOFF PASS. The whole circuit ends in SIGNOFF
-OPEN: every locked row and every normal-mode row is met, and the two
-figures that fail, the high-gain S11 and the high-gain work's normal-mode
-budget, stand in signoff/pending.
+This revision takes the switchable high-gain mode to 10.6 GHz from the
+typical corner to the five sign-off corners, on the two supply and ground
+domains with the core and the detector drawn. Stage 2's mirror is shut at
+its gate, so no switch sets its current; two fifths of the sink mirror are
+shut in high-gain mode, which holds the sink 100 mV above saturation at
+every corner; C1 is 0.43 pF; and buffer N's gate comes back from high-gain
+mode within 1 us at every corner. Every high-gain row is judged at every
+corner: the step over normal mode at 4 GHz in one deck, the three headroom
+rows, stability with 250 pH in each ground bond, and the mode change
+against the operating point of the mode entered. `make ground` sweeps both
+modes and 1 to 3 nH in each supply bond. Its configurations are
+signoff/lna.toml (the whole circuit with lna_core and lna_detector
+extracted), signoff/lna_core.toml and signoff/lna_detector.toml. The drawn
+blocks end in SIGNOFF PASS. The whole circuit ends in SIGNOFF OPEN: every
+locked row and every normal-mode row is met, and the high-gain figures that
+fail stand in signoff/pending.
 
 ## Use
 
@@ -280,7 +310,7 @@ The design targets below only run testbenches and tabulate their figures.
 | `make detector-spot` | the detector bench at tt at -40 and 105 C, read through the curve taken at 27 C | doc/detector_temperature_tt.txt |
 | `make touchstone` | sp at the five corners | build/touchstone/lna_CORNER.s2p |
 | `make model-sweep` | the model bench at 1.08, 1.2 and 1.32 V at every corner, each run fitting the model from -40 to 105 C | build/model/sweep.csv, doc/model_sweep.txt |
-| `make ground` | the ground bench at the five corners with 50 to 600 pH in each ground bond, VSS and VSSO together, and the largest inductance for which K stays above 1 and \|delta\| below 1 | build/ground.txt, doc/ground.txt |
+| `make ground` | the ground bench at the five corners in both modes, with 50 to 500 pH in each ground bond (VSS and VSSO together) and 1, 2 and 3 nH in each supply bond, and the largest ground inductance for which K stays above 1 and \|delta\| below 1 | build/ground.txt, doc/ground.txt |
 | `make gate-resistance` | sp and noise at tt and ss_hot on the schematic, as drawn and with the estimated gate resistance of xmp1, xmn1 and xmsf in series with their gates in a copy under build | build/gate_resistance.txt |
 
 The crossings are ff_cold at 105 C and 1.08 V, ss_cold at 1.32 V, and tt at
