@@ -72,8 +72,14 @@ Supply voltage VDDO      1.08       1.2        1.32       V
 Junction temperature     -40        27         105        C
 Source and load          n/a        50         n/a        ohm
 Detector meter load      10         n/a        n/a        Mohm
-Bond of each ground      n/a        n/a        410        pH
+Bond of each ground      n/a        n/a        400        pH
+Same, high-gain mode     n/a        n/a        150        pH
+Bond of each supply      n/a        1          2          nH
 ======================== ========== ========== ========== =====
+
+The bond limits hold with 1 nH in each supply bond, normal mode's limit
+falls to 325 pH with 2 nH, and the high-gain limit holds to 2 nH
+("Supplies and grounds").
 
 The figures below were simulated with VDD and VDDO each fed through 1 nH in
 series with 0.3 ohm (a bond wire and its pad), VSS and VSSO at the board
@@ -90,8 +96,8 @@ and capacitors), ss_cold (1.08 V, -40 C) and ff_cold (1.32 V, -40 C).
 Typical is tt. The source column names the run:
 
 - A: ``signoff run signoff/lna.toml`` of this revision, which ended in
-  SIGNOFF OPEN with every locked and normal-mode row met and the two
-  figures of signoff/pending missed. Normal mode runs with the high-gain
+  SIGNOFF OPEN with every locked and normal-mode row met and the
+  high-gain figures of signoff/pending missed. Normal mode runs with the high-gain
   parts in place and off. lna_core and lna_detector are their extracted layouts
   (capacitance only) and the other blocks are schematics with estimated
   wire loads. signoff's own tables label these rows "schematic", because
@@ -117,46 +123,46 @@ Typical is tt. The source column names the run:
 ================================================ ======= ======= ======= ==== ==== =================
 Parameter                                        Minimum Typical Maximum Unit Src  Limit
 ================================================ ======= ======= ======= ==== ==== =================
-S21, lowest over 3.1 to 5 GHz                    9.28    12.53   13.72   dB   A    at least 9
-S21, lowest over 3.1 to 5 GHz, mismatch          12.42   n/a     12.66   dB   B    at least 9
-S21 at 4 GHz                                     10.44   13.47   14.48   dB   D    n/a
+S21, lowest over 3.1 to 5 GHz                    9.27    12.52   13.71   dB   A    at least 9
+S21, lowest over 3.1 to 5 GHz, mismatch          12.41   n/a     12.66   dB   B    at least 9
+S21 at 4 GHz                                     10.42   13.46   14.48   dB   D    n/a
 Noise figure, highest over the band, 290 K       1.98    2.70    4.13    dB   A    at most 5.0
-S11, highest over the band                       -11.95  -11.13  -7.78   dB   A    at most -7
-S22, highest over the band                       -7.76   -6.03   -4.91   dB   A    at most -10 [1]_
-Rollett K, lowest from 10 MHz to 20 GHz          4.42    4.58    5.48         A    above 1
+S11, highest over the band                       -11.93  -11.10  -7.77   dB   A    at most -7
+S22, highest over the band                       -7.73   -5.99   -4.88   dB   A    at most -10 [1]_
+Rollett K, lowest from 10 MHz to 20 GHz          4.43    4.59    5.51         A    above 1
 \|delta\|, highest from 10 MHz to 20 GHz         0.9876  0.9926  0.9933       A    below 1
-Rollett K, lowest, 50 pH in each ground bond     6.89    7.32    8.51         A    above 1
-Rollett K, lowest, 150 pH in each ground bond    2.16    2.75    2.75         A    above 1
-Largest bond in each ground with K above 1       410     410     490     pH   G    n/a
-IIP3 at 4.0 and 4.1 GHz                          n/a     -5.70   n/a     dBm  A    at least -10 [1]_
+Rollett K, lowest, 50 pH in each ground bond     6.92    7.35    8.56         A    above 1
+Rollett K, lowest, 150 pH in each ground bond    2.16    2.74    2.74         A    above 1
+Largest bond in each ground with K above 1       400     400     >=500   pH   G    n/a
+IIP3 at 4.0 and 4.1 GHz                          n/a     -5.66   n/a     dBm  A    at least -10 [1]_
 Input 1 dB compression at 4 GHz                  n/a     -15.66  n/a     dBm  C    n/a
-Supply power, VDD and VDDO, normal mode, TE low  n/a     16.60   n/a     mW   A    at most 17
-Supply current with PD high, both supplies       0.18    0.27    0.66    uA   A    at most 20
+Supply power, VDD and VDDO, normal mode, TE low  n/a     16.68   n/a     mW   A    at most 17
+Supply current with PD high, both supplies       0.19    0.28    0.68    uA   A    at most 20
 Supply current with PD high, fast devices, 105 C n/a     n/a     7.14    uA   A    at most 20
-Bias error 1 us after a 10 us supply ramp        0.0002  0.0003  0.0053  %    A    at most 5
-Supply current error, supplies ramped 5 us apart 0.0002  0.0010  0.012   %    A    at most 5
-Supply current error 1 us after PD release       0.008   0.09    0.58    %    A    n/a
-Detector-read gain error, 27 C                   0.13    0.22    0.84    dB   A    at most 1.5
-Detector-read gain error, 27 C, mismatch         0.06    n/a     0.43    dB   B    at most 1.5
+Bias error 1 us after a 10 us supply ramp        0.0001  0.0002  0.0004  %    A    at most 5
+Supply current error, supplies ramped 5 us apart 0.0002  0.0004  0.0008  %    A    at most 5
+Supply current error 1 us after PD release       0.00006 0.002   0.064   %    A    n/a
+Detector-read gain error, 27 C                   0.14    0.24    0.84    dB   A    at most 1.5
+Detector-read gain error, 27 C, mismatch         0.07    n/a     0.46    dB   B    at most 1.5
 Lg series resonance with the NMOS gate           8.35    8.64    9.05    GHz  A    n/a
-Model S21 error against the transistors, 4 GHz   0.004   0.004   0.014   dB   A, M at most 0.7
+Model S21 error against the transistors, 4 GHz   0.003   0.005   0.013   dB   A, M at most 0.7
 ================================================ ======= ======= ======= ==== ==== =================
 
 .. [1] Stretch goal. S22 misses it at every corner because the follower's
    output resistance is well below 50 ohm.
 
-Gain outside the band is highest near 1 GHz (16.18 dB at 1 GHz at tt,
+Gain outside the band is highest near 1 GHz (16.17 dB at 1 GHz at tt,
 3.7 dB above the lowest in-band value), so interferers below the band are
 amplified more than the UWB signal. Run D gives:
 
 ============= ======= ======= ======= =======
 Corner        1 GHz   2.4 GHz 4 GHz   7 GHz
 ============= ======= ======= ======= =======
-tt            16.18   15.10   13.47   10.92
-ss_hot        14.91   13.00   10.66   7.54
-ss_hot_lowres 13.83   12.48   10.44   7.33
-ss_cold       16.34   14.59   12.40   9.47
-ff_cold       16.36   15.69   14.48   12.26
+tt            16.17   15.09   13.46   10.92
+ss_hot        14.91   12.99   10.65   7.55
+ss_hot_lowres 13.81   12.46   10.42   7.32
+ss_cold       16.34   14.59   12.40   9.48
+ff_cold       16.36   15.68   14.48   12.25
 ============= ======= ======= ======= =======
 
 S21 in dB. Touchstone files of every corner are written by
@@ -173,8 +179,8 @@ Stage at 5 GHz, ss_hot                    dB
 Input match, input node                   1.46
 Inverter, inv over the input node         11.23
 Cb, loi over inv                          -0.55
-Lo and its damping, bg over loi           2.39
-Follower, out over bg                     -4.79
+Lo and its damping, bg over loi           2.38
+Follower, out over bg                     -4.77
 Co, pad and detector tap, RFOUT over out  -0.31
 S21                                       9.44
 ========================================= =======
@@ -251,7 +257,8 @@ With HG high (and PD low) the inverter drives a second gain stage through
 the switch S_h, and the stage drives buffer H onto the shared output node.
 Buffer N's gate is pulled to VSS, the pad-side part of Lg is shorted, the
 inverter's mirror adds about 1 mA to the stack and two fifths of the sink
-mirror are shut. Figures are from H at each corner, over 3.1 to 10.6 GHz.
+mirror are shut. Figures are from A at each corner, over 3.1 to 10.6 GHz;
+the single-bench runs H gave the same figures.
 
 =============================================== ====== ====== ============= ======= ======= ====== ==================
 Parameter                                       tt     ss_hot ss_hot_lowres ss_cold ff_cold Unit   Own row
@@ -282,10 +289,9 @@ Supply current error 1 us after HG steps        0.014  0.033  0.00004       0.33
    network loads the inverter output, which sets S11. K with 250 pH dips
    near 10 GHz at tt and ff_cold.
 
-Over 30 mismatch samples at tt the lowest high-gain S21 is 12.41 dB (own
-row at least 12 dB), and the test-mode read of the high-gain S21 at 4 GHz
-with a -36 dBm tone errs by 0.40 dB at tt (within 1.5 dB), both from the
-whole sign-off run before buffer N's gate resistor was halved. The -36 dBm
+Over 30 mismatch samples at tt the lowest high-gain S21 is 12.42 dB (own
+row at least 12 dB, run B), and the test-mode read of the high-gain S21 at
+4 GHz with a -36 dBm tone errs by 0.39 dB at tt (within 1.5 dB, run A). The -36 dBm
 tone keeps the output inside the conversion curve, which is the same as
 normal mode's.
 
@@ -319,7 +325,7 @@ Wafer sort reads the gain as follows:
 The conversion curve is benches/detector_curve.csv, taken on the transistors
 at tt, 1.2 V and 27 C by ``make curve``, with the core and the detector
 extracted. It maps the rise to output power, linear in log10 of the rise
-between its rows. At the typical gain (13.47 dB at 4 GHz) the curve gives a
+between its rows. At the typical gain (13.46 dB at 4 GHz) the curve gives a
 rise of about 2.1 mV.
 
 .. figure:: datasheet_detector_curve.png
@@ -327,7 +333,7 @@ rise of about 2.1 mV.
    Conversion curve (``make curve``, tt, 1.2 V, 27 C).
 
 The read is accurate to 0.84 dB at 27 C over the corners (run A) and to
-0.43 dB over the mismatch samples (run B). The curve was taken before the
+0.46 dB over the mismatch samples (run B). The curve was taken before the
 high-gain parts were added, and the read has moved with them by 0.1 dB at
 tt. Away from 27 C the rise follows
 the thermal voltage, and the read errs by +0.91 dB at -40 C and -1.01 dB at
@@ -405,6 +411,6 @@ bypass switch, the off high-gain path) is fitted from its own block run.
 The model's S21 agrees with the transistors within 0.01 dB at every point
 of the sweep from 1.08 to 1.32 V and -40 to 105 C at the five corners (M).
 At tt, 1.2 V and 27 C it gives an S21 at 4 GHz of 13.47 dB against
-13.47 dB, a noise figure at 4 GHz of 2.68 dB against 2.67 dB on the
+13.46 dB, a noise figure at 4 GHz of 2.68 dB against 2.67 dB on the
 transistors (noise bench of ``make datasheet``, netlists of A), and an
-IIP3 of -7.32 dBm against -5.70 dBm (A). The model covers normal mode only.
+IIP3 of -7.30 dBm against -5.66 dBm (A). The model covers normal mode only.

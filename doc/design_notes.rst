@@ -3146,8 +3146,9 @@ lbond=150p,250p -j 4``. High-gain figures are over 3.1 to 10.6 GHz.
 
 Normal-mode S21 in the same runs is 12.52, 9.44, 9.27, 11.26 and 13.71 dB,
 and normal-mode S11 -11.10, -7.77, -8.78, -9.56 and -11.93 dB, in the
-order of the table. hg_s21_mismatch gave 12.41 dB over 30 samples at tt in
-``signoff run signoff/lna.toml`` before rbg was halved.
+order of the table. ``signoff run signoff/lna.toml`` on the same circuit
+gave the same figures, and 12.42 dB for hg_s21_mismatch over 30 samples at
+tt.
 
 Met: hg_s21_typical, hg_ripple, hg_nf, hg_power, the three headroom rows,
 hg_mode, hg_k and hg_delta (150 pH), hg_delta_250, the ideal-ground rows and
@@ -3163,10 +3164,10 @@ The gain budget at 10.6 GHz (above) loses 7.4 dB from tt to ss_hot, most
 of it in C1 and S_h (4.5 dB), in stage 2's gm and in buffer H. The levers
 were taken in the order of the design review (G3, G6, J8). The attempts
 below were run as copies of the circuit in scratch worktrees of the
-repository, each a single bench at the corners named. Figures marked "not
-kept" come from a scratch record that was lost when the machine was shut
-down during the runs; only what the commit messages and the surviving
-notes hold is given for them.
+repository, each a single bench at the corners named. Attempts 1 to 3 were
+run before the machine was shut down during this work, and their scratch
+record was lost; they give only the figures that survived in the notes of
+that work, and a dash where none did.
 
 .. list-table::
    :header-rows: 1
@@ -3203,17 +3204,18 @@ notes hold is given for them.
      - 7.74 at ss_hot, 7.04 at ss_hot_lowres
      - NF 6.54 and 6.46 dB; normal-mode S21 at ss_hot_lowres 9.17 dB
        (-0.09 dB), S11 -8.67 dB
-     - not kept: a third of normal mode's remaining 0.27 dB at
-       ss_hot_lowres, which the drawn stage 2's wires at inv still need
-       (J11), for a row that stays missed
+     - not kept: a third of normal mode's remaining 0.27 dB above
+       9 dB at ss_hot_lowres, which the drawn stage 2's wires at inv
+       still need (design review, J11), for a row that stays missed
 
 The runs of attempts 4 to 6: ``signoff sim signoff/lna.toml sp_hg noise_hg
 op --corner ss_hot,ss_hot_lowres --samples 0 --at hg=1 -j 2`` and
 ``signoff sim signoff/lna.toml sp --corner ss_hot_lowres --samples 0`` in
-each copy. Buffer H was also tried with its own isolated well (the sink's
-headroom held, normal mode cost 0.14 dB more), at 144 um with the sink cut
-by 23%, and the sink cut by 23% alone; the cut by two fifths was kept as the
-one that holds 100 mV at ss_hot_lowres with no part added at out. Raising
+each copy. For the sink's headroom, buffer H was also tried in its own
+isolated well (normal-mode S21 cost 0.14 dB more), at 144 um with the sink
+cut by 23%, and the sink cut by 23% alone (their figures were in the lost
+record); the cut by two fifths was kept as the one that holds 100 mV at
+ss_hot_lowres with no part added at out. Raising
 the inverter's current at ss_hot was not tried again: the review found it
 leaves the NMOS 19 mV of margin and loses gain.
 

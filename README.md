@@ -60,23 +60,23 @@ judged with the high-gain parts in place and off.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.53 dB | tt | met |
-| S21, 3.1 to 5 GHz | at least 9 dB | 9.28 dB | ss_hot_lowres | met |
+| S21, 3.1 to 5 GHz, tt | at least 9 dB | 12.52 dB | tt | met |
+| S21, 3.1 to 5 GHz | at least 9 dB | 9.27 dB | ss_hot_lowres | met |
 | Noise figure, referred to 290 K | at most 5.0 dB | 4.13 dB | ss_hot_lowres | met |
-| S11, 3.1 to 5 GHz | at most -7 dB | -7.78 dB | ss_hot | met |
-| Rollett K, 10 MHz to 20 GHz | at least 1 | 4.42 | ss_cold | met |
+| S11, 3.1 to 5 GHz | at most -7 dB | -7.77 dB | ss_hot | met |
+| Rollett K, 10 MHz to 20 GHz | at least 1 | 4.43 | ss_cold | met |
 | \|delta\|, 10 MHz to 20 GHz | at most 1 | 0.9933 | ss_cold | met |
-| Current error 1 us after a 10 us ramp of both supplies | at most 5% | 0.0053% | ss_cold | met |
-| Supply power, VDD and VDDO, normal mode | at most 17 mW | 16.60 mW | tt | met |
+| Current error 1 us after a 10 us ramp of both supplies | at most 5% | 0.0004% | ss_hot | met |
+| Supply power, VDD and VDDO, normal mode | at most 17 mW | 16.68 mW | tt | met |
 | Detector-read gain error, 27 C | at most 1.5 dB | 0.84 dB | ff_cold | met |
-| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.43 dB | tt | met |
-| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.014 dB | ss_hot | met |
-| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.70 dBm | tt | met |
-| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -4.91 dB | ff_cold | missed |
+| Detector-read gain error, 30 mismatch samples | at most 1.5 dB | 0.46 dB | tt | met |
+| Model S21 error at 4 GHz, model against the transistors | at most 0.7 dB | 0.013 dB | ss_hot | met |
+| IIP3 at 4 GHz (stretch) | at least -10 dBm | -5.66 dBm | tt | met |
+| S22, 3.1 to 5 GHz (stretch) | at most -10 dB | -4.88 dB | ff_cold | missed |
 | Detector-read gain error, -40 to 105 C, model (own stretch row) | at most 1.5 dB | 1.94 dB | ff_cold, 105 C | missed |
 
-S21 by corner is 12.53 dB at tt, 9.44 dB at ss_hot, 9.28 dB at ss_hot_lowres,
-11.26 dB at ss_cold and 13.72 dB at ff_cold. The high-gain work may cost
+S21 by corner is 12.52 dB at tt, 9.44 dB at ss_hot, 9.27 dB at ss_hot_lowres,
+11.26 dB at ss_cold and 13.71 dB at ff_cold. The high-gain work may cost
 normal-mode S21 at most 0.3 dB at ss_hot_lowres against the 9.66 dB of the
 revision before it. The two domains cost 0.11 dB of it, and the off input
 chain of stage 2 at the inverter output and the off buffer H at the output
@@ -88,32 +88,31 @@ The project's own normal-mode rows in signoff/lna.toml are all met:
 
 | Own row | Limit | Worst | Where |
 |---|---|---|---|
-| S21, 30 mismatch samples at tt | at least 9 dB | 12.42 dB | sample 17 |
+| S21, 30 mismatch samples at tt | at least 9 dB | 12.41 dB | sample 17 |
 | Inverter NMOS headroom | at least 100 mV | 162 mV | ss_hot_lowres |
-| Buffer sink headroom | at least 100 mV | 111 mV | ss_hot_lowres |
-| Rollett K with 50 pH in each ground bond | at least 1 | 6.89 | ff_cold |
+| Buffer sink headroom | at least 100 mV | 109 mV | ss_hot_lowres |
+| Rollett K with 50 pH in each ground bond | at least 1 | 6.92 | ff_cold |
 | \|delta\| with 50 pH in each ground bond | at most 1 | 0.9933 | ss_cold |
 | Rollett K with 150 pH in each ground bond | at least 1 | 2.16 | ss_hot |
 | \|delta\| with 150 pH in each ground bond | at most 1 | 0.9933 | ss_cold |
-| Both supply currents 1 us after the later of two ramps 5 us apart, either order | within 5% | 0.012% | ss_cold |
+| Both supply currents 1 us after the later of two ramps 5 us apart, either order | within 5% | 0.0008% | ss_hot |
 | Squarer gate's share of the detector tap | at most 8% | 7.8% | ff_cold |
-| Detector drift before the tone | at most 10 uV | 0.00005 uV | ss_hot |
+| Detector drift before the tone | at most 10 uV | 0.00003 uV | tt |
 | Lg resonance with the NMOS gate | at least 8 GHz | 8.35 GHz | ff_cold |
 | Start-up branch current after settling | at most 1% of a branch | 0.23% | ff_cold |
-| Supply current late in the ramp run | within 1% | 0.00004% | tt |
-| Supply current 1 us after PD release | within 5% | 0.58% | ss_cold |
-| Supply current with PD high, both supplies | at most 20 uA | 0.66 uA | ss_hot |
+| Supply current late in the ramp run | within 1% | 0.00001% | ss_cold |
+| Supply current 1 us after PD release | within 5% | 0.064% | ss_cold |
+| Supply current with PD high, both supplies | at most 20 uA | 0.68 uA | ss_hot |
 | Supply current with PD high, fast devices at 105 C | at most 20 uA | 7.14 uA | ff_cold, 105 C |
 
 ### High-gain mode
 
 The high-gain rows are the project's own, from 3.1 to 10.6 GHz with HG
-high, at every corner unless stated. The figures come from single-bench
-runs of this revision (`signoff sim signoff/lna.toml sp_hg noise_hg op
---corner ... --at hg=1`, `... step sp op mode --corner ...` and `... ground
---corner ... --at hg=1 --at lbond=150p,250p`), with the core and the
-detector extracted and the rest schematic; the design notes ("High-gain
-mode at every corner") give the command lines.
+high, at every corner unless stated. The figures come from the same
+sign-off run, and single-bench runs of the same netlists (`signoff sim
+signoff/lna.toml sp_hg noise_hg op --corner ... --at hg=1` and the like,
+listed in the design notes, "High-gain mode at every corner") gave the
+same figures.
 
 | Figure (own row, limit) | tt | ss_hot | ss_hot_lowres | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -134,10 +133,9 @@ mode at every corner") give the command lines.
 
 \|delta\| with 150 pH and with ideal grounds stays below 0.993 at every
 corner (hg_delta, hg_delta_ideal_ground). Over 30 mismatch samples at tt the
-lowest high-gain S21 is 12.41 dB (hg_s21_mismatch, at least 12 dB, met), and
+lowest high-gain S21 is 12.42 dB (hg_s21_mismatch, at least 12 dB, met), and
 the detector read of the high-gain S21 at 4 GHz with a -36 dBm tone errs by
-0.40 dB at tt (hg_detector, within 1.5 dB, met), both from the whole
-sign-off run before buffer N's gate resistor was halved. The high-gain work's
+0.39 dB at tt (hg_detector, within 1.5 dB, met). The high-gain work's
 normal-mode budget, hg_normal_cost, is missed: normal-mode S21 at
 ss_hot_lowres is 9.27 dB against 9.36 dB.
 
@@ -183,20 +181,20 @@ again on it (`make curve`).
 The model (lna_model, fitted at each corner to block runs of the extracted
 core and of every other top-level network as it is) follows normal mode with
 the high-gain parts off. At tt, 1.2 V and 27 C it gives an S21 at 4 GHz of
-13.47 dB against 13.47 dB on the transistors and a noise figure at 4 GHz of
+13.47 dB against 13.46 dB on the transistors and a noise figure at 4 GHz of
 2.68 dB, and its S21 stays within 0.01 dB of the transistors from 1.08 to
 1.32 V and -40 to 105 C at every corner (`make model-sweep`,
 doc/model_sweep.txt, core and detector extracted). Its IIP3 at tt is
--7.32 dBm against -5.70 dBm in the iip3 bench of the sign-off run. The
+-7.30 dBm against -5.66 dBm in the iip3 bench of the sign-off run. The
 transistor compression and the detector spot checks (`make compression`,
 `make detector-spot`) were last run before the high-gain parts, and the
 design notes give their figures from then. The model does not yet cover
 high-gain mode.
 
-The three planted circuit faults are caught in the sign-off run: the sink
-mirror typed ten times too wide (sink_headroom, -0.17 V at ss_hot_lowres),
-the bias reference resistor typed at twice its length (s21, 5.94 dB at
-ss_cold) and buffer N's gate bias wired to the high-gain decode phase
+The three planted circuit faults are caught in the sign-off run: the
+always-on part of the sink mirror typed ten times too wide (sink_headroom,
+-0.13 V at ss_hot_lowres), the bias reference resistor typed at twice its
+length (s21, 5.95 dB at ss_cold) and buffer N's gate bias wired to the high-gain decode phase
 (s21_typical, -12.2 dB at tt). The model follows the reference fault to
 10.38 dB of S21 at 4 GHz and tt against 13.69 dB, within 0.011 dB of the
 transistors (model bench on a patched copy, run once outside CI, before
