@@ -3262,8 +3262,8 @@ lbond=150p``.
 A larger C1 raises the high-gain peak near 10 GHz with the gain at 4 GHz,
 and that peak is what K with ground inductance at ff_cold cannot carry. At
 the slow corners the step also carries the losses of the previous
-subsection, so attempts 4 to 6 move it by the same amounts. hg_step stays in
-signoff/pending.
+subsection at 4 GHz; attempts 4 to 6 were not run on the step bench.
+hg_step stays in signoff/pending.
 
 Stability with 250 pH in each ground bond (hg_k_250)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
