@@ -73,26 +73,7 @@ def value(text, where):
 
 def probe_differences(deck=OP_DECK, core=CORE):
     """Every probe size in the deck that differs from the core device it repeats."""
-    probes = parameters(read(deck))
-    cells = subcircuits(read(core))
-    if "lna_core" not in cells:
-        raise MeasurementError(f"{core}: no subcircuit lna_core")
-    devices = instances(cells["lna_core"])
-
-    differences = []
-    for probe, name in PROBES.items():
-        if name not in devices:
-            raise MeasurementError(f"{core}: no instance {name} in lna_core")
-        for size in SIZES:
-            key = f"{probe}_{size}"
-            if key not in probes:
-                raise MeasurementError(f"{deck}: no .param {key}")
-            if size not in devices[name]:
-                raise MeasurementError(f"{core}: {name} has no {size}")
-            drawn = devices[name][size]
-            if not math.isclose(value(probes[key], deck), value(drawn, core), rel_tol=1e-9):
-                differences.append(f"{deck} {key}={probes[key]}, {core} {name} {size}={drawn}")
-    return differences
+    return block_probe_differences(deck, {probe: (core, "lna_core", name) for probe, name in PROBES.items()})
 
 
 # probes of the high-gain blocks: probe name, netlist, subcircuit, device
