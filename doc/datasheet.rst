@@ -77,9 +77,10 @@ Same, high-gain mode     n/a        n/a        150        pH
 Bond of each supply      n/a        1          2          nH
 ======================== ========== ========== ========== =====
 
-The bond limits hold with 1 nH in each supply bond, normal mode's limit
-falls to 325 pH with 2 nH, and the high-gain limit holds to 2 nH
-("Supplies and grounds").
+The bond limits were found at the five sign-off corners only, with 1 nH in
+each supply bond, normal mode's limit falls to 325 pH with 2 nH, and the
+high-gain limit holds to 2 nH. They fail with slow devices at 1.2 and
+1.32 V and with typical devices at 1.32 V ("Supplies and grounds").
 
 The figures below were simulated with VDD and VDDO each fed through 1 nH in
 series with 0.3 ohm (a bond wire and its pad), VSS and VSSO at the board
@@ -199,7 +200,7 @@ closer than the board ground, and VSSO must have its own bond.
 Each supply should be brought in through its own bond wire, and each ground
 through its own bond. With both ground bonds swept together, the IP is
 unconditionally stable (K above 1, \|delta\| below 1, 10 MHz to 20 GHz) at
-every corner up to the ground inductance below (G):
+the five sign-off corners up to the ground inductance below (G):
 
 ========================= =========== ===============
 Inductance in each supply Normal mode High-gain mode
@@ -209,13 +210,19 @@ Inductance in each supply Normal mode High-gain mode
 3 nH                      300 pH      125 pH
 ========================= =========== ===============
 
+No limit is stated for other supplies and temperatures. In normal mode
+these limits fail with slow devices at 1.2 and 1.32 V and with typical
+devices at 1.32 V and 27 C, and in high-gain mode with slow and typical
+devices at 1.32 V and -40 C, where K falls below 1.
+
 In normal mode with 1 nH in each supply the limit is 400 pH at tt, ss_hot
 and ss_cold, 425 pH at ff_cold and above 500 pH at ss_hot_lowres. In
 high-gain mode it is set at ff_cold (225 pH at tt), where K dips near
 10 GHz inside the band; with 250 pH in each ground bond K is 0.977 at tt and
 0.872 at ff_cold (H), which the own row hg_k_250 misses (signoff/pending).
-A board for the high-gain mode must therefore hold each ground bond to
-150 pH and each supply bond to 2 nH.
+A board for the high-gain mode must hold each ground bond to 150 pH and
+each supply bond to 2 nH, and even then slow and typical devices at 1.32 V
+and -40 C are not unconditionally stable.
 
 The supplies can be applied in either order. With one supply ramped over
 10 us and the other ramped 5 us after it, both supply currents are within

@@ -633,6 +633,13 @@ the extracted layouts and every other block is the schematic.
        lna_stage2 is drawn.
      - not yet covered. The next stage covers it with s21 and
        hg_normal_cost at every corner with lna_stage2 extracted.
+   * - K1
+     - The datasheet's ground-bond limits, found at the five sign-off
+       corners, fail with slow devices at 1.2 and 1.32 V and typical ones
+       at 1.32 V.
+     - serious
+     - The datasheet scopes them and names the failing supplies.
+     - datasheet (no run). Done
 
 Found with no fault: supply power at tt, cap_cmim sizes, cancellation of the
 detector offset between tone off and tone on, TE and PD leaving no harmful

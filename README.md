@@ -155,7 +155,8 @@ notes keep every attempt with its figure.
 ground bonds together from 50 to 500 pH in both modes, with 1, 2 and 3 nH in
 each supply bond, and gives the largest inductance in each ground bond for
 which the IP stays unconditionally stable. The datasheet states it as each
-mode's ground and supply requirement.
+mode's ground and supply requirement at the five sign-off corners, and names
+the supplies at which it fails.
 
 The drawn core is judged by `signoff run signoff/lna_core.toml`, which ends in
 SIGNOFF PASS: zero DRC errors, an LVS match, the extraction, and its own row,
